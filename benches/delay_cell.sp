@@ -1,0 +1,73 @@
+delay_cell: cell delay loaded as in the row, at three supply values
+.param rinterp=20k csharp=2f
+.csparam vdd={vdd}
+.csparam tref={tref}
+
+vl vddl 0 {vdd-0.01}
+vs vss 0 0
+vu unit 0 pulse(0 1 {tref/4} 50p 50p {tref/2-50p} {tref})
+bp ref_p 0 v = v(vddl) * v(unit)
+bn ref_n 0 v = v(vddl) * (1 - v(unit))
+
+* three cells, each output loaded by the next cell, a tap buffer and a detector buffer
+x1 ref_p ref_n a_p a_n vddl vss delay_cell
+x2 a_p a_n b_p b_n vddl vss delay_cell
+x3 b_p b_n c_p c_n vddl vss delay_cell
+x4 c_p c_n d_p d_n vddl vss delay_cell
+xta a_p a_n ta_p ta_n vddl vss tap_buffer
+xda a_p a_n da_p da_n vddl vss tap_buffer
+xtb b_p b_n tb_p tb_n vddl vss tap_buffer
+xdb b_p b_n db_p db_n vddl vss tap_buffer
+xtc c_p c_n tc_p tc_n vddl vss tap_buffer
+xdc c_p c_n dc_p dc_n vddl vss tap_buffer
+
+* interpolator load on the measured cell's tap buffer: four resistors into sharpener inputs
+.subckt interp_load tap vss
+r1 tap even {rinterp}
+r2 tap even {rinterp}
+r3 tap odd1 {rinterp}
+r4 tap odd2 {rinterp}
+ce even vss {csharp}
+c1 odd1 vss {csharp}
+c2 odd2 vss {csharp}
+.ends
+xla ta_p vss interp_load
+xlan ta_n vss interp_load
+xlb tb_p vss interp_load
+xlbn tb_n vss interp_load
+xlc tc_p vss interp_load
+xlcn tc_n vss interp_load
+
+.control
+let stop = 2.5 * tref
+let step = tref / 400
+let supplies = vector(3)
+let supplies[0] = vdd - 0.01
+let supplies[1] = 0.8 * vdd
+let supplies[2] = 0.65 * vdd
+foreach k 0 1 2
+  let v = supplies[$k]
+  alter vl dc = v
+  tran 1p $&stop 0 $&step
+  let half = v / 2
+  meas tran rin when v(a_p)=$&half rise=2
+  meas tran rout when v(b_p)=$&half rise=2
+  meas tran fin when v(a_p)=$&half fall=2
+  meas tran fout when v(b_p)=$&half fall=2
+  let rise = 1e12 * (rout - rin)
+  let fall = 1e12 * (fout - fin)
+  let delay = (rise + fall) / 2
+  let worst = max(rise, fall)
+  let asym = abs(rise - fall)
+  set delay_$k = "$&delay"
+  set worst_$k = "$&worst"
+  set asym_$k = "$&asym"
+end
+echo "cell_delay_full = $worst_0"
+echo "cell_delay_hi = $delay_0"
+echo "cell_delay_mid = $delay_1"
+echo "cell_delay_lo = $delay_2"
+echo "cell_asym_hi = $asym_0"
+echo "cell_asym_lo = $asym_2"
+.endc
+.end

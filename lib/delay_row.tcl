@@ -1,0 +1,84 @@
+proc dorlay::delay_row {name {given {}}} {
+    set p [params delay_row $given [kitget delay_row] [dict create \
+        cells {21 21 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
+    dict with p {}
+
+    # the leaf cells at their kit sizes
+    set cellsize [delay_cell delay_cell]
+    set buffersize [tap_buffer tap_buffer]
+    set pitch [dict get $cellsize width]
+    set half [dict get $buffersize width]
+    if {abs(2 * $half - $pitch) > 1e-9} {
+        error "delay_row: two tap buffers ($half um each) must fill the cell pitch of $pitch um"
+    }
+
+    new_cell $name
+    set height [frame height]
+    set rail [frame rail]
+    set m1 [layer m1]
+    set m2 [layer m2]
+    set m3 [layer m3]
+
+    # level converter, leading dummy, input cell, taps 0 to 16, end dummy
+    for {set k 0} {$k < $cells} {incr k} {
+        place delay_cell [expr {$k * $pitch}] 0
+    }
+
+    # a tap buffer and a detector buffer under every cell but the converter
+    set h [expr {[frame track_h] / 2.0}]
+    set end [expr {$half - [frame column] / 2.0 - [frame gate_tap] + [lindex [rule via1_pad] 0] / 2.0}]
+    for {set k 1} {$k < $cells} {incr k} {
+        set x [expr {$k * $pitch}]
+        place tap_buffer $x 0 1
+        place tap_buffer [expr {$x + $half}] 0 1
+
+        # outputs of the cell down to the buffer inputs
+        foreach {t drop} [list 1 [expr {$pitch - 0.25}] 4 [expr {$pitch - 1.0}]] {
+            set y [track_y $t]
+            via2 [expr {$x + $drop}] $y
+            via2 [expr {$x + $drop}] [expr {-$y}]
+            set w [expr {[lindex [rule via2_m3] 0] / 2.0}]
+            rect $m3 [expr {$x + $drop - $w}] [expr {-$y}] [expr {$x + $drop + $w}] $y
+            rect $m2 [expr {$x + $half - $end}] [expr {-$y - $h}] [expr {$x + $half + $end}] [expr {-$y + $h}]
+        }
+    }
+    set width [expr {$cells * $pitch}]
+
+    # rails: vss joined across, both vddl rails strapped at the ends
+    set ring_x [expr {$guard_space + 0.2}]
+    rect $m1 [expr {-$ring_x}] [expr {-$rail}] [expr {$width + $ring_x}] $rail
+    rect $m1 -0.8 [expr {-$height}] $pitch [expr {-$height + $rail}]
+    rect $m1 -0.8 [expr {$height - $rail}] 0 $height
+    rect $m1 $width [expr {-$height}] [expr {$width + 0.8}] [expr {-$height + $rail}]
+    rect $m1 $width [expr {$height - $rail}] [expr {$width + 0.8}] $height
+    foreach x [list -0.5 [expr {$width + 0.5}]] {
+        set y [expr {$height - $rail / 2}]
+        via1 $x $y
+        via1 $x [expr {-$y}]
+        rect $m2 [expr {$x - 0.16}] [expr {-$y}] [expr {$x + 0.16}] $y
+    }
+    set box [ptap_ring [expr {-$ring_x}] [expr {-$height - $guard_space}] \
+        [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width]
+
+    # pins
+    foreach {pin t} {ref_p 1 ref_n 4} {
+        set y [track_y $t]
+        pin $pin $m2 0 [expr {$y - $h}] 0.3 [expr {$y + $h}]
+    }
+    for {set tap 0} {$tap <= 16} {incr tap} {
+        set x [expr {($tap + 3) * $pitch}]
+        set outputs [list b$tap $x]
+        if {$tap % 8 == 0} {
+            lappend outputs d$tap [expr {$x + $half}]
+        }
+        foreach {pin x} $outputs {
+            foreach {side t} {p 2 n 3} {
+                set y [expr {-[track_y $t]}]
+                pin ${pin}_$side $m2 [expr {$x + $end - 0.3}] [expr {$y - $h}] [expr {$x + $end}] [expr {$y + $h}]
+            }
+        }
+    }
+    pin vddl $m1 -0.8 [expr {$height - $rail}] 0 $height
+    pin vss $m1 [expr {-$ring_x}] [expr {-$rail}] 0 $rail
+    return $p
+}
