@@ -2,6 +2,8 @@ delay_cell: cell delay loaded as in the row, at three supply values
 .param rinterp=20k csharp=2f
 .csparam vdd={vdd}
 .csparam tref={tref}
+.param stepdiv=400
+.csparam stepdiv={stepdiv}
 
 vl vddl 0 {vdd-0.01}
 vs vss 0 0
@@ -40,7 +42,7 @@ xlcn tc_n vss interp_load
 
 .control
 let stop = 2.5 * tref
-let step = tref / 400
+let step = tref / stepdiv
 let supplies = vector(3)
 let supplies[0] = vdd - 0.01
 let supplies[1] = 0.8 * vdd

@@ -9,8 +9,8 @@ proc dorlay::delay_cell {name {given {}}} {
         lln [list $lmin 2.0] llp [list $lmin 2.0] \
         width {5.8 20.0}]]
     dict with p {}
-    if {$wn > [frame ndiff_top_max] - [frame ndiff_bottom] + 1e-6 || $wln > $wn} {
-        error "delay_cell: parameter 'wn' = $wn or 'wln' = $wln does not fit the nmos row (wln <= wn <= [expr {[frame ndiff_top_max] - [frame ndiff_bottom]}])"
+    if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6 || $wln > $wn} {
+        error "delay_cell: parameter 'wn' = $wn or 'wln' = $wln does not fit the nmos row (wln <= wn <= [expr {[frame ndiff_top] - [frame ndiff_bottom_min]}])"
     }
     if {$wp > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6 || $wlp > $wp} {
         error "delay_cell: parameter 'wp' = $wp or 'wlp' = $wlp does not fit the pmos row (wlp <= wp <= [expr {[frame pdiff_top_max] - [frame pdiff_bottom]}])"
@@ -28,7 +28,9 @@ proc dorlay::delay_cell {name {given {}}} {
     inverter $d $wln $lln $wlp $llp
     rails $width
 
-    # tracks: 1 in_p then out_p, 2 out_p inside, 3 out_n inside, 4 in_n then out_n
+    # tracks: 1 in_p then out_n, 2 out_p inside, 3 out_n inside, 4 in_n then out_p.
+    # The outputs leave on the other side from their inputs, so abutted cells twist
+    # the rails at every boundary and any p to n asymmetry of the drawing cancels in pairs.
     set pad [expr {[lindex [rule via1_pad] 0] / 2.0}]
     set in_p [gate_tap $a 1]
     set in_n [gate_tap $b 4]
@@ -41,7 +43,7 @@ proc dorlay::delay_cell {name {given {}}} {
 
     set jog_n [expr {4 * $pitch + 0.1}]
     set jog_p [expr {$jog_n + 0.55}]
-    foreach {x from to} [list $jog_n 3 4 $jog_p 1 2] {
+    foreach {x from to} [list $jog_n 1 3 $jog_p 2 4] {
         via1 $x [track_y $from]
         via1 $x [track_y $to]
         rect [layer m1] [expr {$x - $pad}] [track_y $from] [expr {$x + $pad}] [track_y $to]
@@ -51,12 +53,12 @@ proc dorlay::delay_cell {name {given {}}} {
     track 4 0 [expr {$in_n + $pad}]
     track 3 [expr {$na - $pad}] [expr {$jog_n + $pad}]
     track 2 [expr {$pb - $pad}] [expr {$jog_p + $pad}]
-    track 4 [expr {$jog_n - $pad}] $width
-    track 1 [expr {$jog_p - $pad}] $width
+    track 1 [expr {$jog_n - $pad}] $width
+    track 4 [expr {$jog_p - $pad}] $width
 
     # pins
     set h [expr {[frame track_h] / 2.0}]
-    foreach {pin t x1 x2} [list in_p 1 0 0.3 in_n 4 0 0.3 out_p 1 [expr {$width - 0.3}] $width out_n 4 [expr {$width - 0.3}] $width] {
+    foreach {pin t x1 x2} [list in_p 1 0 0.3 in_n 4 0 0.3 out_n 1 [expr {$width - 0.3}] $width out_p 4 [expr {$width - 0.3}] $width] {
         set y [track_y $t]
         pin $pin [layer m2] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     }

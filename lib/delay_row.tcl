@@ -33,7 +33,7 @@ proc dorlay::delay_row {name {given {}}} {
         place tap_buffer [expr {$x + $half}] 0 1
 
         # outputs of the cell down to the buffer inputs
-        foreach {t drop} [list 1 [expr {$pitch - 0.25}] 4 [expr {$pitch - 1.0}]] {
+        foreach {t drop} [list 1 [expr {$pitch - 1.0}] 4 [expr {$pitch - 0.25}]] {
             set y [track_y $t]
             via2 [expr {$x + $drop}] $y
             via2 [expr {$x + $drop}] [expr {-$y}]
@@ -71,8 +71,10 @@ proc dorlay::delay_row {name {given {}}} {
         if {$tap % 8 == 0} {
             lappend outputs d$tap [expr {$x + $half}]
         }
+        # the rails twist at every cell, so the rising side alternates between tracks 2 and 3
+        set twist [expr {($tap + 3) % 2 ? {p 2 n 3} : {p 3 n 2}}]
         foreach {pin x} $outputs {
-            foreach {side t} {p 2 n 3} {
+            foreach {side t} $twist {
                 set y [expr {-[track_y $t]}]
                 pin ${pin}_$side $m2 [expr {$x + $end - 0.3}] [expr {$y - $h}] [expr {$x + $end}] [expr {$y + $h}]
             }

@@ -188,13 +188,14 @@ proc dorlay::fet_cell {type w l} {
     return $info
 }
 
-# place a device with its gate centred on x and its diffusion starting at y
+# place a device with its gate centred on x and its diffusion edge on y, the
+# lower edge for a pmos and the upper edge for an nmos, so the gates face the tracks
 proc dorlay::place_fet {type w l x y} {
     set info [fet_cell $type $w $l]
     lassign [dict get $info gate] gx1 gy1 gx2 gy2
     lassign [dict get $info diff] dx1 dy1 dx2 dy2
     set ox [expr {$x - ($gx1 + $gx2) / 2.0}]
-    set oy [expr {$y - $dy1}]
+    set oy [expr {$type eq "nfet" ? $y - $dy2 : $y - $dy1}]
     box values [u $ox] [u $oy] [u $ox] [u $oy]
     getcell [dict get $info name] child 0 0
     set placed [dict create]
@@ -207,7 +208,7 @@ proc dorlay::place_fet {type w l x y} {
 
 # an inverter column: nmos below, pmos above, gate joined in li, drains in metal1
 proc dorlay::inverter {x wn ln wp lp} {
-    set n [place_fet nfet $wn $ln $x [frame ndiff_bottom]]
+    set n [place_fet nfet $wn $ln $x [frame ndiff_top]]
     set p [place_fet pfet $wp $lp $x [frame pdiff_bottom]]
     set rail [frame rail]
     set height [frame height]

@@ -7,7 +7,7 @@ proc dorlay::tap_buffer {name {given {}}} {
         ln [list $lmin 1.0] lp [list $lmin 1.0] \
         width {2.9 20.0}]]
     dict with p {}
-    if {$wn > [frame ndiff_top_max] - [frame ndiff_bottom] + 1e-6} {
+    if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6} {
         error "tap_buffer: parameter 'wn' = $wn does not fit the nmos row"
     }
     if {$wp > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6} {

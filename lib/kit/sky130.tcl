@@ -10,7 +10,7 @@ namespace eval dorlay {
         pfet_model sky130_fd_pr__pfet_01v8 \
         lmin 0.15 \
         wmin 0.42 \
-        wmax 5.0 \
+        wmax 6.0 \
     ]
 
     # layer names
@@ -46,22 +46,22 @@ namespace eval dorlay {
     # cell frame in um: rail height, track rows and device rows; tracks 1 and 2 carry
     # the p side, 3 and 4 the n side, and the gap between 2 and 3 keeps the outputs apart
     dict set kit frame {
-        height 11.0
+        height 14.0
         rail 0.48
-        track {3.55 4.01 5.01 5.47}
+        track {4.55 5.01 6.01 6.47}
         track_h 0.32
-        ndiff_bottom 0.88
-        pdiff_bottom 6.20
-        pdiff_top_max 10.2
-        ndiff_top_max 2.88
-        well_bottom 4.50
+        ndiff_bottom_min 0.88
+        ndiff_top 3.88
+        pdiff_bottom 7.20
+        pdiff_top_max 13.2
+        well_bottom 5.50
         column 1.2
         gate_tap -0.305
         drain_tap 0.22
     }
 
     # default sizes in um
-    dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.42 wlp 0.84 lln 0.15 llp 0.15 width 6.0}
+    dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 width 6.0}
     dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 width 3.0}
     dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
 }

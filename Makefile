@@ -1,0 +1,50 @@
+KITS := sky130 sg13g2
+CELLS_sky130 := delay_cell tap_buffer delay_row
+CELLS_sg13g2 :=
+
+MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LAYERS_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+LIBRARY := lib/dorlay.tcl lib/build.tcl $(filter-out lib/dorlay.tcl lib/build.tcl,$(wildcard lib/*.tcl))
+JOBS ?= $(shell nproc)
+
+GDS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
+PNG := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/png/$(cell).png))
+
+.PHONY: all layouts pictures check test signoff clean $(foreach kit,$(KITS),$(addprefix $(kit)-,$(CELLS_$(kit))))
+
+all: layouts pictures
+
+layouts: $(GDS)
+
+pictures: $(PNG)
+
+# one rule a kit and cell, so a fault's build remakes only its own layout
+define cell_rules
+build/$(1)/gds/$(2).gds: $(LIBRARY) lib/kit/$(1).tcl
+	@mkdir -p $$(@D)
+	DORLAY_KIT=$(1) DORLAY_CELL=$(2) DORLAY_GDS=$$@ magic -dnull -noconsole -rcfile $(MAGICRC_$(1)) lib/build.tcl </dev/null >build/$(1)/$(2).magic.log 2>&1 || { tail -n 20 build/$(1)/$(2).magic.log; exit 1; }
+	@test -s $$@
+
+build/$(1)/png/$(2).png: build/$(1)/gds/$(2).gds doc/render.py
+	@mkdir -p $$(@D)
+	klayout -zz -r doc/render.py -rd gds=$$< -rd png=$$@ -rd layers=$(LAYERS_$(1))
+
+$(1)-$(2): build/$(1)/gds/$(2).gds
+endef
+$(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(eval $(call cell_rules,$(kit),$(cell)))))
+
+check: test signoff
+
+test:
+	tclsh tests/tcl/all.tcl
+
+signoff: layouts
+	status=0; \
+	for kit in $(KITS); do signoff run -j $(JOBS) signoff/dorlay_$$kit.toml || status=1; done; \
+	exit $$status
+
+clean:
+	rm -rf build

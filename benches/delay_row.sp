@@ -1,0 +1,136 @@
+delay_row: tap spacing and duty error with vddl trimmed until t16 - t0 = T/2
+.param rinterp=20k csharp=2f
+.csparam vdd={vdd}
+.csparam tref={tref}
+.param stepdiv=400
+.csparam stepdiv={stepdiv}
+
+vl vddl 0 {0.7*vdd}
+vs vss 0 0
+vp ref_p 0 pulse(0 {vdd} {tref/4} 50p 50p {tref/2-50p} {tref})
+vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
+
+xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
++ b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
++ b15_p b15_n b16_p b16_n d0_p d0_n d8_p d8_n d16_p d16_n vddl vss delay_row
+
+* every tap buffer drives four interpolator resistors into sharpener inputs
+.subckt interp_load tap vss
+r1 tap even {rinterp}
+r2 tap even {rinterp}
+r3 tap odd1 {rinterp}
+r4 tap odd2 {rinterp}
+ce even vss {csharp}
+c1 odd1 vss {csharp}
+c2 odd2 vss {csharp}
+.ends
+xl0p b0_p vss interp_load
+xl0n b0_n vss interp_load
+xl1p b1_p vss interp_load
+xl1n b1_n vss interp_load
+xl2p b2_p vss interp_load
+xl2n b2_n vss interp_load
+xl3p b3_p vss interp_load
+xl3n b3_n vss interp_load
+xl4p b4_p vss interp_load
+xl4n b4_n vss interp_load
+xl5p b5_p vss interp_load
+xl5n b5_n vss interp_load
+xl6p b6_p vss interp_load
+xl6n b6_n vss interp_load
+xl7p b7_p vss interp_load
+xl7n b7_n vss interp_load
+xl8p b8_p vss interp_load
+xl8n b8_n vss interp_load
+xl9p b9_p vss interp_load
+xl9n b9_n vss interp_load
+xl10p b10_p vss interp_load
+xl10n b10_n vss interp_load
+xl11p b11_p vss interp_load
+xl11n b11_n vss interp_load
+xl12p b12_p vss interp_load
+xl12n b12_n vss interp_load
+xl13p b13_p vss interp_load
+xl13n b13_n vss interp_load
+xl14p b14_p vss interp_load
+xl14n b14_n vss interp_load
+xl15p b15_p vss interp_load
+xl15n b15_n vss interp_load
+xl16p b16_p vss interp_load
+xl16n b16_n vss interp_load
+cd0p d0_p vss {csharp}
+cd0n d0_n vss {csharp}
+cd8p d8_p vss {csharp}
+cd8n d8_n vss {csharp}
+cd16p d16_p vss {csharp}
+cd16n d16_n vss {csharp}
+
+.control
+let stop = 3.5 * tref
+let step = tref / stepdiv
+let target = tref / 2
+let lsb = tref / 64
+let vmin = 0.4 * vdd
+let vmax = vdd
+let v = 0.8 * vdd
+let v_old = 0
+let d = 0
+let d_old = 0
+let iteration = 0
+let done = 0
+
+* secant search on vddl, started from two points
+while done = 0
+  alter vl dc = v
+  tran 1p $&stop 0 $&step
+  let half = v / 2
+  meas tran first when v(b0_p)=$&half rise=3
+  meas tran last when v(b16_p)=$&half rise=1 td=$&first
+  let d = last - first
+  echo "trim: vddl = $&v row delay = $&d"
+  if abs(d - target) < 0.02 * lsb
+    let done = 1
+  else
+    let iteration = iteration + 1
+    if iteration > 12
+      let done = 2
+    else
+      if iteration = 1
+        let v_next = 0.7 * vdd
+      else
+        let v_next = v - (d - target) * (v - v_old) / (d - d_old)
+      end
+      let v_old = v
+      let d_old = d
+      let v = max(vmin, min(vmax, v_next))
+    end
+  end
+end
+
+if done = 1
+  let power = -1e3 * v * mean(i(vl))
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    meas tran r{$k} when v(b{$k}_p)=$&half rise=3
+    meas tran f{$k} when v(b{$k}_p)=$&half fall=3
+  end
+  let spacing = (r16 - r0) / 16
+  let worst = 0
+  set previous = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let error = abs(r{$k} - r{$previous} - spacing) / lsb
+    let worst = max(worst, error)
+    set previous = $k
+  end
+  let duty = abs((r16 - r0) - (f16 - f0)) / lsb
+  let vddl_lock = v
+  let first_ps = 1e12 * (r1 - r0)
+  echo "row_tap_error = $&worst"
+  echo "row_duty_error = $&duty"
+  echo "row_vddl = $&vddl_lock"
+  echo "row_first_spacing = $&first_ps"
+  echo "row_power_mw = $&power"
+else
+  echo "trim: the search did not reach T/2 within 0.02 LSB"
+end
+.endc
+.end
