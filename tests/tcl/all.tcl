@@ -1,12 +1,15 @@
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set passed 0
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::failed [expr {$::failed + $numTests(Failed)}]
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
 }
 runAllTests
-if {$failed > 0} {
+puts "$passed passed, $failed failed"
+if {$failed > 0 || $passed == 0} {
     exit 1
 }
