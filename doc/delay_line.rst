@@ -158,7 +158,7 @@ Faults
      - Caught by
    * - delay_cell_missized
      - tapped cell t8 drawn and netlisted 1.5 times wider
-     - row_tap_error (0.244 LSB at tt in `signoff sim` of the delay_row bench on a patched copy)
+     - row_tap_error (0.244 LSB at tt in ``signoff sim`` of the delay_row bench on a patched copy)
    * - delay_cell_missized_layout
      - the same in the layout only
      - lvs

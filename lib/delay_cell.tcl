@@ -7,6 +7,7 @@ proc dorlay::delay_cell {name {given {}}} {
         ln [list $lmin 1.0] lp [list $lmin 1.0] \
         wln [list $wmin $wmax] wlp [list $wmin $wmax] \
         lln [list $lmin 2.0] llp [list $lmin 2.0] \
+        nf [list 1 [kitget fingers_max] int] nfl [list 1 [kitget fingers_max] int] \
         width {5.8 20.0}]]
     dict with p {}
     if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6 || $wln > $wn} {
@@ -22,32 +23,29 @@ proc dorlay::delay_cell {name {given {}}} {
     lassign $columns a b c d
 
     # switching pair, then the latch
-    inverter $a $wn $ln $wp $lp
-    inverter $b $wn $ln $wp $lp
-    inverter $c $wln $lln $wlp $llp
-    inverter $d $wln $lln $wlp $llp
+    set drain_a [inverter $a $wn $ln $wp $lp $nf]
+    set drain_b [inverter $b $wn $ln $wp $lp $nf]
+    set drain_c [inverter $c $wln $lln $wlp $llp $nfl]
+    set drain_d [inverter $d $wln $lln $wlp $llp $nfl]
     rails $width
 
     # tracks: 1 in_p then out_n, 2 out_p inside, 3 out_n inside, 4 in_n then out_p.
     # The outputs leave on the other side from their inputs, so abutted cells twist
     # the rails at every boundary and any p to n asymmetry of the drawing cancels in pairs.
-    set pad [expr {[lindex [rule via1_pad] 0] / 2.0}]
+    set pad [expr {[route track_end] / 2.0}]
     set in_p [gate_tap $a 1]
     set in_n [gate_tap $b 4]
-    set na [drain_tap $a 3]
-    set nd [drain_tap $d 3]
+    set na [drain_tap $drain_a 3]
+    set nd [drain_tap $drain_d 3]
     set nc [gate_tap $c 3]
-    set pb [drain_tap $b 2]
-    set pc [drain_tap $c 2]
+    set pb [drain_tap $drain_b 2]
+    set pc [drain_tap $drain_c 2]
     set pd [gate_tap $d 2]
 
-    set jog_n [expr {4 * $pitch + 0.1}]
-    set jog_p [expr {$jog_n + 0.55}]
-    foreach {x from to} [list $jog_n 1 3 $jog_p 2 4] {
-        via1 $x [track_y $from]
-        via1 $x [track_y $to]
-        rect [layer m1] [expr {$x - $pad}] [track_y $from] [expr {$x + $pad}] [track_y $to]
-    }
+    set jog_n [expr {4 * $pitch + [route jog_first]}]
+    set jog_p [expr {$jog_n + [route jog_pitch]}]
+    jog $jog_n 1 3
+    jog $jog_p 2 4
 
     track 1 0 [expr {$in_p + $pad}]
     track 4 0 [expr {$in_n + $pad}]
@@ -60,7 +58,7 @@ proc dorlay::delay_cell {name {given {}}} {
     set h [expr {[frame track_h] / 2.0}]
     foreach {pin t x1 x2} [list in_p 1 0 0.3 in_n 4 0 0.3 out_n 1 [expr {$width - 0.3}] $width out_p 4 [expr {$width - 0.3}] $width] {
         set y [track_y $t]
-        pin $pin [layer m2] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+        pin $pin [route track] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     }
     rail_pins $width
     return $p

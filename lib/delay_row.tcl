@@ -16,8 +16,7 @@ proc dorlay::delay_row {name {given {}}} {
     set height [frame height]
     set rail [frame rail]
     set m1 [layer m1]
-    set m2 [layer m2]
-    set m3 [layer m3]
+    set track [route track]
 
     # level converter, leading dummy, input cell, taps 0 to 16, end dummy
     for {set k 0} {$k < $cells} {incr k} {
@@ -26,20 +25,17 @@ proc dorlay::delay_row {name {given {}}} {
 
     # a tap buffer and a detector buffer under every cell but the converter
     set h [expr {[frame track_h] / 2.0}]
-    set end [expr {$half - [frame column] / 2.0 - [frame gate_tap] + [lindex [rule via1_pad] 0] / 2.0}]
+    set end [expr {$half - [frame column] / 2.0 - [route gate_tap] + [route track_end] / 2.0}]
     for {set k 1} {$k < $cells} {incr k} {
         set x [expr {$k * $pitch}]
         place tap_buffer $x 0 1
         place tap_buffer [expr {$x + $half}] 0 1
 
         # outputs of the cell down to the buffer inputs
-        foreach {t drop} [list 1 [expr {$pitch - 1.0}] 4 [expr {$pitch - 0.25}]] {
+        foreach {t offset} [list 1 [route drop_n] 4 [route drop_p]] {
             set y [track_y $t]
-            via2 [expr {$x + $drop}] $y
-            via2 [expr {$x + $drop}] [expr {-$y}]
-            set w [expr {[lindex [rule via2_m3] 0] / 2.0}]
-            rect $m3 [expr {$x + $drop - $w}] [expr {-$y}] [expr {$x + $drop + $w}] $y
-            rect $m2 [expr {$x + $half - $end}] [expr {-$y - $h}] [expr {$x + $half + $end}] [expr {-$y + $h}]
+            drop [expr {$x + $pitch - $offset}] $t
+            rect $track [expr {$x + $half - $end}] [expr {-$y - $h}] [expr {$x + $half + $end}] [expr {-$y + $h}]
         }
     }
     set width [expr {$cells * $pitch}]
@@ -51,11 +47,13 @@ proc dorlay::delay_row {name {given {}}} {
     rect $m1 -0.8 [expr {$height - $rail}] 0 $height
     rect $m1 $width [expr {-$height}] [expr {$width + 0.8}] [expr {-$height + $rail}]
     rect $m1 $width [expr {$height - $rail}] [expr {$width + 0.8}] $height
+    set strap [route strap]
+    set w [expr {[route strap_w] / 2.0}]
     foreach x [list -0.5 [expr {$width + 0.5}]] {
         set y [expr {$height - $rail / 2}]
-        via1 $x $y
-        via1 $x [expr {-$y}]
-        rect $m2 [expr {$x - 0.16}] [expr {-$y}] [expr {$x + 0.16}] $y
+        contacts [route strap_via] $x $y
+        contacts [route strap_via] $x [expr {-$y}]
+        rect $strap [expr {$x - $w}] [expr {-$y}] [expr {$x + $w}] $y
     }
     set box [ptap_ring [expr {-$ring_x}] [expr {-$height - $guard_space}] \
         [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width]
@@ -63,7 +61,7 @@ proc dorlay::delay_row {name {given {}}} {
     # pins
     foreach {pin t} {ref_p 1 ref_n 4} {
         set y [track_y $t]
-        pin $pin $m2 0 [expr {$y - $h}] 0.3 [expr {$y + $h}]
+        pin $pin $track 0 [expr {$y - $h}] 0.3 [expr {$y + $h}]
     }
     for {set tap 0} {$tap <= 16} {incr tap} {
         set x [expr {($tap + 3) * $pitch}]
@@ -76,7 +74,7 @@ proc dorlay::delay_row {name {given {}}} {
         foreach {pin x} $outputs {
             foreach {side t} $twist {
                 set y [expr {-[track_y $t]}]
-                pin ${pin}_$side $m2 [expr {$x + $end - 0.3}] [expr {$y - $h}] [expr {$x + $end}] [expr {$y + $h}]
+                pin ${pin}_$side $track [expr {$x + $end - 0.3}] [expr {$y - $h}] [expr {$x + $end}] [expr {$y + $h}]
             }
         }
     }

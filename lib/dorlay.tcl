@@ -82,32 +82,51 @@ proc dorlay::pad {layer x y size} {
     rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
 }
 
-proc dorlay::mcon {x y} {
-    square [layer li] $x $y [rule licon]
-    square [layer licon] $x $y [rule mcon]
-    pad [layer m1] $x $y [rule mcon_pad]
+# a contact with its pads, from the kit's stack table
+proc dorlay::contact {name x y} {
+    set stack [kitget contact $name]
+    dict with stack {
+        pad $lower $x $y $lower_pad
+        pad $upper $x $y $upper_pad
+        square $cut $x $y $size
+    }
 }
 
-proc dorlay::via1 {x y} {
-    pad [layer m1] $x $y [rule via1_pad]
-    pad [layer m2] $x $y [rule via1_pad]
-    square [layer via1] $x $y [rule via1]
+proc dorlay::contacts {names x y} {
+    foreach name $names {
+        contact $name $x $y
+    }
 }
 
-proc dorlay::via2 {x y} {
-    pad [layer m2] $x $y [rule via2_m2]
-    pad [layer m3] $x $y [rule via2_m3]
-    square [layer via2] $x $y [rule via2]
+proc dorlay::route {name} {
+    return [kitget route $name]
 }
 
 proc dorlay::track {name x1 x2} {
-    set y [lindex [frame track] [expr {$name - 1}]]
+    set y [track_y $name]
     set h [expr {[frame track_h] / 2.0}]
-    rect [layer m2] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    rect [route track] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
 proc dorlay::track_y {name} {
     return [lindex [frame track] [expr {$name - 1}]]
+}
+
+# vertical link between two tracks at x
+proc dorlay::jog {x from to} {
+    set w [expr {[route jog_w] / 2.0}]
+    contacts [route jog_via] $x [track_y $from]
+    contacts [route jog_via] $x [track_y $to]
+    rect [route jog] [expr {$x - $w}] [track_y $from] [expr {$x + $w}] [track_y $to]
+}
+
+# vertical link from a track of one row to the same track of the mirrored row below
+proc dorlay::drop {x t} {
+    set y [track_y $t]
+    set w [expr {[route drop_w] / 2.0}]
+    contacts [route drop_via] $x $y
+    contacts [route drop_via] $x [expr {-$y}]
+    rect [route drop] [expr {$x - $w}] [expr {-$y}] [expr {$x + $w}] $y
 }
 
 proc dorlay::pin {name layer x1 y1 x2 y2} {
@@ -148,20 +167,25 @@ proc dorlay::bounds {rects} {
     return $box
 }
 
+proc dorlay::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
 proc dorlay::to_um {values} {
     set scale [kitget units_per_um]
     return [lmap v $values {expr {double($v) / $scale}}]
 }
 
 # generated device cell for one size, with its terminals in um about its origin
-proc dorlay::fet_cell {type w l} {
+proc dorlay::fet_cell {type w l fingers} {
     variable fets
-    set key [list $type $w $l]
+    set key [list $type $w $l $fingers]
     if {[dict exists $fets $key]} {
         return [dict get $fets $key]
     }
     lassign [kitget $type] generator options
-    set name [magic::gencell_makecell $generator {*}$options w $w l $l nf 1 m 1]
+    set name [magic::gencell_makecell $generator {*}$options w $w l $l nf $fingers m 1]
     writeall force $name
     set layers [read_mag $name.mag]
     set diffrects {}
@@ -171,27 +195,32 @@ proc dorlay::fet_cell {type w l} {
         }
     }
     set contact [layer [string index $type 0]dc]
-    if {![dict exists $layers $contact] || [llength [dict get $layers $contact]] != 2} {
-        error "$name: expected two diffusion contact columns on '$contact'"
+    if {![dict exists $layers $contact] || [llength [dict get $layers $contact]] != $fingers + 1} {
+        error "$name: expected [expr {$fingers + 1}] diffusion contact columns on '$contact'"
     }
-    set columns [lsort -integer -index 0 [dict get $layers $contact]]
+    set columns [lmap column [lsort -integer -index 0 [dict get $layers $contact]] {to_um $column}]
+    if {![dict exists $layers [layer gatec]]} {
+        error "$name: no gate contact on '[layer gatec]'"
+    }
     set gates [dict get $layers [layer gatec]]
-    if {[llength $gates] != 1} {
-        error "$name: expected one gate contact"
+    if {[llength $gates] != $fingers} {
+        error "$name: expected $fingers gate contacts"
     }
+
+    # the drain is the second column, shared between two fingers
     set info [dict create name $name \
         diff [to_um [bounds $diffrects]] \
-        left [to_um [lindex $columns 0]] \
-        right [to_um [lindex $columns 1]] \
-        gate [to_um [lindex $gates 0]]]
+        drain [lindex $columns 1] \
+        sources [lreplace $columns 1 1] \
+        gate [to_um [bounds $gates]]]
     dict set fets $key $info
     return $info
 }
 
 # place a device with its gate centred on x and its diffusion edge on y, the
 # lower edge for a pmos and the upper edge for an nmos, so the gates face the tracks
-proc dorlay::place_fet {type w l x y} {
-    set info [fet_cell $type $w $l]
+proc dorlay::place_fet {type w l fingers x y} {
+    set info [fet_cell $type $w $l $fingers]
     lassign [dict get $info gate] gx1 gy1 gx2 gy2
     lassign [dict get $info diff] dx1 dy1 dx2 dy2
     set ox [expr {$x - ($gx1 + $gx2) / 2.0}]
@@ -199,55 +228,60 @@ proc dorlay::place_fet {type w l x y} {
     box values [u $ox] [u $oy] [u $ox] [u $oy]
     getcell [dict get $info name] child 0 0
     set placed [dict create]
-    foreach part {diff left right gate} {
-        lassign [dict get $info $part] x1 y1 x2 y2
-        dict set placed $part [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
+    foreach part {diff drain gate} {
+        dict set placed $part [shift [dict get $info $part] $ox $oy]
     }
+    dict set placed sources [lmap column [dict get $info sources] {shift $column $ox $oy}]
     return $placed
 }
 
-# an inverter column: nmos below, pmos above, gate joined in li, drains in metal1
-proc dorlay::inverter {x wn ln wp lp} {
-    set n [place_fet nfet $wn $ln $x [frame ndiff_top]]
-    set p [place_fet pfet $wp $lp $x [frame pdiff_bottom]]
+# an inverter column: nmos below, pmos above, gates and drains joined across the tracks
+proc dorlay::inverter {x wn ln wp lp {fingers 1}} {
+    set n [place_fet nfet $wn $ln $fingers $x [frame ndiff_top]]
+    set p [place_fet pfet $wp $lp $fingers $x [frame pdiff_bottom]]
     set rail [frame rail]
     set height [frame height]
     set m1 [layer m1]
+    set grow [route column_over]
 
     # sources to the rails
-    lassign [dict get $n left] x1 y1 x2 y2
-    rect $m1 [expr {$x1 - 0.03}] [expr {$rail / 2}] [expr {$x2 + 0.03}] [expr {$y2}]
-    lassign [dict get $p left] x1 y1 x2 y2
-    rect $m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] [expr {$height - $rail / 2}]
+    foreach column [dict get $n sources] {
+        lassign $column x1 y1 x2 y2
+        rect $m1 [expr {$x1 - $grow}] [expr {$rail / 2}] [expr {$x2 + $grow}] $y2
+    }
+    foreach column [dict get $p sources] {
+        lassign $column x1 y1 x2 y2
+        rect $m1 [expr {$x1 - $grow}] $y1 [expr {$x2 + $grow}] [expr {$height - $rail / 2}]
+    }
 
     # drains
-    lassign [dict get $n right] x1 ny1 x2 ny2
-    lassign [dict get $p right] px1 py1 px2 py2
-    rect $m1 [expr {$x1 - 0.03}] $ny1 [expr {$x2 + 0.03}] $py2
+    lassign [dict get $n drain] x1 ny1 x2 ny2
+    lassign [dict get $p drain] px1 py1 px2 py2
+    set half [expr {[route drain_w] / 2.0}]
+    set xd [expr {($x1 + $x2) / 2.0}]
+    rect [route drain] [expr {$xd - $half}] $ny1 [expr {$xd + $half}] $py2
 
     # gates
     lassign [dict get $n gate] x1 ny1 x2 ny2
     lassign [dict get $p gate] x1 py1 x2 py2
-    set half [expr {[rule li_w] / 2.0}]
-    rect [layer li] [expr {$x - $half}] $ny1 [expr {$x + $half}] $py2
-    return [list $n $p]
+    set half [expr {[route gate_w] / 2.0}]
+    rect [route gate] [expr {$x - $half}] $ny1 [expr {$x + $half}] $py2
+    return $xd
 }
 
-# the gate of column x reaches track t through li, mcon and via1
+# the gate of column x reaches track t beside the column
 proc dorlay::gate_tap {x t} {
     set y [track_y $t]
-    set tap [expr {$x + [frame gate_tap]}]
-    set half [expr {[rule li_w] / 2.0}]
-    rect [layer li] [expr {$tap - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    mcon $tap $y
-    via1 $tap $y
+    set tap [expr {$x + [route gate_tap]}]
+    set half [expr {[route gate_w] / 2.0}]
+    rect [route gate] [expr {$tap - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    contacts [route gate_via] $tap $y
     return $tap
 }
 
 proc dorlay::drain_tap {x t} {
-    set tap [expr {$x + [frame drain_tap]}]
-    via1 $tap [track_y $t]
-    return $tap
+    contacts [route drain_via] $x [track_y $t]
+    return $x
 }
 
 # substrate and well ties along the rails of a cell of width w
@@ -255,22 +289,26 @@ proc dorlay::rails {width} {
     set rail [frame rail]
     set height [frame height]
     set tap [rule tap_w]
-    set pitch [rule licon_pitch]
+    set pitch [rule tap_pitch]
     set count [expr {int(round($width / $pitch))}]
-    set half [expr {[rule li_w] / 2.0}]
-
     set yb [expr {$rail / 2}]
     set yt [expr {$height - $rail / 2}]
     rect [layer ptap] 0 0 $width [expr {$yb + $tap / 2}]
     rect [layer ntap] 0 [expr {$yt - $tap / 2}] $width $height
-    rect [layer li] 0 [expr {$yb - $half}] $width [expr {$yb + $half}]
-    rect [layer li] 0 [expr {$yt - $half}] $width [expr {$yt + $half}]
+    set strip [rule tap_strip]
+    if {$strip ne ""} {
+        lassign $strip layer w
+        rect $layer 0 [expr {$yb - $w / 2}] $width [expr {$yb + $w / 2}]
+        rect $layer 0 [expr {$yt - $w / 2}] $width [expr {$yt + $w / 2}]
+    }
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i + 0.5) * $width / $count}]
-        square [layer ptapc] $x $yb [rule licon]
-        square [layer ntapc] $x $yt [rule licon]
-        square [layer licon] $x $yb [rule mcon]
-        square [layer licon] $x $yt [rule mcon]
+        square [layer ptapc] $x $yb [rule tap_contact]
+        square [layer ntapc] $x $yt [rule tap_contact]
+        foreach name [rule tap_via] {
+            contact $name $x $yb
+            contact $name $x $yt
+        }
     }
     rect [layer m1] 0 0 $width $rail
     rect [layer m1] 0 [expr {$height - $rail}] $width $height
@@ -305,34 +343,39 @@ proc dorlay::write_gds {name file} {
 # closed p+ ring on metal1 around an inner box
 proc dorlay::ptap_ring {x1 y1 x2 y2 width} {
     set tap [rule tap_w]
-    set pitch [rule licon_pitch]
+    set pitch [rule tap_pitch]
     set half [expr {$width / 2.0}]
-    set li [expr {[rule li_w] / 2.0}]
     set xa [expr {$x1 - $half}]
     set xb [expr {$x2 + $half}]
     set ya [expr {$y1 - $half}]
     set yb [expr {$y2 + $half}]
-    foreach {layer w} [list [layer ptap] $tap [layer li] [rule li_w] [layer m1] $width] {
+    set layers [list [layer ptap] $tap [layer m1] $width]
+    set strip [rule tap_strip]
+    if {$strip ne ""} {
+        lappend layers {*}$strip
+    }
+    foreach {layer w} $layers {
         set h [expr {$w / 2.0}]
         rect $layer [expr {$xa - $h}] [expr {$ya - $h}] [expr {$xb + $h}] [expr {$ya + $h}]
         rect $layer [expr {$xa - $h}] [expr {$yb - $h}] [expr {$xb + $h}] [expr {$yb + $h}]
         rect $layer [expr {$xa - $h}] [expr {$ya - $h}] [expr {$xa + $h}] [expr {$yb + $h}]
         rect $layer [expr {$xb - $h}] [expr {$ya - $h}] [expr {$xb + $h}] [expr {$yb + $h}]
     }
+    set points {}
     set nx [expr {int(($xb - $xa) / $pitch)}]
     set ny [expr {int(($yb - $ya) / $pitch)}]
     for {set i 1} {$i < $nx} {incr i} {
         set x [expr {$xa + $i * ($xb - $xa) / $nx}]
-        foreach y [list $ya $yb] {
-            square [layer ptapc] $x $y [rule licon]
-            square [layer licon] $x $y [rule mcon]
-        }
+        lappend points $x $ya $x $yb
     }
     for {set i 1} {$i < $ny} {incr i} {
         set y [expr {$ya + $i * ($yb - $ya) / $ny}]
-        foreach x [list $xa $xb] {
-            square [layer ptapc] $x $y [rule licon]
-            square [layer licon] $x $y [rule mcon]
+        lappend points $xa $y $xb $y
+    }
+    foreach {x y} $points {
+        square [layer ptapc] $x $y [rule tap_contact]
+        foreach name [rule tap_via] {
+            contact $name $x $y
         }
     }
     return [list [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$yb + $half}]]

@@ -5,6 +5,7 @@ proc dorlay::tap_buffer {name {given {}}} {
     set p [params tap_buffer $given [kitget tap_buffer] [dict create \
         wn [list $wmin $wmax] wp [list $wmin $wmax] \
         ln [list $lmin 1.0] lp [list $lmin 1.0] \
+        nf [list 1 [kitget fingers_max] int] \
         width {2.9 20.0}]]
     dict with p {}
     if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6} {
@@ -18,17 +19,17 @@ proc dorlay::tap_buffer {name {given {}}} {
     set pitch [frame column]
     set a [expr {0.5 * $pitch}]
     set b [expr {1.5 * $pitch}]
-    inverter $a $wn $ln $wp $lp
-    inverter $b $wn $ln $wp $lp
+    set drain_a [inverter $a $wn $ln $wp $lp $nf]
+    set drain_b [inverter $b $wn $ln $wp $lp $nf]
     rails $width
 
     # inputs run the whole cell so the row can land on them anywhere; tracks 1 and 2
     # carry the p side, 3 and 4 the n side
-    set pad [expr {[lindex [rule via1_pad] 0] / 2.0}]
+    set pad [expr {[route track_end] / 2.0}]
     set in_p [gate_tap $a 1]
     set in_n [gate_tap $b 4]
-    set out_n [drain_tap $a 3]
-    set out_p [drain_tap $b 2]
+    set out_n [drain_tap $drain_a 3]
+    set out_p [drain_tap $drain_b 2]
     set start [expr {$in_p - $pad}]
     set end [expr {$width - $start}]
     track 1 $start $end
@@ -40,7 +41,7 @@ proc dorlay::tap_buffer {name {given {}}} {
     foreach {pin t x1 x2} [list in_p 1 $start [expr {$start + 0.3}] in_n 4 $start [expr {$start + 0.3}] \
             out_n 3 [expr {$end - 0.3}] $end out_p 2 [expr {$end - 0.3}] $end] {
         set y [track_y $t]
-        pin $pin [layer m2] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+        pin $pin [route track] $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     }
     rail_pins $width
     return $p

@@ -2,15 +2,13 @@ namespace eval dorlay {
     variable kit
     set kit [dict create \
         name sky130 \
-        magicrc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc} \
         units_per_um 200 \
         nfet {sky130::sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 viagate 0 full_metal 1}} \
         pfet {sky130::sky130_fd_pr__pfet_01v8 {guard 0 topc 0 botc 1 viagate 0 full_metal 1}} \
-        nfet_model sky130_fd_pr__nfet_01v8 \
-        pfet_model sky130_fd_pr__pfet_01v8 \
         lmin 0.15 \
         wmin 0.42 \
         wmax 6.0 \
+        fingers_max 1 \
     ]
 
     # layer names
@@ -18,29 +16,37 @@ namespace eval dorlay {
         well nwell
         ntap nsd ntapc nsc
         ptap psd ptapc psc
-        li locali licon mcon
-        m1 metal1 via1 via1
-        m2 metal2 via2 via2
-        m3 metal3
+        m1 metal1
         ndiff {ndiff ndiffc nmos} pdiff {pdiff pdiffc pmos}
         ndc ndiffc pdc pdiffc gatec polycont
     }
 
-    # geometry rules in um, for the painted wiring only
+    # contacts with their pads, in um
+    dict set kit contact {
+        mcon {cut mcon size 0.17 lower locali lower_pad {0.17 0.17} upper metal1 upper_pad {0.32 0.32}}
+        via1 {cut via1 size 0.26 lower metal1 lower_pad {0.32 0.32} upper metal2 upper_pad {0.32 0.32}}
+        via2 {cut via2 size 0.28 lower metal2 lower_pad {0.37 0.32} upper metal3 upper_pad {0.33 0.33}}
+    }
+
+    # ties along the rails and in rings, in um
     dict set kit rule {
-        li_w 0.17
-        m1_w 0.14 m1_s 0.14
-        m2_w 0.14 m2_s 0.14
-        m3_w 0.30 m3_s 0.30
-        licon 0.17 licon_pitch 0.58
-        mcon 0.17 mcon_pad {0.32 0.32}
-        via1 0.26 via1_pad {0.32 0.32}
-        via2 0.28 via2_m2 {0.37 0.32} via2_m3 {0.33 0.33}
         tap_w 0.41
+        tap_pitch 0.58
+        tap_contact 0.17
+        tap_strip {locali 0.17}
+        tap_via {mcon}
         well_over_tap 0.18
-        well_over_pdiff 0.18
-        well_to_ndiff 0.34
-        diff_to_tap 0.27
+    }
+
+    # wiring of the column frame: gates joined in li, drains in metal1, tracks in metal2
+    dict set kit route {
+        gate locali gate_w 0.17 gate_tap -0.305 gate_via {mcon via1}
+        drain metal1 drain_w 0.23 drain_via {via1}
+        column_over 0.03
+        track metal2 track_end 0.32
+        jog metal1 jog_w 0.32 jog_via {via1} jog_first 0.1 jog_pitch 0.55
+        drop metal3 drop_w 0.33 drop_via {via2} drop_n 1.0 drop_p 0.25
+        strap metal2 strap_w 0.32 strap_via {via1}
     }
 
     # cell frame in um: rail height, track rows and device rows; tracks 1 and 2 carry
@@ -56,12 +62,10 @@ namespace eval dorlay {
         pdiff_top_max 13.2
         well_bottom 5.50
         column 1.2
-        gate_tap -0.305
-        drain_tap 0.22
     }
 
     # default sizes in um
-    dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 width 6.0}
-    dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 width 3.0}
+    dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 nf 1 nfl 1 width 6.0}
+    dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 nf 1 width 3.0}
     dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
 }

@@ -15,8 +15,8 @@ namespace eval ::dorlay {}
 
 # every range limit, a step past it on each side
 set limits {
-    delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 width 5.8 20.0}
-    tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 width 2.9 20.0}
+    delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 width 5.8 20.0}
+    tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1 width 2.9 20.0}
     delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
 }
 
@@ -24,7 +24,7 @@ foreach kit {sky130} {
     load_library $kit
     dict for {cell table} $limits {
         foreach {key low high} $table {
-            set step [expr {$key eq "cells" ? 1 : 0.01}]
+            set step [expr {$key in {cells nf nfl} ? 1 : 0.01}]
             test $kit-$cell-$key-low "$cell stops on $key below $low" -body {
                 dorlay::$cell test_cell [list $key [expr {$low - $step}]]
             } -returnCodes error -match glob -result "$cell: parameter '$key' = * is outside*"
