@@ -10,11 +10,11 @@ proc dorlay::delay_cell {name {given {}}} {
         nf [list 1 [kitget fingers_max] int] nfl [list 1 [kitget fingers_max] int] \
         width {5.8 20.0}]]
     dict with p {}
-    if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6 || $wln > $wn} {
-        error "delay_cell: parameter 'wn' = $wn or 'wln' = $wln does not fit the nmos row (wln <= wn <= [expr {[frame ndiff_top] - [frame ndiff_bottom_min]}])"
+    if {$wn / $nf > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6 || $wln / $nfl > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6 || $wln > $wn} {
+        error "delay_cell: parameter 'wn' = $wn or 'wln' = $wln does not fit the nmos row (wln <= wn, and each finger at most [expr {[frame ndiff_top] - [frame ndiff_bottom_min]}])"
     }
-    if {$wp > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6 || $wlp > $wp} {
-        error "delay_cell: parameter 'wp' = $wp or 'wlp' = $wlp does not fit the pmos row (wlp <= wp <= [expr {[frame pdiff_top_max] - [frame pdiff_bottom]}])"
+    if {$wp / $nf > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6 || $wlp / $nfl > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6 || $wlp > $wp} {
+        error "delay_cell: parameter 'wp' = $wp or 'wlp' = $wlp does not fit the pmos row (wlp <= wp, and each finger at most [expr {[frame pdiff_top_max] - [frame pdiff_bottom]}])"
     }
 
     new_cell $name
@@ -47,8 +47,8 @@ proc dorlay::delay_cell {name {given {}}} {
     jog $jog_n 1 3
     jog $jog_p 2 4
 
-    track 1 0 [expr {$in_p + $pad}]
-    track 4 0 [expr {$in_n + $pad}]
+    track 1 0 [expr {max($in_p + $pad, [route track_min])}]
+    track 4 0 [expr {max($in_n + $pad, [route track_min])}]
     track 3 [expr {$na - $pad}] [expr {$jog_n + $pad}]
     track 2 [expr {$pb - $pad}] [expr {$jog_p + $pad}]
     track 1 [expr {$jog_n - $pad}] $width

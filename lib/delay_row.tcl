@@ -3,9 +3,11 @@ proc dorlay::delay_row {name {given {}}} {
         cells {21 21 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
     dict with p {}
 
-    # the leaf cells at their kit sizes
+    # the leaf cells at their kit sizes, and a converter whose latch is half its
+    # switching pair, so the VDD-swing reference leaves it with both rails crossing together
     set cellsize [delay_cell delay_cell]
     set buffersize [tap_buffer tap_buffer]
+    level_converter level_converter
     set pitch [dict get $cellsize width]
     set half [dict get $buffersize width]
     if {abs(2 * $half - $pitch) > 1e-9} {
@@ -19,7 +21,8 @@ proc dorlay::delay_row {name {given {}}} {
     set track [route track]
 
     # level converter, leading dummy, input cell, taps 0 to 16, end dummy
-    for {set k 0} {$k < $cells} {incr k} {
+    place level_converter 0 0
+    for {set k 1} {$k < $cells} {incr k} {
         place delay_cell [expr {$k * $pitch}] 0
     }
 

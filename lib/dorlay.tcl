@@ -185,7 +185,8 @@ proc dorlay::fet_cell {type w l fingers} {
         return [dict get $fets $key]
     }
     lassign [kitget $type] generator options
-    set name [magic::gencell_makecell $generator {*}$options w $w l $l nf $fingers m 1]
+    set finger [expr {$w / double($fingers)}]
+    set name [magic::gencell_makecell $generator {*}$options w $finger l $l nf $fingers m 1]
     writeall force $name
     set layers [read_mag $name.mag]
     set diffrects {}
@@ -254,7 +255,12 @@ proc dorlay::inverter {x wn ln wp lp {fingers 1}} {
         rect $m1 [expr {$x1 - $grow}] $y1 [expr {$x2 + $grow}] [expr {$height - $rail / 2}]
     }
 
-    # drains
+    # drains, with their contact metal stretched away from the gates to a legal area
+    set reach [route drain_m1_min]
+    lassign [dict get $n drain] x1 y1 x2 y2
+    rect $m1 [expr {$x1 - $grow}] [expr {min($y1, $y2 - $reach)}] [expr {$x2 + $grow}] $y2
+    lassign [dict get $p drain] x1 y1 x2 y2
+    rect $m1 [expr {$x1 - $grow}] $y1 [expr {$x2 + $grow}] [expr {max($y2, $y1 + $reach)}]
     lassign [dict get $n drain] x1 ny1 x2 ny2
     lassign [dict get $p drain] px1 py1 px2 py2
     set half [expr {[route drain_w] / 2.0}]
@@ -330,6 +336,7 @@ proc dorlay::new_cell {name} {
         cellname delete $name
     }
     load $name
+    units internal
     snap internal
     box values 0 0 0 0
 }

@@ -8,10 +8,10 @@ proc dorlay::tap_buffer {name {given {}}} {
         nf [list 1 [kitget fingers_max] int] \
         width {2.9 20.0}]]
     dict with p {}
-    if {$wn > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6} {
+    if {$wn / $nf > [frame ndiff_top] - [frame ndiff_bottom_min] + 1e-6} {
         error "tap_buffer: parameter 'wn' = $wn does not fit the nmos row"
     }
-    if {$wp > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6} {
+    if {$wp / $nf > [frame pdiff_top_max] - [frame pdiff_bottom] + 1e-6} {
         error "tap_buffer: parameter 'wp' = $wp does not fit the pmos row"
     }
 

@@ -42,8 +42,9 @@ namespace eval dorlay {
     dict set kit route {
         gate locali gate_w 0.17 gate_tap -0.305 gate_via {mcon via1}
         drain metal1 drain_w 0.23 drain_via {via1}
+        drain_m1_min 0.0
         column_over 0.03
-        track metal2 track_end 0.32
+        track metal2 track_end 0.32 track_min 0.0
         jog metal1 jog_w 0.32 jog_via {via1} jog_first 0.1 jog_pitch 0.55
         drop metal3 drop_w 0.33 drop_via {via2} drop_n 1.0 drop_p 0.25
         strap metal2 strap_w 0.32 strap_via {via1}
@@ -67,5 +68,6 @@ namespace eval dorlay {
     # default sizes in um
     dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 nf 1 nfl 1 width 6.0}
     dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 nf 1 width 3.0}
+    dict set kit level_converter {latch 0.5}
     dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
 }

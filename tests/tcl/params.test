@@ -7,22 +7,31 @@ proc load_library {kit} {
     namespace delete ::dorlay
     source $::root/lib/kit/$kit.tcl
     source $::root/lib/dorlay.tcl
-    foreach file {delay_cell tap_buffer delay_row} {
+    foreach file {delay_cell tap_buffer level_converter delay_row} {
         source $::root/lib/$file.tcl
     }
 }
 namespace eval ::dorlay {}
 
-# every range limit, a step past it on each side
+# every range limit of each kit, a step past it on each side
 set limits {
-    delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 width 5.8 20.0}
-    tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1 width 2.9 20.0}
-    delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
+    sky130 {
+        delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 width 5.8 20.0}
+        tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1 width 2.9 20.0}
+        level_converter {latch 0.2 1.0}
+        delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
+    }
+    sg13g2 {
+        delay_cell {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 wln 0.15 8.0 wlp 0.15 8.0 lln 0.13 2.0 llp 0.13 2.0 nf 1 2 nfl 1 2 width 5.8 20.0}
+        tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2 width 2.9 20.0}
+        level_converter {latch 0.2 1.0}
+        delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
+    }
 }
 
-foreach kit {sky130} {
+foreach kit {sky130 sg13g2} {
     load_library $kit
-    dict for {cell table} $limits {
+    dict for {cell table} [dict get $limits $kit] {
         foreach {key low high} $table {
             set step [expr {$key in {cells nf nfl} ? 1 : 0.01}]
             test $kit-$cell-$key-low "$cell stops on $key below $low" -body {
@@ -44,7 +53,7 @@ foreach kit {sky130} {
             dorlay::$cell test_cell {wn}
         } -returnCodes error -match glob -result "$cell: parameters must be a dict*"
 
-        set first [lindex [dict get $limits $cell] 0]
+        set first [lindex $table 0]
         test $kit-$cell-missing "$cell stops on a key the kit gives no default for" -setup {
             dict unset ::dorlay::kit $cell $first
         } -body {
@@ -58,9 +67,9 @@ foreach kit {sky130} {
         dorlay::delay_cell test_cell {wn 1.0 wln 1.2}
     } -returnCodes error -match glob -result "*'wln' = 1.2*"
 
-    test $kit-delay_cell-row "a switching nmos taller than the nmos row stops" -body {
-        dorlay::delay_cell test_cell {wn 3.5}
-    } -returnCodes error -match glob -result "*'wn' = 3.5*does not fit*"
+    test $kit-delay_cell-row "a switching nmos finger taller than the nmos row stops" -body {
+        dorlay::delay_cell test_cell {wn 3.9 nf 1}
+    } -returnCodes error -match glob -result "*'wn' = 3.9*does not fit*"
 
     test $kit-no-kit "a library with no kit loaded names the missing kit" -setup {
         namespace delete ::dorlay

@@ -1,0 +1,74 @@
+namespace eval dorlay {
+    variable kit
+    set kit [dict create \
+        name sg13g2 \
+        units_per_um 200 \
+        nfet {sg13g2::sg13_lv_nmos {guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 0 full_metal 1 conn_gates 1}} \
+        pfet {sg13g2::sg13_lv_pmos {guard 0 topc 0 botc 1 viagate 0 viasrc 100 viadrn 0 full_metal 1 conn_gates 1}} \
+        lmin 0.13 \
+        wmin 0.15 \
+        wmax 8.0 \
+        fingers_max 2 \
+    ]
+
+    # layer names
+    dict set kit layer {
+        well nwell
+        ntap ntap ntapc ntapc
+        ptap ptap ptapc ptapc
+        m1 metal1
+        ndiff {ndiff ndiffc nmos} pdiff {pdiff pdiffc pmos}
+        ndc ndiffc pdc pdiffc gatec polycont
+    }
+
+    # contacts with their pads, in um; via2s lands on a drain strap of minimum width
+    dict set kit contact {
+        via1 {cut via1 size 0.2 lower metal1 lower_pad {0.3 0.3} upper metal2 upper_pad {0.3 0.48}}
+        via2 {cut via2 size 0.2 lower metal2 lower_pad {0.3 0.48} upper metal3 upper_pad {0.3 0.3}}
+        via2s {cut via2 size 0.2 lower metal2 lower_pad {0.2 0.3} upper metal3 upper_pad {0.3 0.3}}
+        via3 {cut via3 size 0.2 lower metal3 lower_pad {0.3 0.3} upper metal4 upper_pad {0.3 0.48}}
+    }
+
+    # ties along the rails and in rings, in um
+    dict set kit rule {
+        tap_w 0.3
+        tap_pitch 0.4
+        tap_contact 0.16
+        tap_strip {}
+        tap_via {}
+        well_over_tap 0.24
+    }
+
+    # wiring of the column frame: gates joined in metal1 over the generator's gate bars,
+    # drains in metal2, tracks in metal3, drops to the buffer row in metal4
+    dict set kit route {
+        gate metal1 gate_w 0.16 gate_tap -0.5 gate_via {via1 via2}
+        drain metal2 drain_w 0.2 drain_via {via2s}
+        drain_m1_min 0.5
+        column_over 0.05
+        track metal3 track_end 0.3 track_min 0.5
+        jog metal2 jog_w 0.3 jog_via {via2} jog_first 0.1 jog_pitch 0.55
+        drop metal4 drop_w 0.3 drop_via {via3} drop_n 0.85 drop_p 0.3
+        strap metal2 strap_w 0.3 strap_via {via1}
+    }
+
+    # cell frame in um; tracks 1 and 2 carry the p side, 3 and 4 the n side
+    dict set kit frame {
+        height 10.3
+        rail 0.48
+        track {3.35 3.9 4.7 5.25}
+        track_h 0.3
+        ndiff_bottom_min 0.85
+        ndiff_top 2.65
+        pdiff_bottom 5.95
+        pdiff_top_max 9.55
+        well_bottom 4.3
+        column 1.6
+    }
+
+    # default sizes in um; w is the total over all fingers
+    dict set kit delay_cell {wn 3.6 wp 7.2 ln 0.13 lp 0.13 wln 0.15 wlp 0.3 lln 0.13 llp 0.13 nf 2 nfl 1 width 7.4}
+    dict set kit tap_buffer {wn 0.15 wp 0.3 ln 0.13 lp 0.13 nf 1 width 3.7}
+    dict set kit level_converter {latch 0.5}
+    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
+}
