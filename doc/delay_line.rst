@@ -3,7 +3,7 @@ Delay cell, tap buffer and matched row
 
 The delay line is a row of identical differential delay cells on the local supply VDDL. Each cell is a pair of inverters (in_p to out_n, in_n to out_p) with a weak cross-coupled latch between its outputs, so the two rails switch together. A row locks to half a reference period when VDDL is set so that the delay from tap t0 to tap t16 is T/2, which is the method of the reference design (Fully digital multimode transmitter with baseband and RF PWM, section III-B).
 
-Every cell is drawn by a Magic Tcl procedure that takes a dict of parameters. Transistors come from the kit's Magic device generators, and all wiring is painted. Each procedure checks every parameter against its range before it draws anything, and an unknown key, a value out of range or a key without a kit default stops it with a message that names the parameter.
+Every cell is drawn by a Magic Tcl procedure that takes a dict of parameters. Transistors come from the kit's Magic device generators, and all wiring is painted. Each procedure checks every parameter against its range before it draws anything, and an unknown key, a value out of range or a key without a kit default stops it with a message that names the parameter. The kit file gives every layer, contact stack, routing layer, frame dimension and default size, so the cell procedures name no kit.
 
 Cells
 -----
@@ -20,43 +20,68 @@ Cells
    * - tap_buffer
      - one inverter a rail (in_p to out_n, in_n to out_p), on VDDL
      - in_p, in_n, out_p, out_n, vddl, vss
+   * - level_converter
+     - a delay cell whose latch is half its switching pair (parameter latch)
+     - as delay_cell
    * - delay_row
      - level converter, leading dummy, input cell, tapped cells t0 to t16, end dummy, with a tap buffer and a detector buffer on every cell output, in a p+ ring
      - ref_p, ref_n, b0_p to b16_n, d0, d8 and d16 of both rails, vddl, vss
 
-SKY130 sizes are given in um. All lengths are 0.15 um.
+Sizes are given in um. A width is the total over all fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - nmos W
-     - pmos W
+     - SKY130 nmos / pmos
+     - SG13G2 nmos / pmos
    * - delay_cell switching pair
-     - 2.0
-     - 4.0
+     - 2.0 / 4.0, one finger, L 0.15
+     - 3.6 / 7.2, two fingers, L 0.13
    * - delay_cell latch
-     - 0.84
-     - 1.68
+     - 0.84 / 1.68, one finger
+     - 0.15 / 0.3, one finger
    * - tap_buffer
-     - 0.42
-     - 0.84
-
-The latch is 0.42 of the switching strength on SKY130. A weaker latch (0.21) left the rails skewed for several cells after the row's input, and the first tap spacing missed the 0.1 LSB row.
+     - 0.42 / 0.84
+     - 0.15 / 0.3
+   * - level_converter latch
+     - 1.0 / 2.0
+     - 1.8 / 3.6, two fingers
 
 Layout
 ------
 
-Every cell is a column layout in one frame of 14.0 um: the vss rail with its substrate ties at the bottom, nmos devices hanging from a common upper edge, four metal2 tracks, then pmos devices standing on a common lower edge, and the vddl rail with its well ties at the top. Each column is one inverter. Its gates are joined in local interconnect and its drains by a metal1 strap. Tracks 1 and 2 carry the p side and tracks 3 and 4 the n side, and a wide gap between tracks 2 and 3 keeps the two outputs apart. Their coupling was the largest single term of the first drawing's wiring load.
+Every cell is a column layout in one frame: the vss rail with its substrate ties at the bottom, nmos devices hanging from a common upper edge, four horizontal tracks, then pmos devices standing on a common lower edge, and the vddl rail with its well ties at the top. Each column is one inverter. Its gates are joined by a vertical strap and its drains by a second one on the layer above. Tracks 1 and 2 carry the p side and tracks 3 and 4 the n side, and a wide gap between tracks 2 and 3 keeps the two outputs apart. Their coupling was the largest single term of the first drawing's wiring load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - SKY130
+     - SG13G2
+   * - height
+     - 14.0
+     - 10.3
+   * - gate strap, drain strap, tracks, drops
+     - li, metal1, metal2, metal3
+     - metal1, metal2, metal3, metal4
+   * - cell pitch, buffer width
+     - 6.0, 3.0
+     - 7.4, 3.7
+   * - largest finger, nmos / pmos
+     - 3.0 / 6.0
+     - 1.8 / 3.6
+
+The frames hold devices 1.5 times the default size, which the mis-sized cell fault needs.
 
 The delay cell takes its inputs on tracks 1 and 4 at its left edge and hands its outputs out at its right edge on the opposite tracks (out_n on track 1, out_p on track 4). Abutted cells therefore twist the rails at every boundary. Any difference between the p and n wiring then alternates from cell to cell and cancels in pairs instead of adding up along the row. The row's schematic follows the twist, and the rising side of each tap is labelled on the buffer output that carries it.
 
-The row places the cells at a pitch of 6.0 um with the buffer row mirrored below them, sharing the vss rail. Two buffers fill one cell pitch. The cell outputs drop to the buffer inputs on metal3. Detector buffers sit on every cell output, and those of t0, t8 and t16 have pins. The others carry no load of their own, so every tap sees the same buffer inputs. The level converter is a delay cell on VDDL fed by the VDD-swing reference. It brings the reference to VDDL swing before the leading dummy and the input cell, so the rails have settled by t0.
+The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Two buffers fill one cell pitch. The cell outputs drop to the buffer inputs on the layer above the tracks. Detector buffers sit on every cell output, and those of t0, t8 and t16 have pins. The others carry no load of their own, so every tap sees the same buffer inputs. The level converter takes the VDD-swing reference on VDDL and, with its stronger latch, hands both rails over crossing together to the leading dummy and the input cell.
 
 Benches
 -------
 
-Both decks use {vdd} and {tref}. The step limit is T/400, which is 10 ps on SKY130.
+Both decks use {vdd} and {tref}, so they serve both kits. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +98,10 @@ Both decks use {vdd} and {tref}. The step limit is T/400, which is 10 ps on SKY1
 
 The delay_row deck trims VDDL with a secant search until t16 - t0 is within 0.02 LSB of T/2, measured on the third rising edge of b0_p and the next one of b16_p. It prints no figure when the search has not converged in 12 steps, so the rows then fail.
 
-The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance holds over 9,000 resistors and takes minutes a transient, so delay_row is extracted with capacitance only. Its figures are differences between equal cells.
+The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance holds over 9,000 resistors on SKY130 and takes minutes a transient, so delay_row is extracted with capacitance only. Its figures are differences between equal cells.
 
-Results
--------
+SKY130 results
+--------------
 
 Figures from ``signoff run signoff/dorlay_sky130.toml`` of 2026-12-20 on the extracted layouts.
 
@@ -91,20 +116,20 @@ Figures from ``signoff run signoff/dorlay_sky130.toml`` of 2026-12-20 on the ext
      - row power (mW)
    * - tt
      - 80.6
-     - 0.027
-     - 0.016
+     - 0.026
+     - 0.015
      - 1.342
-     - 0.80
+     - 0.81
    * - ss_hot
      - 104.1
-     - 0.030
-     - 0.018
+     - 0.031
+     - 0.017
      - 1.393
      - 0.89
    * - ff_cold
      - 63.5
      - 0.018
-     - 0.013
+     - 0.012
      - 1.300
      - 0.75
    * - sf
@@ -116,36 +141,107 @@ Figures from ``signoff run signoff/dorlay_sky130.toml`` of 2026-12-20 on the ext
    * - fs
      - 77.2
      - 0.031
-     - 0.033
+     - 0.032
      - 1.319
      - 0.77
 
-The limits are 106.25 ps (0.85 T/32) for cell_delay_full and 0.1 LSB (6.25 ps) for both row figures. cell_delay_full keeps only 2 % of margin at ss_hot, where the netlist with wire resistance is 12 ps slower than one with capacitance only.
+The limits are 106.25 ps (0.85 T/32) for cell_delay_full and 0.1 LSB (6.25 ps) for both row figures. cell_delay_full keeps only 2 % of margin at ss_hot, where the netlist with wire resistance is 12 ps slower than one with capacitance only. The latch is 0.42 of the switching strength. A weaker latch (0.21) left the rails skewed for several cells after the input, and the first tap spacing missed the 0.1 LSB row.
 
 The row power is VDDL times the mean VDDL current over the run, with all tap buffers loaded. It is well above the architecture's budget of 0.34 mW for the row and the tap buffers on SKY130, and it will be higher again at VDD once the regulator's drop is counted. Most of the switched capacitance is the wiring of the column frame (683 fF for the row) and the switching pair's gates. The cell is resized and the frame made more compact before the block's active_power row is run.
 
-Step size
----------
+SG13G2 results
+--------------
 
-The delay_row bench was run at tt once at the 10 ps step limit and once at 1 ps (``signoff sim signoff/dorlay_sky130.toml delay_row --corner tt --at stepdiv=4000``). The 1 ps run took 7 min 50 s against about 70 s.
+The SG13G2 cell was sized for the slow corner (125 C, VDDL = vdd - 0.01 = 1.07 V, tap buffers carrying their interpolator load, extracted wiring with resistance). Three sizes of the switching pair were drawn and extracted with the minimal latch (0.15/0.3 um) and minimal tap buffers, and one latch was tried on the last of them. Each figure comes from ``signoff sim signoff/dorlay_sg13g2.toml delay_cell --corner ss_hot`` or ``delay_row --corner tt`` on that drawing.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step limit
+   * - Attempt
+     - switching pair (um)
+     - latch (um)
+     - frame (um)
+     - cell_delay_full at ss_hot (ps)
+     - row at tt
+   * - 1
+     - 1.6 / 3.2
+     - 0.15 / 0.3
+     - 8.5
+     - 68.3
+     - not run
+   * - 2
+     - 2.4 / 4.8
+     - 0.15 / 0.3
+     - 8.5
+     - 57.0
+     - not run
+   * - 3
+     - 3.6 / 7.2
+     - 0.15 / 0.3
+     - 10.3
+     - 49.5
+     - VDDL 0.906 V, tap error 0.78 LSB, duty error 0.63 LSB, 0.79 mW
+   * - 4
+     - 3.6 / 7.2
+     - 0.6 / 1.2
+     - 10.3
+     - 53.8
+     - VDDL 0.932 V, tap error 0.33 LSB, duty error 0.25 LSB, 0.90 mW
+
+The limit is 53.125 ps (0.85 T/32). Without wiring the cell of attempt 2 takes 47.0 ps at ss_hot, so the column frame's wiring adds about 10 ps there. Attempt 3 is the drawing on main. Figures of ``signoff run signoff/dorlay_sg13g2.toml`` of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - cell_delay_full (ps)
+     - 31.7
+     - 49.5
+     - 20.4
+     - 31.5
+     - 34.7
+
+The row built from this cell does not meet the row figures. With a latch of a twenty-fourth of the switching strength the two rails are nearly independent chains, and the tap spacings alternate between 38 and 86 ps at t0 and still between 53 and 74 ps at t16, so each cell removes only about 6 % of the alternation. A converter whose latch equals its switching pair moved the first spacing only from 38 to 41 ps (``signoff sim`` of that drawing at tt), so the alternation is not set by the converter alone. A four times stronger latch in the delay cell cuts the tap error to 0.33 LSB, but the cell then misses cell_delay_full. The row also draws 0.79 mW from VDDL at tt, about 1.05 mW from VDD, against a row budget of 0.72 mW. This is the case that the architecture foresaw for SG13G2: the extracted row cannot meet the slow-corner rule, the uniformity rows and the power budget together, so its control scheme is reopened before anything else is built on SG13G2. The SG13G2 configuration therefore holds cell_delay_full as its only row of this issue, and the row's failures are listed in signoff/pending.
+
+Step size
+---------
+
+The delay_row bench was run at tt with the step limit of its kit and at 1 ps (``--at stepdiv=...``). SG13G2 was also run at 10 ps, the limit that the plan allowed to be kept if it agreed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and step limit
      - row_tap_error (LSB)
      - row_duty_error (LSB)
      - trimmed VDDL (V)
-   * - 10 ps
-     - 0.02651
-     - 0.01576
-     - 1.34195
-   * - 1 ps
-     - 0.02667
-     - 0.01592
+   * - SKY130, 10 ps
+     - 0.02598
+     - 0.01482
+     - 1.34196
+   * - SKY130, 1 ps
+     - 0.02648
+     - 0.01546
      - 1.34160
+   * - SG13G2, 10 ps
+     - 0.77380
+     - 0.62246
+     - 0.90675
+   * - SG13G2, 5 ps
+     - 0.77642
+     - 0.62509
+     - 0.90638
+   * - SG13G2, 1 ps
+     - 0.77710
+     - 0.62326
+     - 0.90627
 
-Both figures agree within 0.0002 LSB, far inside the 0.05 LSB allowed, so the 10 ps limit stands for SKY130.
+SKY130 keeps its 10 ps limit. On SG13G2 the 10 ps run agrees with the 1 ps run within 0.004 LSB, so the plan's test would allow 10 ps. The architecture bounds the step at LSB/6 (5.2 ps on SG13G2), so every SG13G2 bench keeps T/400 = 5 ps. The SKY130 1 ps run took 7 min 50 s against about 70 s.
 
 Faults
 ------
@@ -156,9 +252,11 @@ Faults
    * - Fault
      - Patch
      - Caught by
-   * - delay_cell_missized
+   * - delay_cell_missized (SKY130)
      - tapped cell t8 drawn and netlisted 1.5 times wider
      - row_tap_error (0.244 LSB at tt in ``signoff sim`` of the delay_row bench on a patched copy)
-   * - delay_cell_missized_layout
+   * - delay_cell_missized_layout (SKY130)
      - the same in the layout only
      - lvs
+
+On SG13G2 neither fault is planted yet. The row_tap_error row that would catch the first does not hold there, and a cell 1.5 times the drawn switching pair (5.4/10.8 um) does not fit its frame.

@@ -33,9 +33,14 @@ Findings
        most 2 fF of wiring a node. The design review's pre-layout runs of such
        a cell gave 49.7 to 53.3 ps. If the extracted row still misses, the
        control scheme is reopened before the block is laid out.
-     - Open, built with the SG13G2 port of delay_cell and delay_row. The
-       cell_delay_full row runs on the extracted SG13G2 cell at ss_hot, and
-       the lock bench at ss_hot must end below the top code.
+     - Still open. On the extracted SG13G2 layout, cell_delay_full at ss_hot
+       came to 68.3 ps with switching devices of 1.6/3.2 um, 57.0 ps with
+       2.4/4.8 um and 49.5 ps with 3.6/7.2 um (limit 53.1 ps). The last cell
+       meets the row at all five corners, but its row does not settle
+       (row_tap_error 0.78 LSB at tt) and draws 0.79 mW from VDDL. A latch of
+       0.6/1.2 um brings the tap error to 0.33 LSB and the cell to 53.8 ps.
+       See the SG13G2 section of the delay line page. The control scheme is
+       reopened before more is built on SG13G2.
    * - R2
      - The search ends on the last code on one side of the lock point, so the
        residual can be a whole code step. With 0.3 LSB a step and 0.1 LSB of
@@ -98,8 +103,9 @@ Findings
        from t0 to t1 is 151 to 154 ps against 124 ps on SKY130 (0.21 LSB of
        DNL), and the error is 0.17 LSB on SG13G2.
      - medium
-     - A level converter, drawn as a delay cell on VDDL, brings the reference
-       to VDDL swing, and a leading dummy is placed before the input cell.
+     - A level converter, drawn as a delay cell on VDDL whose latch is half its
+       switching pair, brings the reference to VDDL swing, and a leading dummy
+       is placed before the input cell.
      - Fixed on SKY130. The row_tap_error row of the delay_row bench (at most
        0.1 LSB, first spacings included) runs with the VDD-swing reference
        and with VDDL trimmed in the deck until t16 - t0 = T/2.
@@ -158,9 +164,10 @@ Second review of the plan
 -------------------------
 
 The cases below came from a later reading of the architecture plan and the
-specification, and nothing was simulated for them. Each one concerns a part
-that does not exist yet, so each is listed in signoff/pending, and the rule
-given here applies to the part that will build it.
+specification, and nothing was simulated for them. The first four concern
+parts that do not exist yet, so each is listed in signoff/pending, and the
+rule given here applies to the part that will build it. The fifth concerns
+the SG13G2 row, whose power was measured when it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +220,11 @@ given here applies to the part that will build it.
      - The SG13G2 power table understates the row. The 0.68 mW figure was
        for 19 cells, and 20 cells draw 0.72 mW. With 0.28 mW from the other
        lines, the sum is 0.996 mW against the 1 mW limit before extraction.
-     - Not built yet, pending with the SG13G2 port of delay_row.
+     - Still open and listed. The SG13G2 delay_row bench prints the row's
+       power. The extracted row with the cell that meets cell_delay_full draws
+       0.79 mW from VDDL at tt, and the SKY130 row 0.80 mW against its 0.34 mW
+       line, so neither row is yet held to the budget.
      - The bench of the SG13G2 delay_row prints the power of the extracted
-       row and holds it to a limit derived from the power budget. Margin is
-       recovered in the cell or in other parts.
+       row, which must be held to a limit derived from the power budget once
+       the control scheme is settled. Margin is recovered in the cell or in
+       other parts.

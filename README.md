@@ -1,6 +1,6 @@
 # dorlay
 
-dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer and a dummy-terminated matched row, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
+dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer, a level converter and a dummy-terminated matched row on both kits, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
 
 Every cell is drawn by one procedure that takes a dict of parameters, checks each of them and draws the transistors with the kit's own Magic device generators. Each cell has a SPICE schematic written apart from its layout and an ngspice testbench that serves both kits.
 
@@ -22,6 +22,6 @@ The project runs on a machine with Magic, Netgen, ngspice, KLayout and both kits
 | benches/ | ngspice testbenches, shared by both kits |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, with cases/, fixtures/ and faults/ for the planted bugs |
-| doc/ | design notes and the table of the design review |
+| doc/ | the delay line's design notes and figures (delay_line.rst) and the table of the design review (design_review.rst) |
 
 A single cell is rebuilt with `make build/KIT/gds/CELL.gds` (or `make KIT-CELL`).
