@@ -66,7 +66,7 @@ cd16p d16_p vss {csharp}
 cd16n d16_n vss {csharp}
 
 .control
-let stop = 3.5 * tref
+let stop = 5 * tref
 let step = tref / stepdiv
 let target = tref / 2
 let lsb = tref / 64
@@ -79,14 +79,25 @@ let d_old = 0
 let iteration = 0
 let done = 0
 
-* secant search on vddl, started from two points
+* secant search on vddl, started from two points; t16 is found through t8, so a
+* row delay up to two periods is measured without taking an edge of the wrong period
 while done = 0
   alter vl dc = v
   tran 1p $&stop 0 $&step
   let half = v / 2
+  let first = -1
+  let middle = -1
+  let last = -1
   meas tran first when v(b0_p)=$&half rise=3
-  meas tran last when v(b16_p)=$&half rise=1 td=$&first
-  let d = last - first
+  meas tran middle when v(b8_p)=$&half rise=1 td=$&first
+  meas tran last when v(b16_p)=$&half rise=1 td=$&middle
+
+  * a row too slow to show its edges in the run counts as two periods long
+  if last > 0
+    let d = last - first
+  else
+    let d = 2 * tref
+  end
   echo "trim: vddl = $&v row delay = $&d"
   if abs(d - target) < 0.02 * lsb
     let done = 1
@@ -108,7 +119,9 @@ while done = 0
 end
 
 if done = 1
-  let power = -1e3 * v * mean(i(vl))
+  let from = stop - 2 * tref
+  meas tran current avg i(vl) from=$&from to=$&stop
+  let power = -1e3 * v * current
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran r{$k} when v(b{$k}_p)=$&half rise=3
     meas tran f{$k} when v(b{$k}_p)=$&half fall=3

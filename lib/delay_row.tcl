@@ -1,13 +1,19 @@
 proc dorlay::delay_row {name {given {}}} {
     set p [params delay_row $given [kitget delay_row] [dict create \
-        cells {21 21 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
+        cells {21 21 int} guard_width {0.3 2.0} guard_space {0.5 5.0} lead_cell {0 0 dict}]]
     dict with p {}
 
-    # the leaf cells at their kit sizes, and a converter whose latch is half its
-    # switching pair, so the VDD-swing reference leaves it with both rails crossing together
+    # the leaf cells at their kit sizes, a converter with a strong latch and an nmos
+    # sized for the VDD-swing reference, and on kits with a weak latch a leading
+    # dummy with a strong one, so that both rails reach the input cell together
     set cellsize [delay_cell delay_cell]
     set buffersize [tap_buffer tap_buffer]
     level_converter level_converter
+    set lead delay_cell
+    if {[dict size $lead_cell]} {
+        set lead lead_cell
+        level_converter $lead $lead_cell
+    }
     set pitch [dict get $cellsize width]
     set half [dict get $buffersize width]
     if {abs(2 * $half - $pitch) > 1e-9} {
@@ -22,7 +28,8 @@ proc dorlay::delay_row {name {given {}}} {
 
     # level converter, leading dummy, input cell, taps 0 to 16, end dummy
     place level_converter 0 0
-    for {set k 1} {$k < $cells} {incr k} {
+    place $lead $pitch 0
+    for {set k 2} {$k < $cells} {incr k} {
         place delay_cell [expr {$k * $pitch}] 0
     }
 

@@ -22,6 +22,12 @@ proc dorlay::params {cell given defaults ranges} {
         }
         lassign $range low high kind
         set value [dict get $merged $key]
+        if {$kind eq "dict"} {
+            if {[llength $value] % 2} {
+                error "$cell: parameter '$key' must be a dict of key and value pairs"
+            }
+            continue
+        }
         if {$kind eq "int"} {
             if {![string is integer -strict $value]} {
                 error "$cell: parameter '$key' = '$value' is not an integer"

@@ -67,8 +67,10 @@ namespace eval dorlay {
     }
 
     # default sizes in um; w is the total over all fingers
-    dict set kit delay_cell {wn 3.6 wp 7.2 ln 0.13 lp 0.13 wln 0.15 wlp 0.3 lln 0.13 llp 0.13 nf 2 nfl 1 width 7.4}
+    dict set kit delay_cell {wn 3.6 wp 7.2 ln 0.13 lp 0.13 wln 0.36 wlp 0.72 lln 0.13 llp 0.13 nf 2 nfl 1 width 7.4}
     dict set kit tap_buffer {wn 0.15 wp 0.3 ln 0.13 lp 0.13 nf 1 width 3.7}
-    dict set kit level_converter {latch 0.5}
-    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
+    # the converter's nmos is a third of the switching pair's, which balances its two
+    # output edges for a VDD-swing input between the corners' VDDL
+    dict set kit level_converter {wn 1.2 latch 0.5}
+    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0 lead_cell {wn 3.6 latch 0.5}}
 }

@@ -68,6 +68,6 @@ namespace eval dorlay {
     # default sizes in um
     dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 nf 1 nfl 1 width 6.0}
     dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 nf 1 width 3.0}
-    dict set kit level_converter {latch 0.5}
-    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0}
+    dict set kit level_converter {wn 2.0 latch 0.5}
+    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0 lead_cell {}}
 }

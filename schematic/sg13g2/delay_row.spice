@@ -4,7 +4,7 @@
 + b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n b15_p b15_n b16_p b16_n d0_p d0_n d8_p d8_n
 + d16_p d16_n vddl vss
 xconv ref_p ref_n conv_p conv_n vddl vss level_converter
-xlead conv_n conv_p lead_p lead_n vddl vss delay_cell
+xlead conv_n conv_p lead_p lead_n vddl vss lead_cell
 xin lead_n lead_p in_p in_n vddl vss delay_cell
 xt0 in_n in_p t0_p t0_n vddl vss delay_cell
 xt1 t0_n t0_p t1_p t1_n vddl vss delay_cell

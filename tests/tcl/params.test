@@ -18,13 +18,13 @@ set limits {
     sky130 {
         delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 width 5.8 20.0}
         tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1 width 2.9 20.0}
-        level_converter {latch 0.2 1.0}
+        level_converter {wn 0.42 6.0 latch 0.2 1.0}
         delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
     sg13g2 {
         delay_cell {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 wln 0.15 8.0 wlp 0.15 8.0 lln 0.13 2.0 llp 0.13 2.0 nf 1 2 nfl 1 2 width 5.8 20.0}
         tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2 width 2.9 20.0}
-        level_converter {latch 0.2 1.0}
+        level_converter {wn 0.15 8.0 latch 0.2 1.0}
         delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
 }
