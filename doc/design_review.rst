@@ -35,12 +35,13 @@ Findings
        control scheme is reopened before the block is laid out.
      - Still open. On the extracted SG13G2 layout, cell_delay_full at ss_hot
        came to 68.3 ps with switching devices of 1.6/3.2 um, 57.0 ps with
-       2.4/4.8 um and 49.5 ps with 3.6/7.2 um (limit 53.1 ps). The last cell
-       meets the row at all five corners, but its row does not settle
-       (row_tap_error 0.78 LSB at tt) and draws 0.79 mW from VDDL. A latch of
-       0.6/1.2 um brings the tap error to 0.33 LSB and the cell to 53.8 ps.
-       See the SG13G2 section of the delay line page. The control scheme is
-       reopened before more is built on SG13G2.
+       2.4/4.8 um and 49.5 ps with 3.6/7.2 um (limit 53.1 ps). With the
+       latch raised to a tenth of the switching strength and the converter
+       and leading dummy resized, the cell takes 51.3 ps and meets the row at
+       all five corners, but its row misses row_tap_error (0.13 to 0.37 LSB)
+       and row_duty_error, and draws 0.94 mW from VDDL at tt. See the SG13G2
+       section of the delay line page. The control scheme is reopened before
+       more is built on SG13G2.
    * - R2
      - The search ends on the last code on one side of the lock point, so the
        residual can be a whole code step. With 0.3 LSB a step and 0.1 LSB of
@@ -222,7 +223,7 @@ the SG13G2 row, whose power was measured when it was drawn.
        lines, the sum is 0.996 mW against the 1 mW limit before extraction.
      - Still open and listed. The SG13G2 delay_row bench prints the row's
        power. The extracted row with the cell that meets cell_delay_full draws
-       0.79 mW from VDDL at tt, and the SKY130 row 0.80 mW against its 0.34 mW
+       0.94 mW from VDDL at tt, and the SKY130 row 0.89 mW against its 0.34 mW
        line, so neither row is yet held to the budget.
      - The bench of the SG13G2 delay_row prints the power of the extracted
        row, which must be held to a limit derived from the power budget once
