@@ -1,7 +1,6 @@
 namespace eval dorlay {
     variable kit
     variable fets {}
-    variable libdir [file dirname [file normalize [info script]]]
 }
 
 # parameters
