@@ -71,6 +71,10 @@ foreach kit {sky130 sg13g2} {
         dorlay::delay_cell test_cell {wn 3.9 nf 1}
     } -returnCodes error -match glob -result "*'wn' = 3.9*does not fit*"
 
+    test $kit-delay_row-lead "a leading dummy that is no dict stops" -body {
+        dorlay::delay_row test_cell {lead_cell {wn}}
+    } -returnCodes error -match glob -result "delay_row: parameter 'lead_cell' must be a dict*"
+
     test $kit-no-kit "a library with no kit loaded names the missing kit" -setup {
         namespace delete ::dorlay
         source $root/lib/dorlay.tcl
