@@ -109,7 +109,12 @@ while done = 0
       if iteration = 1
         let v_next = 0.7 * vdd
       else
-        let v_next = v - (d - target) * (v - v_old) / (d - d_old)
+        * two equal delays (a stalled row) give no slope, so step towards T/2 instead
+        if abs(d - d_old) < 1e-15
+          let v_next = v + 0.05 * vdd * sgn(d - target)
+        else
+          let v_next = v - (d - target) * (v - v_old) / (d - d_old)
+        end
       end
       let v_old = v
       let d_old = d

@@ -65,8 +65,8 @@ proc dorlay::delay_row {name {given {}}} {
         contacts [route strap_via] $x [expr {-$y}]
         rect $strap [expr {$x - $w}] [expr {-$y}] [expr {$x + $w}] $y
     }
-    set box [ptap_ring [expr {-$ring_x}] [expr {-$height - $guard_space}] \
-        [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width]
+    ptap_ring [expr {-$ring_x}] [expr {-$height - $guard_space}] \
+        [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width
 
     # pins
     foreach {pin t} {ref_p 1 ref_n 4} {
