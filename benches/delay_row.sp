@@ -111,7 +111,11 @@ while done = 0
       else
         * two equal delays (a stalled row) give no slope, so step towards T/2 instead
         if abs(d - d_old) < 1e-15
-          let v_next = v + 0.05 * vdd * sgn(d - target)
+          if d > target
+            let v_next = v + 0.05 * vdd
+          else
+            let v_next = v - 0.05 * vdd
+          end
         else
           let v_next = v - (d - target) * (v - v_old) / (d - d_old)
         end
