@@ -1,5 +1,5 @@
 KITS := sky130 sg13g2
-CELLS_sky130 := delay_cell tap_buffer level_converter delay_row
+CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell delay_row
 CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell delay_row
 
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

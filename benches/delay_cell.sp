@@ -1,5 +1,4 @@
 delay_cell: cell delay loaded as in the row, at three supply values
-.param rinterp=20k csharp=2f
 .csparam vdd={vdd}
 .csparam tref={tref}
 .param stepdiv=400
@@ -23,16 +22,6 @@ xdb b_p b_n db_p db_n vddl vss tap_buffer
 xtc c_p c_n tc_p tc_n vddl vss tap_buffer
 xdc c_p c_n dc_p dc_n vddl vss tap_buffer
 
-* interpolator load on the measured cell's tap buffer: four resistors into sharpener inputs
-.subckt interp_load tap vss
-r1 tap even {rinterp}
-r2 tap even {rinterp}
-r3 tap odd1 {rinterp}
-r4 tap odd2 {rinterp}
-ce even vss {csharp}
-c1 odd1 vss {csharp}
-c2 odd2 vss {csharp}
-.ends
 xla ta_p vss interp_load
 xlan ta_n vss interp_load
 xlb tb_p vss interp_load

@@ -1,29 +1,19 @@
-delay_row: tap spacing and duty error with vddl trimmed until t16 - t0 = T/2
-.param rinterp=20k csharp=2f
+delay_row: tap spacing, duty error and power with vddl trimmed until t16 - t0 = T/2
 .csparam vdd={vdd}
 .csparam tref={tref}
+.csparam vlock={vlock}
 .param stepdiv=400
 .csparam stepdiv={stepdiv}
 
-vl vddl 0 {0.7*vdd}
+vl vddl 0 {vlock}
 vs vss 0 0
 vp ref_p 0 pulse(0 {vdd} {tref/4} 50p 50p {tref/2-50p} {tref})
 vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
 
 xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
 + b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
-+ b15_p b15_n b16_p b16_n d0_p d0_n d8_p d8_n d16_p d16_n vddl vss delay_row
++ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n vddl vss delay_row
 
-* every tap buffer drives four interpolator resistors into sharpener inputs
-.subckt interp_load tap vss
-r1 tap even {rinterp}
-r2 tap even {rinterp}
-r3 tap odd1 {rinterp}
-r4 tap odd2 {rinterp}
-ce even vss {csharp}
-c1 odd1 vss {csharp}
-c2 odd2 vss {csharp}
-.ends
 xl0p b0_p vss interp_load
 xl0n b0_n vss interp_load
 xl1p b1_p vss interp_load
@@ -60,8 +50,8 @@ xl16p b16_p vss interp_load
 xl16n b16_n vss interp_load
 cd0p d0_p vss {csharp}
 cd0n d0_n vss {csharp}
-cd8p d8_p vss {csharp}
-cd8n d8_n vss {csharp}
+cd9p d9_p vss {csharp}
+cd9n d9_n vss {csharp}
 cd16p d16_p vss {csharp}
 cd16n d16_n vss {csharp}
 
@@ -72,7 +62,7 @@ let target = tref / 2
 let lsb = tref / 64
 let vmin = 0.4 * vdd
 let vmax = vdd
-let v = 0.8 * vdd
+let v = vlock
 let v_old = 0
 let d = 0
 let d_old = 0
@@ -107,7 +97,7 @@ while done = 0
       let done = 2
     else
       if iteration = 1
-        let v_next = 0.7 * vdd
+        let v_next = v + 0.03 * vdd
       else
         * two equal delays (a stalled row) give no slope, so step towards T/2 instead
         if abs(d - d_old) < 1e-15
@@ -130,7 +120,7 @@ end
 if done = 1
   let from = stop - 2 * tref
   meas tran current avg i(vl) from=$&from to=$&stop
-  let power = -1e3 * v * current
+  let power = -1e3 * vdd * current
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran r{$k} when v(b{$k}_p)=$&half rise=3
     meas tran f{$k} when v(b{$k}_p)=$&half fall=3

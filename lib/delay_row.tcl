@@ -1,91 +1,96 @@
 proc dorlay::delay_row {name {given {}}} {
+    variable shape
     set p [params delay_row $given [kitget delay_row] [dict create \
-        cells {21 21 int} guard_width {0.3 2.0} guard_space {0.5 5.0} lead_cell {0 0 dict}]]
+        leads {0 3 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
     dict with p {}
 
-    # the leaf cells at their kit sizes, a converter with a strong latch and an nmos
-    # sized for the VDD-swing reference, and on kits with a weak latch a leading
-    # dummy with a strong one, so that both rails reach the input cell together
-    set cellsize [delay_cell delay_cell]
-    set buffersize [tap_buffer tap_buffer]
-    level_converter level_converter
-    set lead delay_cell
-    if {[dict size $lead_cell]} {
-        set lead lead_cell
-        level_converter $lead $lead_cell
-    }
+    # converter, leading dummies and cells share one frame, fitted to the tallest fingers
+    set cell [kitget delay_cell]
+    set converter [kitget level_converter]
+    set latch [dict get [kitget lead_cell] latch]
+    set nfinger [expr {max([dict get $cell wn] / [dict get $cell nf], [dict get $cell wln] / [dict get $cell nfl],
+        [dict get $converter wn] / [dict get $cell nf], [dict get $converter latch] * [dict get $converter wn],
+        $latch * [dict get $cell wn])}]
+    set pfinger [expr {max([dict get $cell wp] / [dict get $cell nf], [dict get $cell wlp] / [dict get $cell nfl],
+        [dict get $converter wp] / [dict get $cell nf], [dict get $converter latch] * [dict get $converter wp],
+        $latch * [dict get $cell wp])}]
+    set held [dict create frame_n $nfinger frame_p $pfinger]
+    set cellsize [delay_cell delay_cell $held]
     set pitch [dict get $cellsize width]
-    set half [dict get $buffersize width]
-    if {abs(2 * $half - $pitch) > 1e-9} {
-        error "delay_row: two tap buffers ($half um each) must fill the cell pitch of $pitch um"
+    set start [dict get [level_converter level_converter $held] width]
+    if {$leads > 0} {
+        lead_cell lead_cell $held
     }
+    set cellshape $shape
+
+    # the buffer pair under each cell, its columns spaced so that each output of the
+    # cell drops straight onto the middle of the track that joins its two buffers
+    lassign [dict get $cellsize drops] - x_n t_n - x_p t_p
+    set spacing [expr {($x_p - $x_n) / 2.0}]
+    set first [expr {$x_n - $spacing / 2.0 - [route gate_tap]}]
+    buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing]
+    set y_buffer [expr {-[track_y 1]}]
+    set buffer_height [frame height]
+    set shape $cellshape
 
     new_cell $name
     set height [frame height]
     set rail [frame rail]
     set m1 [layer m1]
-    set track [route track]
 
-    # level converter, leading dummy, input cell, taps 0 to 16, end dummy
+    # level converter, leading dummies, input cell, taps 0 to 16, end dummy
+    set names [list level_converter]
     place level_converter 0 0
-    place $lead $pitch 0
-    for {set k 2} {$k < $cells} {incr k} {
-        place delay_cell [expr {$k * $pitch}] 0
-    }
-
-    # a tap buffer and a detector buffer under every cell but the converter
-    set h [expr {[frame track_h] / 2.0}]
-    set end [expr {$half - [frame column] / 2.0 - [route gate_tap] + [route track_end] / 2.0}]
-    for {set k 1} {$k < $cells} {incr k} {
-        set x [expr {$k * $pitch}]
-        place tap_buffer $x 0 1
-        place tap_buffer [expr {$x + $half}] 0 1
-
-        # outputs of the cell down to the buffer inputs
-        foreach {t offset} [list 1 [route drop_n] 4 [route drop_p]] {
-            set y [track_y $t]
-            drop [expr {$x + $pitch - $offset}] $t
-            rect $track [expr {$x + $half - $end}] [expr {-$y - $h}] [expr {$x + $half + $end}] [expr {-$y + $h}]
+    set cells [concat [lrepeat $leads lead_cell] [lrepeat 19 delay_cell]]
+    set x $start
+    foreach cellname $cells {
+        lappend names $cellname
+        place $cellname $x 0
+        place buffer_pair $x 0 1
+        foreach {ydrop xdrop} [list [track_y $t_n] $x_n [track_y $t_p] $x_p] {
+            drop [expr {$x + $xdrop}] $ydrop $y_buffer
         }
+        set x [expr {$x + $pitch}]
     }
-    set width [expr {$cells * $pitch}]
+    set width $x
 
     # rails: vss joined across, both vddl rails strapped at the ends
     set ring_x [expr {$guard_space + 0.2}]
+    set bottom [expr {-$buffer_height}]
     rect $m1 [expr {-$ring_x}] [expr {-$rail}] [expr {$width + $ring_x}] $rail
-    rect $m1 -0.8 [expr {-$height}] $pitch [expr {-$height + $rail}]
+    rect $m1 $start $bottom [expr {$width + 0.8}] [expr {$bottom + $rail}]
     rect $m1 -0.8 [expr {$height - $rail}] 0 $height
-    rect $m1 $width [expr {-$height}] [expr {$width + 0.8}] [expr {-$height + $rail}]
+    rect $m1 -0.8 $bottom $start [expr {$bottom + $rail}]
     rect $m1 $width [expr {$height - $rail}] [expr {$width + 0.8}] $height
     set strap [route strap]
     set w [expr {[route strap_w] / 2.0}]
     foreach x [list -0.5 [expr {$width + 0.5}]] {
         set y [expr {$height - $rail / 2}]
+        set yb [expr {$bottom + $rail / 2}]
         contacts [route strap_via] $x $y
-        contacts [route strap_via] $x [expr {-$y}]
-        rect $strap [expr {$x - $w}] [expr {-$y}] [expr {$x + $w}] $y
+        contacts [route strap_via] $x $yb
+        rect $strap [expr {$x - $w}] $yb [expr {$x + $w}] $y
     }
-    ptap_ring [expr {-$ring_x}] [expr {-$height - $guard_space}] \
+    ptap_ring [expr {-$ring_x}] [expr {$bottom - $guard_space}] \
         [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width
 
-    # pins
-    foreach {pin t} {ref_p 1 ref_n 4} {
+    # pins: the reference on the converter's inputs, the buffers' outputs of t0 to t16
+    set h [expr {[frame track_h] / 2.0}]
+    foreach {pin t} {ref_p 3 ref_n 2} {
         set y [track_y $t]
-        pin $pin $track 0 [expr {$y - $h}] 0.3 [expr {$y + $h}]
+        pin $pin [route track] 0 [expr {$y - $h}] 0.3 [expr {$y + $h}]
     }
+    set half [expr {[route drain_w] / 2.0}]
+    set y [expr {$y_buffer}]
     for {set tap 0} {$tap <= 16} {incr tap} {
-        set x [expr {($tap + 3) * $pitch}]
-        set outputs [list b$tap $x]
-        if {$tap % 8 == 0} {
-            lappend outputs d$tap [expr {$x + $half}]
+        set x [expr {$start + ($leads + 1 + $tap) * $pitch + $first}]
+        set outputs [list b${tap}_p $x b${tap}_n [expr {$x + 2 * $spacing}]]
+        if {$tap in {0 9 16}} {
+            lappend outputs d${tap}_p [expr {$x + $spacing}] d${tap}_n [expr {$x + 3 * $spacing}]
         }
-        # the rails twist at every cell, so the rising side alternates between tracks 2 and 3
-        set twist [expr {($tap + 3) % 2 ? {p 2 n 3} : {p 3 n 2}}]
-        foreach {pin x} $outputs {
-            foreach {side t} $twist {
-                set y [expr {-[track_y $t]}]
-                pin ${pin}_$side $track [expr {$x + $end - 0.3}] [expr {$y - $h}] [expr {$x + $end}] [expr {$y + $h}]
-            }
+        foreach {pin xc} $outputs {
+            set xd [drain_x $xc]
+            pin $pin [route drain] [expr {$xd - $half}] [expr {$y - $h}] [expr {$xd + $half}] [expr {$y + $h}]
         }
     }
     pin vddl $m1 -0.8 [expr {$height - $rail}] 0 $height

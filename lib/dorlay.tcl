@@ -1,5 +1,7 @@
 namespace eval dorlay {
     variable kit
+    variable shape
+    variable placed
     variable fets {}
 }
 
@@ -61,7 +63,73 @@ proc dorlay::rule {name} {
 }
 
 proc dorlay::frame {name} {
-    return [kitget frame $name]
+    variable shape
+    if {![info exists shape]} {
+        error "no frame fitted: call fit_frame before drawing"
+    }
+    return [dict get $shape $name]
+}
+
+# the frame of one row of columns: the nmos fingers hang from ndiff_top, the tracks
+# follow at the kit's pitch, and the pmos fingers stand above them, so the straps
+# that cross the tracks are no longer than the devices and tracks need
+proc dorlay::fit_frame {nfinger pfinger tracks} {
+    variable shape
+    set rules [kitget frame]
+
+    # a drain's contact metal is stretched by drain_m1_min away from the gates, so a
+    # short finger stands further from its rail
+    set clear [expr {[dict get $rules rail] + [rule m1_space] + [route drain_m1_min] + 0.1}]
+    dict set rules nbottom [expr {max([dict get $rules nbottom], $clear - $nfinger)}]
+    dict set rules ptop [expr {max([dict get $rules ptop], $clear - $pfinger)}]
+    set ntop [expr {[dict get $rules nbottom] + $nfinger}]
+    set first [expr {$ntop + [dict get $rules gap_n]}]
+    set ys {}
+    for {set i 0} {$i < $tracks} {incr i} {
+        lappend ys [expr {$first + $i * [dict get $rules pitch]}]
+    }
+    set pbottom [expr {[lindex $ys end] + [dict get $rules gap_p]}]
+    set ptop [expr {$pbottom + $pfinger}]
+    set height [expr {$ptop + [dict get $rules ptop]}]
+
+    # the well sits midway between the rows, but no lower than its space from the
+    # nmos allows; the cell grows taller if the well is still shorter than well_min
+    set low [expr {$ntop + [dict get $rules well_space]}]
+    set top [expr {$height + [rule well_over_tap]}]
+    set well [expr {max($low, min(0.5 * ($ntop + $pbottom), $top - [dict get $rules well_min]))}]
+    set height [expr {$height + max(0.0, $well + [dict get $rules well_min] - $top)}]
+    set shape [dict create \
+        rail [dict get $rules rail] \
+        height $height \
+        track $ys \
+        track_h [dict get $rules track_h] \
+        ndiff_bottom_min [dict get $rules nbottom] \
+        ndiff_top $ntop \
+        pdiff_bottom $pbottom \
+        pdiff_top_max $ptop \
+        well_bottom $well \
+        column [dict get $rules column] \
+        column_narrow [dict get $rules column_narrow]]
+    return $shape
+}
+
+# fit the frame to a cell's own fingers, or to the taller ones that its row holds
+proc dorlay::cell_frame {cell fingers held tracks} {
+    lassign $fingers nfinger pfinger
+    lassign $held nframe pframe
+    if {$nframe == 0} {
+        set nframe $nfinger
+    }
+    if {$pframe == 0} {
+        set pframe $pfinger
+    }
+    if {$nfinger > $nframe + 1e-6} {
+        error "$cell: an nmos finger of $nfinger um does not fit the frame's $nframe um (frame_n)"
+    }
+    if {$pfinger > $pframe + 1e-6} {
+        error "$cell: a pmos finger of $pfinger um does not fit the frame's $pframe um (frame_p)"
+    }
+    return [fit_frame $nframe $pframe $tracks]
 }
 
 # painting, coordinates in um
@@ -125,13 +193,21 @@ proc dorlay::jog {x from to} {
     rect [route jog] [expr {$x - $w}] [track_y $from] [expr {$x + $w}] [track_y $to]
 }
 
-# vertical link from a track of one row to the same track of the mirrored row below
-proc dorlay::drop {x t} {
-    set y [track_y $t]
+# vertical link from a track of the cell row down to a track of the mirrored row below
+proc dorlay::drop {x top bottom} {
     set w [expr {[route drop_w] / 2.0}]
-    contacts [route drop_via] $x $y
-    contacts [route drop_via] $x [expr {-$y}]
-    rect [route drop] [expr {$x - $w}] [expr {-$y}] [expr {$x + $w}] $y
+    contacts [route drop_via] $x $top
+    contacts [route drop_via] $x $bottom
+    rect [route drop] [expr {$x - $w}] $bottom [expr {$x + $w}] $top
+}
+
+# the drain of a column of the kit's tap buffer, from its gate centre
+proc dorlay::drain_x {x} {
+    set buffer [kitget tap_buffer]
+    set info [fet_cell nfet [dict get $buffer wn] [dict get $buffer ln] [dict get $buffer nf]]
+    lassign [dict get $info gate] gx1 - gx2 -
+    lassign [dict get $info drain] dx1 - dx2 -
+    return [expr {$x + ($dx1 + $dx2 - $gx1 - $gx2) / 2.0}]
 }
 
 proc dorlay::pin {name layer x1 y1 x2 y2} {
@@ -242,35 +318,41 @@ proc dorlay::place_fet {type w l fingers x y} {
 }
 
 # an inverter column: nmos below, pmos above, gates and drains joined across the tracks
-proc dorlay::inverter {x wn ln wp lp {fingers 1}} {
+proc dorlay::inverter {x wn ln wp lp {fingers 1} {nsources rail}} {
+    variable placed
     set n [place_fet nfet $wn $ln $fingers $x [frame ndiff_top]]
     set p [place_fet pfet $wp $lp $fingers $x [frame pdiff_bottom]]
+    set placed [dict create n $n p $p]
     set rail [frame rail]
     set height [frame height]
-    set m1 [layer m1]
-    set grow [route column_over]
 
     # sources to the rails
-    foreach column [dict get $n sources] {
-        lassign $column x1 y1 x2 y2
-        rect $m1 [expr {$x1 - $grow}] [expr {$rail / 2}] [expr {$x2 + $grow}] $y2
+    if {$nsources eq "rail"} {
+        foreach column [dict get $n sources] {
+            source_strap $column [expr {$rail / 2}]
+        }
     }
     foreach column [dict get $p sources] {
-        lassign $column x1 y1 x2 y2
-        rect $m1 [expr {$x1 - $grow}] $y1 [expr {$x2 + $grow}] [expr {$height - $rail / 2}]
+        source_strap $column [expr {$height - $rail / 2}]
     }
 
-    # drains, with their contact metal stretched away from the gates to a legal area
+    # drains: contact metal along the fingers, stretched away from the gates where
+    # the kit's minimum area asks for it, and one strap across the tracks
+    set contact [route contact]
+    set grow [route column_over]
     set reach [route drain_m1_min]
-    lassign [dict get $n drain] x1 y1 x2 y2
-    rect $m1 [expr {$x1 - $grow}] [expr {min($y1, $y2 - $reach)}] [expr {$x2 + $grow}] $y2
-    lassign [dict get $p drain] x1 y1 x2 y2
-    rect $m1 [expr {$x1 - $grow}] $y1 [expr {$x2 + $grow}] [expr {max($y2, $y1 + $reach)}]
     lassign [dict get $n drain] x1 ny1 x2 ny2
+    rect $contact [expr {$x1 - $grow}] [expr {min($ny1, $ny2 - $reach)}] [expr {$x2 + $grow}] $ny2
     lassign [dict get $p drain] px1 py1 px2 py2
+    rect $contact [expr {$px1 - $grow}] $py1 [expr {$px2 + $grow}] [expr {max($py2, $py1 + $reach)}]
     set half [expr {[route drain_w] / 2.0}]
     set xd [expr {($x1 + $x2) / 2.0}]
-    rect [route drain] [expr {$xd - $half}] $ny1 [expr {$xd + $half}] $py2
+    set end [route drain_end]
+    set ybottom [expr {$ny2 - $end}]
+    set ytop [expr {$py1 + $end}]
+    contacts [route drain_end_via] $xd $ybottom
+    contacts [route drain_end_via] $xd $ytop
+    rect [route drain] [expr {$xd - $half}] $ybottom [expr {$xd + $half}] $ytop
 
     # gates
     lassign [dict get $n gate] x1 ny1 x2 ny2
@@ -278,6 +360,13 @@ proc dorlay::inverter {x wn ln wp lp {fingers 1}} {
     set half [expr {[route gate_w] / 2.0}]
     rect [route gate] [expr {$x - $half}] $ny1 [expr {$x + $half}] $py2
     return $xd
+}
+
+# a source column joined to the rail at y on the contact layer
+proc dorlay::source_strap {column y} {
+    lassign $column x1 y1 x2 y2
+    set grow [route column_over]
+    rect [route contact] [expr {$x1 - $grow}] [expr {min($y, $y1)}] [expr {$x2 + $grow}] [expr {max($y, $y2)}]
 }
 
 # the gate of column x reaches track t beside the column

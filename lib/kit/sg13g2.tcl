@@ -3,8 +3,8 @@ namespace eval dorlay {
     set kit [dict create \
         name sg13g2 \
         units_per_um 200 \
-        nfet {sg13g2::sg13_lv_nmos {guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 0 full_metal 1 conn_gates 1}} \
-        pfet {sg13g2::sg13_lv_pmos {guard 0 topc 0 botc 1 viagate 0 viasrc 100 viadrn 0 full_metal 1 conn_gates 1}} \
+        nfet {sg13g2::sg13_lv_nmos {guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 full_metal 1 conn_gates 1}} \
+        pfet {sg13g2::sg13_lv_pmos {guard 0 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 full_metal 1 conn_gates 1}} \
         lmin 0.13 \
         wmin 0.15 \
         wmax 8.0 \
@@ -36,6 +36,7 @@ namespace eval dorlay {
         tap_contact 0.16
         tap_strip {}
         tap_via {}
+        m1_space 0.18
         well_over_tap 0.24
     }
 
@@ -43,34 +44,36 @@ namespace eval dorlay {
     # drains in metal2, tracks in metal3, drops to the buffer row in metal4
     dict set kit route {
         gate metal1 gate_w 0.16 gate_tap -0.5 gate_via {via1 via2}
-        drain metal2 drain_w 0.2 drain_via {via2s}
+        contact metal1
+        drain metal2 drain_w 0.2 drain_via {via2s} drain_end_via {via1} drain_end 0.2
         drain_m1_min 0.5
         column_over 0.05
-        track metal3 track_end 0.3 track_min 0.5
+        track metal3 track_end 0.3 track_min 0.5 track_space 0.21
         jog metal2 jog_w 0.3 jog_via {via2} jog_first 0.1 jog_pitch 0.55
-        drop metal4 drop_w 0.3 drop_via {via3} drop_n 0.85 drop_p 0.3
+        drop metal4 drop_w 0.3 drop_via {via3}
         strap metal2 strap_w 0.3 strap_via {via1}
+        bar metal3 bar_w 0.3 bar_via {via1 via2}
     }
 
-    # cell frame in um; tracks 1 and 2 carry the p side, 3 and 4 the n side
+    # cell frame rules in um, as on sky130
     dict set kit frame {
-        height 10.3
         rail 0.48
-        track {3.35 3.9 4.7 5.25}
+        nbottom 0.85
+        gap_n 0.70
+        pitch 0.55
+        gap_p 0.70
+        ptop 0.75
         track_h 0.3
-        ndiff_bottom_min 0.85
-        ndiff_top 2.65
-        pdiff_bottom 5.95
-        pdiff_top_max 9.55
-        well_bottom 4.3
         column 1.6
+        well_space 0.31
+        well_min 2.4
+        column_narrow 1.35
     }
 
     # default sizes in um; w is the total over all fingers
-    dict set kit delay_cell {wn 3.6 wp 7.2 ln 0.13 lp 0.13 wln 0.36 wlp 0.72 lln 0.13 llp 0.13 nf 2 nfl 1 width 7.4}
-    dict set kit tap_buffer {wn 0.15 wp 0.3 ln 0.13 lp 0.13 nf 1 width 3.7}
-    # the converter's nmos is a third of the switching pair's, which balances its two
-    # output edges for a VDD-swing input between the corners' VDDL
-    dict set kit level_converter {wn 1.2 latch 0.5}
-    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0 lead_cell {wn 3.6 latch 0.5}}
+    dict set kit delay_cell {wn 2.4 wp 3.6 ln 0.13 lp 0.13 wln 0.24 wlp 0.36 lln 0.13 llp 0.13 nf 2 nfl 1 wtrim 0.15 frame_n 0 frame_p 0}
+    dict set kit tap_buffer {wn 0.15 wp 0.3 ln 0.13 lp 0.13 nf 1}
+    dict set kit level_converter {wn 2.4 wp 2.8 latch 0.3 frame_n 0 frame_p 0}
+    dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

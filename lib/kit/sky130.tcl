@@ -3,8 +3,8 @@ namespace eval dorlay {
     set kit [dict create \
         name sky130 \
         units_per_um 200 \
-        nfet {sky130::sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 viagate 0 full_metal 1}} \
-        pfet {sky130::sky130_fd_pr__pfet_01v8 {guard 0 topc 0 botc 1 viagate 0 full_metal 1}} \
+        nfet {sky130::sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 full_metal 0}} \
+        pfet {sky130::sky130_fd_pr__pfet_01v8 {guard 0 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 full_metal 0}} \
         lmin 0.15 \
         wmin 0.42 \
         wmax 6.0 \
@@ -35,39 +35,45 @@ namespace eval dorlay {
         tap_contact 0.17
         tap_strip {locali 0.17}
         tap_via {mcon}
+        m1_space 0.14
         well_over_tap 0.18
     }
 
     # wiring of the column frame: gates joined in li, drains in metal1, tracks in metal2
     dict set kit route {
         gate locali gate_w 0.17 gate_tap -0.305 gate_via {mcon via1}
-        drain metal1 drain_w 0.23 drain_via {via1}
+        contact locali
+        drain metal1 drain_w 0.23 drain_via {via1} drain_end_via {mcon} drain_end 0.085
         drain_m1_min 0.0
         column_over 0.03
-        track metal2 track_end 0.32 track_min 0.0
+        track metal2 track_end 0.32 track_min 0.0 track_space 0.14
         jog metal1 jog_w 0.32 jog_via {via1} jog_first 0.1 jog_pitch 0.55
-        drop metal3 drop_w 0.33 drop_via {via2} drop_n 1.0 drop_p 0.25
+        drop metal3 drop_w 0.33 drop_via {via2}
         strap metal2 strap_w 0.32 strap_via {via1}
+        bar metal2 bar_w 0.32 bar_via {mcon via1}
     }
 
-    # cell frame in um: rail height, track rows and device rows; tracks 1 and 2 carry
-    # the p side, 3 and 4 the n side, and the gap between 2 and 3 keeps the outputs apart
+    # cell frame rules in um: rail height, the vss rail to the nmos fingers, the nmos
+    # fingers to the first track, the track pitch, the last track to the pmos fingers
+    # and the pmos fingers to the top; fit_frame builds each row's frame from them
     dict set kit frame {
-        height 14.0
         rail 0.48
-        track {4.55 5.01 6.01 6.47}
+        nbottom 0.88
+        gap_n 0.67
+        pitch 0.46
+        gap_p 0.73
+        ptop 0.80
         track_h 0.32
-        ndiff_bottom_min 0.88
-        ndiff_top 3.88
-        pdiff_bottom 7.20
-        pdiff_top_max 13.2
-        well_bottom 5.50
         column 1.2
+        well_space 0.34
+        well_min 0.0
+        column_narrow 1.2
     }
 
     # default sizes in um
-    dict set kit delay_cell {wn 2.0 wp 4.0 ln 0.15 lp 0.15 wln 0.84 wlp 1.68 lln 0.15 llp 0.15 nf 1 nfl 1 width 6.0}
-    dict set kit tap_buffer {wn 0.42 wp 0.84 ln 0.15 lp 0.15 nf 1 width 3.0}
-    dict set kit level_converter {wn 2.0 latch 0.5}
-    dict set kit delay_row {cells 21 guard_width 0.41 guard_space 1.0 lead_cell {}}
+    dict set kit delay_cell {wn 1.2 wp 2.4 ln 0.15 lp 0.15 wln 0.42 wlp 0.84 lln 0.15 llp 0.15 nf 1 nfl 1 wtrim 0.42 frame_n 0 frame_p 0}
+    dict set kit tap_buffer {wn 0.42 wp 0.42 ln 0.15 lp 0.15 nf 1}
+    dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
+    dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

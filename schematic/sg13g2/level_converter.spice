@@ -1,12 +1,14 @@
-* level converter: a delay cell with a third of the switching nmos and a latch
-* half its switching pair
+* level converter from the VDD-swing reference to vddl: each input nmos sits on an nmos
+* whose gate is held at vddl, then a latch of a share of the switching pair
 .subckt level_converter in_p in_n out_p out_n vddl vss
-xmna out_n in_p vss vss sg13_lv_nmos w=0.6u l=0.13u m=2
-xmpa out_n in_p vddl vddl sg13_lv_pmos w=3.6u l=0.13u m=2
-xmnb out_p in_n vss vss sg13_lv_nmos w=0.6u l=0.13u m=2
-xmpb out_p in_n vddl vddl sg13_lv_pmos w=3.6u l=0.13u m=2
-xmnc out_p out_n vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xmpc out_p out_n vddl vddl sg13_lv_pmos w=1.8u l=0.13u m=2
-xmnd out_n out_p vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
-xmpd out_n out_p vddl vddl sg13_lv_pmos w=1.8u l=0.13u m=2
+xmha stack_a vddl vss vss sg13_lv_nmos w=1.2u l=0.13u m=2
+xmna out_n in_p stack_a vss sg13_lv_nmos w=1.2u l=0.13u m=2
+xmpa out_n in_p vddl vddl sg13_lv_pmos w=1.4u l=0.13u m=2
+xmhb stack_b vddl vss vss sg13_lv_nmos w=1.2u l=0.13u m=2
+xmnb out_p in_n stack_b vss sg13_lv_nmos w=1.2u l=0.13u m=2
+xmpb out_p in_n vddl vddl sg13_lv_pmos w=1.4u l=0.13u m=2
+xmnc out_p out_n vss vss sg13_lv_nmos w=0.72u l=0.13u
+xmpc out_p out_n vddl vddl sg13_lv_pmos w=0.84u l=0.13u
+xmnd out_n out_p vss vss sg13_lv_nmos w=0.72u l=0.13u
+xmpd out_n out_p vddl vddl sg13_lv_pmos w=0.84u l=0.13u
 .ends

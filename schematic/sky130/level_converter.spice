@@ -1,11 +1,14 @@
-* level converter: a delay cell whose latch is half its switching pair
+* level converter from the VDD-swing reference to vddl: each input nmos sits on an nmos
+* whose gate is held at vddl, then a latch of a share of the switching pair
 .subckt level_converter in_p in_n out_p out_n vddl vss
-xmna out_n in_p vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
-xmpa out_n in_p vddl vddl sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
-xmnb out_p in_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
-xmpb out_p in_n vddl vddl sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
-xmnc out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xmpc out_p out_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xmnd out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xmpd out_n out_p vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmha stack_a vddl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
+xmna out_n in_p stack_a vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
+xmpa out_n in_p vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.15
+xmhb stack_b vddl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
+xmnb out_p in_n stack_b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
+xmpb out_p in_n vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.15
+xmnc out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+xmpc out_p out_n vddl vddl sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+xmnd out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+xmpd out_n out_p vddl vddl sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
 .ends

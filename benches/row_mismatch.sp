@@ -1,0 +1,75 @@
+row_mismatch: difference between the two rails' row delays at the typical lock vddl
+.csparam tref={tref}
+.csparam vlock={vlock}
+.param stepdiv=400
+.csparam stepdiv={stepdiv}
+
+vl vddl 0 {vlock}
+vs vss 0 0
+vp ref_p 0 pulse(0 {vdd} {tref/4} 50p 50p {tref/2-50p} {tref})
+vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
+
+xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
++ b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
++ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n vddl vss delay_row
+
+xl0p b0_p vss interp_load
+xl0n b0_n vss interp_load
+xl1p b1_p vss interp_load
+xl1n b1_n vss interp_load
+xl2p b2_p vss interp_load
+xl2n b2_n vss interp_load
+xl3p b3_p vss interp_load
+xl3n b3_n vss interp_load
+xl4p b4_p vss interp_load
+xl4n b4_n vss interp_load
+xl5p b5_p vss interp_load
+xl5n b5_n vss interp_load
+xl6p b6_p vss interp_load
+xl6n b6_n vss interp_load
+xl7p b7_p vss interp_load
+xl7n b7_n vss interp_load
+xl8p b8_p vss interp_load
+xl8n b8_n vss interp_load
+xl9p b9_p vss interp_load
+xl9n b9_n vss interp_load
+xl10p b10_p vss interp_load
+xl10n b10_n vss interp_load
+xl11p b11_p vss interp_load
+xl11n b11_n vss interp_load
+xl12p b12_p vss interp_load
+xl12n b12_n vss interp_load
+xl13p b13_p vss interp_load
+xl13n b13_n vss interp_load
+xl14p b14_p vss interp_load
+xl14n b14_n vss interp_load
+xl15p b15_p vss interp_load
+xl15n b15_n vss interp_load
+xl16p b16_p vss interp_load
+xl16n b16_n vss interp_load
+cd0p d0_p vss {csharp}
+cd0n d0_n vss {csharp}
+cd9p d9_p vss {csharp}
+cd9n d9_n vss {csharp}
+cd16p d16_p vss {csharp}
+cd16n d16_n vss {csharp}
+
+.control
+let stop = 3.25 * tref
+let step = tref / stepdiv
+let lsb = tref / 64
+tran 1p $&stop 0 $&step
+let half = vlock / 2
+
+* b_p rises on the reference's rising edge and b_n on its falling edge; each rail's
+* row delay is taken in the second period
+meas tran p0 when v(b0_p)=$&half rise=2
+meas tran p16 when v(b16_p)=$&half rise=1 td=$&p0
+meas tran n0 when v(b0_n)=$&half rise=2
+meas tran n16 when v(b16_n)=$&half rise=1 td=$&n0
+let skew = ((p16 - p0) - (n16 - n0)) / lsb
+let ratio = (p16 - p0) / (tref / 2)
+echo "rail_skew = $&skew"
+echo "row_delay_ratio = $&ratio"
+.endc
+.end
