@@ -1,9 +1,9 @@
 Delay cell, tap buffer and matched row
 ======================================
 
-The delay line is a row of identical differential delay cells on the local supply VDDL. Each cell is a pair of inverters (in_p to out_n, in_n to out_p) with a weak cross-coupled latch between its outputs, so the two rails switch together. A row locks to half a reference period when VDDL is set so that the delay from tap t0 to tap t16 is T/2, which is the method of the reference design (Fully digital multimode transmitter with baseband and RF PWM, section III-B).
+The delay line is a row of identical differential delay cells on the local supply VDDL. Each cell is a pair of inverters (in_p to out_n, in_n to out_p) with a weak cross-coupled latch between its outputs, so the two rails switch together. out_p of each cell drives in_p of the next, so each physical chain of inverters passes through the two halves of the cells in turn. A row locks to half a reference period when VDDL is set so that the delay from tap t0 to tap t16 is T/2, which is the method of the reference design (Fully digital multimode transmitter with baseband and RF PWM, section III-B).
 
-Every cell is drawn by a Magic Tcl procedure that takes a dict of parameters. Transistors come from the kit's Magic device generators, and all wiring is painted. Each procedure checks every parameter against its range before it draws anything, and an unknown key, a value out of range or a key without a kit default stops it with a message that names the parameter. The kit file gives every layer, contact stack, routing layer, frame dimension and default size, so the cell procedures name no kit.
+Every cell is drawn by a Magic Tcl procedure that takes a dict of parameters. Transistors come from the kit's Magic device generators, and all wiring is painted. Each procedure checks every parameter against its range before it draws anything, and an unknown key, a value out of range or a key without a kit default stops it with a message that names the parameter. The kit file gives every layer, contact stack, routing layer, frame rule and default size, so the cell procedures name no kit.
 
 Cells
 -----
@@ -15,20 +15,25 @@ Cells
      - Contents
      - Ports
    * - delay_cell
-     - switching inverters and the latch, on VDDL
-     - in_p, in_n, out_p, out_n, vddl, vss
-   * - tap_buffer
-     - one inverter a rail (in_p to out_n, in_n to out_p), on VDDL
+     - switching inverters, the latch and a trim gate on out_p, on VDDL
      - in_p, in_n, out_p, out_n, vddl, vss
    * - level_converter
-     - a delay cell with its own nmos width (parameter wn) and a latch of a fraction of its switching pair (parameter latch)
+     - the input cell of the row: each input nmos sits on an nmos whose gate is held at VDDL, then a latch of a share of the switching pair
      - as delay_cell
    * - lead_cell
-     - the leading dummy on kits whose delay cell has a weak latch, drawn like level_converter
+     - the leading dummy, a delay cell whose latch is half its switching pair
      - as delay_cell
+   * - tap_buffer
+     - one minimal inverter a rail (in_p to out_n, in_n to out_p), on VDDL
+     - in_p, in_n, out_p, out_n, vddl, vss
+   * - buffer_pair
+     - the tap buffer and the detector buffer of one cell, drawn as one piece of the row
+     - in_p, in_n, b_p, b_n, d_p, d_n, vddl, vss
    * - delay_row
-     - level converter, leading dummy, input cell, tapped cells t0 to t16, end dummy, with a tap buffer and a detector buffer on every cell output, in a p+ ring
-     - ref_p, ref_n, b0_p to b16_n, d0, d8 and d16 of both rails, vddl, vss
+     - level converter, leading dummy, input cell, tapped cells t0 to t16 and an end dummy, with a buffer pair under every cell but the converter, in a p+ ring
+     - ref_p, ref_n, b0_p to b16_n, d0, d9 and d16 of both rails, vddl, vss
+
+The reference swings to VDD while the row runs on VDDL. A plain inverter pair as converter would have its nmos overdriven by VDD - VDDL, so its output falls faster than it rises by an amount that changes from corner to corner (from nearly nothing at ss_hot, where VDD is close to VDDL, to tens of picoseconds at ff_cold). The skew that the converter hands to the two rails then decays only slowly along the row, because the latch is weak, and shows as an alternation of the tap spacings. The converter therefore stacks each input nmos on an nmos whose gate is held at VDDL, which limits the pull-down to about a cell's own drive at every corner. The leading dummy, with a latch of half its switching pair, pulls the rest of the skew out before the input cell. Pre-layout runs of the converter, the leading dummies and 17 cells at a fixed VDDL at five corners, made while the row was sized and not kept, found this pair within 0.07 LSB of tap error on SG13G2. A plain converter with a third of the switching nmos and one leading dummy gave 0.50 LSB at ss_hot, one with half of it 0.23 LSB, and two leading dummies brought the plain converter to 0.07 LSB at the cost of one more cell's power.
 
 Sizes are given in um. A width is the total over all fingers.
 
@@ -39,28 +44,31 @@ Sizes are given in um. A width is the total over all fingers.
      - SKY130 nmos / pmos
      - SG13G2 nmos / pmos
    * - delay_cell switching pair
-     - 2.0 / 4.0, one finger, L 0.15
-     - 3.6 / 7.2, two fingers, L 0.13
+     - 1.2 / 2.4, one finger, L 0.15
+     - 2.4 / 4.6, two fingers, L 0.13
    * - delay_cell latch
-     - 0.84 / 1.68, one finger
-     - 0.36 / 0.72, one finger
-   * - tap_buffer
-     - 0.42 / 0.84
-     - 0.15 / 0.3
-   * - level_converter switching pair
-     - 2.0 / 4.0
-     - 1.2 / 7.2, two fingers
+     - 0.42 / 0.42
+     - 0.24 / 0.24
+   * - delay_cell trim gate (nmos, diffusions on vss)
+     - 0.42
+     - 0.15
+   * - level_converter input and held nmos, pmos
+     - 1.2 each / 2.4
+     - 2.4 each / 3.7, two fingers
    * - level_converter latch
-     - 1.0 / 2.0
-     - 0.6 / 3.6, two fingers
-   * - lead_cell latch (SG13G2 only)
-     - the leading dummy is a delay_cell
-     - 1.8 / 3.6, two fingers
+     - 0.6 / 1.2
+     - 0.72 / 1.11
+   * - lead_cell latch
+     - 0.6 / 1.2
+     - 1.2 / 2.3
+   * - tap_buffer
+     - 0.42 / 0.42
+     - 0.15 / 0.15
 
 Layout
 ------
 
-Every cell is a column layout in one frame: the vss rail with its substrate ties at the bottom, nmos devices hanging from a common upper edge, four horizontal tracks, then pmos devices standing on a common lower edge, and the vddl rail with its well ties at the top. Each column is one inverter. Its gates are joined by a vertical strap and its drains by a second one on the layer above. Tracks 1 and 2 carry the p side and tracks 3 and 4 the n side, and a wide gap between tracks 2 and 3 keeps the two outputs apart. Their coupling was the largest single term of the first drawing's wiring load.
+Every cell is a column layout in one frame: the vss rail with its substrate ties at the bottom, nmos devices hanging from a common upper edge, three horizontal tracks, then pmos devices standing on a common lower edge, and the vddl rail with its well ties at the top. Each column is one inverter. Its gates are joined by a vertical strap and its drains by a strap on the layer above that crosses only the tracks. The frame is fitted to the row's tallest fingers (procedure fit_frame), so no room is kept for a larger cell. A short finger stands further from its rail, because its drain contact metal is stretched away from the gates to the kit's minimum area, and on SG13G2 the well is kept at least 2.4 um tall: Magic reads a smaller n-well back from GDS as the island of a vertical pnp and loses the pmos in it.
 
 .. list-table::
    :header-rows: 1
@@ -68,29 +76,52 @@ Every cell is a column layout in one frame: the vss rail with its substrate ties
    * - Frame
      - SKY130
      - SG13G2
-   * - height
-     - 14.0
-     - 10.3
    * - gate strap, drain strap, tracks, drops
      - li, metal1, metal2, metal3
      - metal1, metal2, metal3, metal4
-   * - cell pitch, buffer width
-     - 6.0, 3.0
-     - 7.4, 3.7
-   * - largest finger, nmos / pmos
-     - 3.0 / 6.0
-     - 1.8 / 3.6
+   * - drain contact along the fingers
+     - li, one contact to metal1 at the strap
+     - metal1, one via to metal2 at the strap
+   * - cell row height, cell pitch, buffer row height
+     - 7.60, 6.65, 3.92
+     - 7.60, 7.78, 3.92
 
-The frames hold devices 1.5 times the default size, which the mis-sized cell fault needs.
+The columns are a (in_p to out_n), b (in_n to out_p), c (latch, out_n to out_p), d (latch, out_p to out_n) and the trim gate. Track 1 carries out_n inside the cell and jogs at the right edge to track 2, which carries in_n at the left and out_n into the next cell. Track 3 carries in_p at the left and out_p to the next cell. Three tracks are the fewest for this order, because a cell's input must reach its gate before its output leaves on the same track, which holds on one rail only.
 
-The delay cell takes its inputs on tracks 1 and 4 at its left edge and hands its outputs out at its right edge on the opposite tracks (out_n on track 1, out_p on track 4). Abutted cells therefore twist the rails at every boundary. Any difference between the p and n wiring then alternates from cell to cell and cancels in pairs instead of adding up along the row. The row's schematic follows the twist, and the rising side of each tap is labelled on the buffer output that carries it.
+out_n therefore carries a jog and about two columns more track than out_p. A rail whose load differs from the other's turns each cell's difference between rise and fall delay into a row duty error, which adds up over the 16 cells. On the first drawing the two outputs differed by 1.0 fF (SKY130) and 1.2 fF (SG13G2) and the duty error reached 0.33 LSB at ff_cold and 0.19 LSB at fs. out_p now drops to its buffers from the far track, its track starts as far left as in_p allows, and it carries the gate of a small nmos whose diffusions sit on vss. This brought the duty error below 0.1 LSB at every corner on both kits. The trim width was chosen by extracted row runs at the corners (SG13G2 0.15 against none, which gave 0.124 LSB at fs).
 
-The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Two buffers fill one cell pitch. The cell outputs drop to the buffer inputs on the layer above the tracks. Detector buffers sit on every cell output, and those of t0, t8 and t16 have pins. The others carry no load of their own, so every tap sees the same buffer inputs. The level converter takes the VDD-swing reference on VDDL, and its stronger latch and its nmos, sized for the overdrive of a VDD-swing input, hand both rails over nearly together to the leading dummy and the input cell. On SG13G2 the leading dummy is a lead_cell with a strong latch as well.
+The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. Detector buffers sit on every cell output and those of t0, t9 and t16 have pins, so every tap sees the same load.
+
+Extracted wiring of each cell output (capacitance to every other net, from the netlist that signoff's pex check writes for the row, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - SKY130 (fF)
+     - SG13G2 (fF)
+   * - t_k_p, every tap
+     - 6.03
+     - 7.31
+   * - t_k_n, every tap
+     - 6.33
+     - 7.74
+   * - in, lead (p / n)
+     - 6.03 / 6.33, 6.21 / 6.51
+     - 7.31 / 7.74, 7.90 / 8.34
+   * - end dummy (p / n)
+     - 5.32 / 5.19
+     - 6.12 / 5.88
+   * - tap buffer output b_k
+     - 0.59
+     - 0.72 to 0.75
+
+The first drawing of the row carried 10.8 fF (SKY130) and 12.3 fF (SG13G2) on every cell output. About a quarter of what remains couples to each supply, mostly as area capacitance of the straps over the substrate and the well, and 1.6 to 1.7 fF couples out_p to out_n, most of it through the latch columns, whose gate and drain straps run side by side across the tracks.
 
 Benches
 -------
 
-Both decks use {vdd} and {tref}, so they serve both kits. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), the interpolator resistor (rinterp, 20 kOhm) and the typical VDDL at lock (vlock), and benches/interp_load.spice, the interpolator as one tap buffer sees it. csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
 
 .. list-table::
    :header-rows: 1
@@ -99,164 +130,164 @@ Both decks use {vdd} and {tref}, so they serve both kits. The step limit is T/40
      - Holds
      - Figures
    * - delay_cell
-     - three cells in a chain and a fourth as load, with a tap buffer and a detector buffer on each output and four interpolator resistors (20 kOhm) into 2 fF sharpener inputs on each tap buffer rail
+     - three cells in a chain and a fourth as load, with a tap buffer and a detector buffer on each output and the interpolator load on each tap buffer rail
      - cell_delay_full (the later of rise and fall at VDDL = vdd - 0.01), cell delay at vdd - 0.01, 0.8 vdd and 0.65 vdd, and the rise and fall difference of one cell
    * - delay_row
-     - the row, driven by a VDD-swing reference, with the same interpolator load on all 34 tap outputs
-     - row_tap_error, row_duty_error, the trimmed VDDL, the first spacing and the row's VDDL power
+     - the row, driven by a VDD-swing reference, with the interpolator load on all 34 tap outputs and csharp on the six detector outputs
+     - row_tap_error, row_duty_error, the trimmed VDDL, the first spacing and row_power_mw, VDD times the mean VDDL current over the last two periods
+   * - row_mismatch
+     - the row as in delay_row, at VDDL = vlock, with the kit's mismatch models
+     - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, and the row delay over T/2
 
-The delay_row deck trims VDDL with a secant search until t16 - t0 is within 0.02 LSB of T/2, measured on the third rising edge of b0_p and the next one of b16_p. It prints no figure when the search has not converged in 12 steps, so the rows then fail.
+The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is within 0.02 LSB of T/2, measured on the third rising edge of b0_p and the next one of b16_p. It prints no figure when the search has not converged in 12 steps, so the rows then fail. The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance takes minutes a transient, so delay_row and row_mismatch run with capacitance only. Their figures are differences between equal cells.
 
-The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance holds over 9,000 resistors on SKY130 and takes minutes a transient, so delay_row is extracted with capacitance only. Its figures are differences between equal cells.
+Results
+-------
 
-SKY130 results
---------------
+Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on the extracted layouts. Power is in mW from VDD.
 
-Figures from ``signoff run signoff/dorlay_sky130.toml`` of 2026-12-20 on the extracted layouts.
-
-.. list-table::
+.. list-table:: SKY130
    :header-rows: 1
 
    * - Corner
      - cell_delay_full (ps)
      - row_tap_error (LSB)
      - row_duty_error (LSB)
-     - trimmed VDDL (V)
-     - row power (mW)
+     - row_power (mW)
    * - tt
-     - 80.6
-     - 0.026
-     - 0.015
-     - 1.342
-     - 0.89
+     - 81.8
+     - 0.007
+     - 0.007
+     - 0.691
    * - ss_hot
-     - 104.1
-     - 0.031
-     - 0.017
-     - 1.393
-     - 0.99
-   * - ff_cold
-     - 63.5
-     - 0.018
-     - 0.012
-     - 1.300
-     - 0.82
-   * - sf
-     - 85.0
-     - 0.018
+     - 104.9
+     - 0.030
      - 0.008
-     - 1.385
-     - 0.96
+     - 0.656
+   * - ff_cold
+     - 65.4
+     - 0.006
+     - 0.017
+     - 0.742
+   * - sf
+     - 87.7
+     - 0.012
+     - 0.034
+     - 0.730
    * - fs
-     - 77.2
+     - 77.1
+     - 0.014
+     - 0.004
+     - 0.675
+
+.. list-table:: SG13G2
+   :header-rows: 1
+
+   * - Corner
+     - cell_delay_full (ps)
+     - row_tap_error (LSB)
+     - row_duty_error (LSB)
+     - row_power (mW)
+   * - tt
+     - 34.1
+     - 0.034
+     - 0.067
+     - 0.756
+   * - ss_hot
+     - 53.1
+     - 0.084
      - 0.031
-     - 0.032
-     - 1.319
-     - 0.85
+     - 0.738
+   * - ff_cold
+     - 21.8
+     - 0.043
+     - 0.094
+     - 0.775
+   * - sf
+     - 33.4
+     - 0.033
+     - 0.076
+     - 0.754
+   * - fs
+     - 37.1
+     - 0.034
+     - 0.046
+     - 0.763
 
-The limits are 106.25 ps (0.85 T/32) for cell_delay_full and 0.1 LSB (6.25 ps) for both row figures. cell_delay_full keeps only 2 % of margin at ss_hot, where the netlist with wire resistance is 12 ps slower than one with capacitance only. The latch is 0.42 of the switching strength. A weaker latch (0.21) left the rails skewed for several cells after the input, and the first tap spacing missed the 0.1 LSB row.
+The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row but rail_skew, with 0.06 ps of margin on cell_delay_full at ss_hot and 5 mW per thousand on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power by 0.16 mW at ff_cold.
 
-The row power is VDDL times the mean VDDL current over the last two periods of the run, with all tap buffers loaded. It is well above the architecture's budget of 0.34 mW for the row and the tap buffers on SKY130, and it will be higher again at VDD once the regulator's drop is counted. Most of the switched capacitance is the wiring of the column frame (683 fF for the row) and the switching pair's gates. The cell is resized and the frame made more compact before the block's active_power row is run.
+rail_skew over 40 samples at tt, as mean less and plus three sigma, is -1.33 to 1.15 LSB on SKY130 and -2.17 to 2.00 LSB on SG13G2, against -1.0 to 1.0.
 
-SG13G2 results
---------------
+The row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 34 --csharp F`` at the trimmed VDDL of the same run): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.560 mW against the bench's 0.691 mW on SKY130 (19 % lower) and 0.748 mW against 0.756 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.34 V on SKY130 that window is wider than at 0.92 V on SG13G2.
 
-The SG13G2 cell was sized for the slow corner (125 C, VDDL = vdd - 0.01 = 1.07 V, tap buffers carrying their interpolator load, extracted wiring with resistance). Three sizes of the switching pair were drawn with the minimal latch (0.15/0.3 um) and minimal tap buffers, then two latches were tried on the last of them. Each figure comes from ``signoff sim signoff/dorlay_sg13g2.toml delay_cell --corner ss_hot`` or ``delay_row --corner tt`` on that drawing.
+Sizing attempts
+---------------
 
-.. list-table::
+Each attempt was drawn, passed drc and lvs, and was run with ``signoff sim CONFIG delay_cell delay_row`` (and row_mismatch where named) on a copy of the project holding its sizes. Figures are the worst over the corners run.
+
+.. list-table:: SKY130
    :header-rows: 1
 
    * - Attempt
-     - switching pair (um)
-     - latch (um)
-     - frame (um)
+     - Change
      - cell_delay_full at ss_hot (ps)
-     - row at tt
+     - row_power (mW)
+     - row_duty_error (LSB)
    * - 1
-     - 1.6 / 3.2
-     - 0.15 / 0.3
-     - 8.5
-     - 68.3
-     - not run
+     - compact frame, switching pair 1.2 / 2.4, latch 0.42 / 0.84, buffers 0.42 / 0.84, drain metal along the fingers
+     - 110.4
+     - 0.74 to 0.80
+     - 0.33
    * - 2
-     - 2.4 / 4.8
-     - 0.15 / 0.3
-     - 8.5
-     - 57.0
-     - not run
+     - drains in li with one contact, tracks reordered, buffer pmos 0.42, trim gate on out_p
+     - 107.2
+     - 0.70 to 0.77
+     - 0.07
    * - 3
-     - 3.6 / 7.2
-     - 0.15 / 0.3
-     - 10.3
-     - 49.5
-     - VDDL 0.906 V, tap error 0.78 LSB, duty error 0.63 LSB
-   * - 4
-     - 3.6 / 7.2
-     - 0.6 / 1.2
-     - 10.3
-     - 53.8
-     - VDDL 0.932 V, tap error 0.33 LSB, duty error 0.25 LSB
-   * - 5
-     - 3.6 / 7.2
-     - 0.36 / 0.72
-     - 10.3
-     - 51.3
-     - VDDL 0.921 V, tap error 0.16 LSB, duty error 0.22 LSB
+     - latch pmos 0.42 (the drawing on main)
+     - 104.9
+     - 0.66 to 0.74
+     - 0.03
 
-The limit is 53.125 ps (0.85 T/32). Without wiring the cell of attempt 2 takes 47.0 ps at ss_hot, so the column frame's wiring adds about 10 ps there.
+Side runs with other sizes gave no lower power. On a drawing between attempts 1 and 2 (drains and sources in li, buffer pmos 0.42, no trim gate) with a latch of 0.42 / 0.42, switching pairs of 1.0 / 2.0 and 0.84 / 1.68 um and a pmos of 1.5 times the nmos came to 0.66 to 0.67 mW at tt, the same as 1.2 / 2.4, because a smaller cell needs a higher VDDL to lock, and 1.4 / 2.8 with a latch of 0.49 / 0.98 came to 0.74 mW. On attempt 3, a pmos of 2.5 and 3 times the nmos met cell_delay_full (105.5 and 103.5 ps) but drew 0.78 and 0.79 mW at ff_cold. Of the row's switched capacitance at tt (0.93 pF in the hand calculation), the wiring is a third, the interpolator load 15 % and the gates and junctions of the cells and buffers the rest, so the 0.58 mW line is out of reach for this row without a lighter interpolator load or fewer buffers. The block's own limit is 1 mW, and the SKY130 power table's other lines come to 0.19 mW, so the block keeps about 7 % margin at ff_cold with this row.
 
-With a latch of a twenty-fourth of the switching strength (attempt 3) the two rails are nearly independent chains. The skew that the rails carry out of the converter then decays by only about 6 % a cell, and the tap spacings alternate between 38 and 86 ps at t0 and still between 53 and 74 ps at t16. The skew out of the converter depends on how much its nmos is overdriven by the VDD-swing reference, which changes with VDD and VDDL from corner to corner. Attempt 5 is the drawing on main and answers this three ways: a latch of a tenth of the switching strength, which the architecture allows, a converter with a third of the switching nmos (1.2 um) and a latch of half its own pair, and a leading dummy whose latch is half its switching pair (lead_cell), which pulls the rails together before the input cell. In a pre-layout chain these three kept every spacing after the input cell within 1.2 ps of the mean at tt, ss, ff, sf and fs.
+rail_skew on SKY130 at the lock VDDL (1.35 V, 40 samples, sigma): 0.41 LSB with the drawn cell, 0.42 with a latch pmos of 0.84, 0.48 with a latch of 0.6 / 1.2 (at a row delay 1.09 times T/2), 0.40 and 0.43 with tap buffers of 0.42 / 0.84 and 0.84 / 0.84, and 0.29 with a switching pair of 1.6 / 3.2 (at a row delay 0.83 times T/2, about 0.35 LSB at lock). The spread comes from the switching devices, so meeting the row asks for a cell of about 2.4 / 4.8, which would take row_power further from its line.
 
-The extracted row of attempt 5 still misses both row figures. Its spacings now alternate by about 5 ps from t0 to t16 and grow slightly along the row, which is the difference between the drawn p and n paths that the twist turns into an alternation. The same row without wiring reaches 0.145 LSB, and its alternation decays from 4.4 ps to 0.3 ps along the row. Drawing the p and n wiring to equal lengths (equal input and inner output tracks, drops that cross to the buffer track on the far side, equal buffer output tracks) made the alternation larger on SG13G2 (8 to 9 ps) and raised the SKY130 tap error from 0.026 to 0.069 LSB in ``signoff sim`` at tt, so those drawings were not kept.
-
-Figures of attempt 5 on the extracted layouts, cell_delay_full from ``signoff run signoff/dorlay_sg13g2.toml`` and the row figures from ``signoff sim signoff/dorlay_sg13g2.toml delay_row``, both of 2026-12-20:
-
-.. list-table::
+.. list-table:: SG13G2
    :header-rows: 1
 
-   * - Corner
-     - cell_delay_full (ps)
-     - row_tap_error (LSB)
+   * - Attempt
+     - Change
+     - cell_delay_full at ss_hot (ps)
+     - row_power (mW)
      - row_duty_error (LSB)
-     - trimmed VDDL (V)
-     - row power (mW)
-   * - tt
-     - 32.8
-     - 0.163
-     - 0.224
-     - 0.921
-     - 0.94
-   * - ss_hot
-     - 51.3
-     - 0.370
-     - 0.566
-     - 1.008
-     - 1.13
-   * - ff_cold
-     - 21.2
-     - 0.125
-     - 0.002
-     - 0.848
-     - 0.80
-   * - sf
-     - 32.7
-     - 0.144
-     - 0.175
-     - 0.919
-     - 0.93
-   * - fs
-     - 35.7
-     - 0.182
-     - 0.245
-     - 0.928
-     - 0.95
+   * - 1
+     - compact frame, switching pair 2.4 / 3.6, latch 0.24 / 0.36, buffers 0.15 / 0.3
+     - 59.9
+     - 0.70 to 0.73
+     - 0.19
+   * - 2
+     - one via to each drain, tracks reordered, trim gate on out_p
+     - 61.3
+     - 0.73 to 0.76
+     - 0.07
+   * - 3
+     - pmos 4.8
+     - 53.15
+     - 0.78 to 0.82
+     - 0.06
+   * - 4
+     - pmos 4.6, latch 0.24 / 0.24, buffers 0.15 / 0.15 (the drawing on main)
+     - 53.06
+     - 0.74 to 0.78
+     - 0.09
 
-The row also draws 0.94 mW from VDDL at tt, about 1.22 mW from VDD, against a row budget of 0.72 mW. This is the case that the architecture foresaw for SG13G2: the extracted row does not meet the slow-corner rule, the uniformity rows and the power budget together, so its control scheme is reopened before anything else is built on SG13G2. The SG13G2 configuration holds cell_delay_full as its only row for now, and the row's failures are listed in signoff/pending.
+rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77 with a latch of 0.48 / 0.48, and 0.43 with tap buffers of 0.3 / 0.3, which then drew 0.80 mW at ff_cold and gave 53.5 ps and a duty error of 0.12 LSB at fs. On SG13G2 the minimal tap buffers carry most of the spread, and the rail_skew row cannot be met together with row_power and cell_delay_full in this row. The next step the plan names for SG13G2's power, moving the interpolator behind the multiplexer, would free the tap buffers' load and leave room for larger buffers.
 
 Step size
 ---------
 
-The delay_row bench was run at tt with the step limit of its kit and at 1 ps (``--at stepdiv=...``). SG13G2 was also run at 10 ps, the limit that the plan allowed to be kept if it agreed. The SG13G2 runs were made on the drawing of attempt 3, and all of them before the bench found t16 through t8 and averaged the power over the last two periods, which moves neither row figure.
+The delay_row bench was run at tt with the step limit of its kit and at a tenth of it (``--at stepdiv=4000``) on the drawing on main.
 
 .. list-table::
    :header-rows: 1
@@ -266,27 +297,21 @@ The delay_row bench was run at tt with the step limit of its kit and at 1 ps (``
      - row_duty_error (LSB)
      - trimmed VDDL (V)
    * - SKY130, 10 ps
-     - 0.02598
-     - 0.01482
-     - 1.34196
+     - 0.0070
+     - 0.0071
+     - 1.3449
    * - SKY130, 1 ps
-     - 0.02648
-     - 0.01546
-     - 1.34160
-   * - SG13G2, 10 ps
-     - 0.77380
-     - 0.62246
-     - 0.90675
+     - STEP_SKY_TAP
+     - STEP_SKY_DUTY
+     - STEP_SKY_VDDL
    * - SG13G2, 5 ps
-     - 0.77642
-     - 0.62509
-     - 0.90638
-   * - SG13G2, 1 ps
-     - 0.77710
-     - 0.62326
-     - 0.90627
-
-SKY130 keeps its 10 ps limit. On SG13G2 the 10 ps run agrees with the 1 ps run within 0.004 LSB, so the plan's test would allow 10 ps. The architecture bounds the step at LSB/6 (5.2 ps on SG13G2), so every SG13G2 bench keeps T/400 = 5 ps. The SKY130 1 ps run took 7 min 50 s against about 70 s.
+     - 0.0340
+     - 0.0668
+     - 0.9157
+   * - SG13G2, 0.5 ps
+     - STEP_SG_TAP
+     - STEP_SG_DUTY
+     - STEP_SG_VDDL
 
 Faults
 ------
@@ -297,11 +322,9 @@ Faults
    * - Fault
      - Patch
      - Caught by
-   * - delay_cell_missized (SKY130)
-     - tapped cell t8 drawn and netlisted 1.5 times wider
-     - row_tap_error (0.244 LSB at tt in ``signoff sim`` of the delay_row bench on a patched copy)
-   * - delay_cell_missized_layout (SKY130)
+   * - delay_cell_missized (both kits)
+     - tapped cell t8 drawn and netlisted with switching devices of two thirds of their width, inside the normal frame
+     - row_tap_error (0.43 to 0.78 LSB on SKY130, 0.65 to 0.91 LSB on SG13G2 over the corners, in signoff's faults check)
+   * - delay_cell_missized_layout (both kits)
      - the same in the layout only
      - lvs
-
-On SG13G2 neither fault is planted yet. The row_tap_error row that would catch the first does not hold there, and a cell 1.5 times the drawn switching pair (5.4/10.8 um) does not fit its frame.

@@ -33,15 +33,11 @@ Findings
        most 2 fF of wiring a node. The design review's pre-layout runs of such
        a cell gave 49.7 to 53.3 ps. If the extracted row still misses, the
        control scheme is reopened before the block is laid out.
-     - Still open. On the extracted SG13G2 layout, cell_delay_full at ss_hot
-       came to 68.3 ps with switching devices of 1.6/3.2 um, 57.0 ps with
-       2.4/4.8 um and 49.5 ps with 3.6/7.2 um (limit 53.1 ps). With the
-       latch raised to a tenth of the switching strength and the converter
-       and leading dummy resized, the cell takes 51.3 ps and meets the row at
-       all five corners, but its row misses row_tap_error (0.13 to 0.37 LSB)
-       and row_duty_error, and draws 0.94 mW from VDDL at tt. See the SG13G2
-       section of the delay line page. The control scheme is reopened before
-       more is built on SG13G2.
+     - Fixed on the compact row. The extracted SG13G2 cell (switching pair
+       2.4/4.6 um in two fingers, latch 0.24/0.24 um, minimal buffers)
+       takes 53.06 ps at ss_hot against 53.125 ps, and its row meets
+       row_tap_error, row_duty_error and row_power at all five corners. The
+       sizing attempts are on the delay line page.
    * - R2
      - The search ends on the last code on one side of the lock point, so the
        residual can be a whole code step. With 0.3 LSB a step and 0.1 LSB of
@@ -109,9 +105,11 @@ Findings
      - A level converter, drawn as a delay cell on VDDL whose latch is half its
        switching pair, brings the reference to VDDL swing, and a leading dummy
        is placed before the input cell.
-     - Fixed on SKY130. The row_tap_error row of the delay_row bench (at most
-       0.1 LSB, first spacings included) runs with the VDD-swing reference
-       and with VDDL trimmed in the deck until t16 - t0 = T/2.
+     - Fixed on both kits. The converter stacks each input nmos on an nmos
+       held at VDDL, and the leading dummy has a latch of half its switching
+       pair. The row_tap_error row of the delay_row bench (at most 0.1 LSB,
+       first spacings included) runs with the VDD-swing reference and with
+       VDDL trimmed in the deck until t16 - t0 = T/2.
    * - R7
      - Power does not close on SG13G2. The fast cell draws 0.68 mW for the
        row, an ungated multiplexer tree switches all 31 gates of each rail in
@@ -223,11 +221,50 @@ the SG13G2 row, whose power was measured when it was drawn.
      - The SG13G2 power table understates the row. The 0.68 mW figure was
        for 19 cells, and 20 cells draw 0.72 mW. With 0.28 mW from the other
        lines, the sum is 0.996 mW against the 1 mW limit before extraction.
-     - Still open and listed. The SG13G2 delay_row bench prints the row's
-       power. The extracted row with the cell that meets cell_delay_full draws
-       0.94 mW from VDDL at tt, and the SKY130 row 0.89 mW against its 0.34 mW
-       line, so neither row is yet held to the budget.
-     - The bench of the SG13G2 delay_row prints the power of the extracted
-       row, which must be held to a limit derived from the power budget once
-       the control scheme is settled. Margin is recovered in the cell or in
-       other parts.
+     - Superseded by the row_power row of the delay_row bench (0.78 mW on
+       SG13G2, 0.58 mW on SKY130, from VDD). The compact SG13G2 row meets it
+       at all five corners (0.738 to 0.775 mW). The SKY130 row draws 0.656 to
+       0.742 mW and stands in signoff/pending with its attempts.
+     - The row's power is held to its line of the revised power table by a
+       binding row at five corners.
+
+Review of the row and power revision
+------------------------------------
+
+The second revision of the plan came from studies of the row's power floor and
+of the SG13G2 control scheme, and from one more reading of the plan. Its
+findings that bear on the row were built with the compact row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - Id
+     - Case
+     - Status
+     - Rule
+   * - S1
+     - The first drawn rows drew 1.19 mW (SKY130) and 1.22 mW (SG13G2) from
+       VDD at tt, each over the block's 1 mW, and the frame held a cell 1.5
+       times wider so that the mis-sized fault fitted.
+     - Built. SG13G2 meets its row line, SKY130 misses it (0.742 mW at
+       ff_cold against 0.58 mW) and is listed.
+     - The frame is fitted to the drawn devices, the fault is a cell of two
+       thirds of the width, and row_power binds at five corners.
+   * - S2
+     - The row fed out_n into in_p, so each chain stayed on one half of every
+       cell and a difference between the halves added up along the row.
+     - Built.
+     - out_p drives in_p of the next cell. The outputs' wiring is kept alike
+       by the track order and a trim gate on out_p, because a load difference
+       between the rails becomes a duty error over the 16 cells.
+   * - S3
+     - The SG13G2 row line has to count every leading dummy.
+     - Built.
+     - The row holds a cascode converter and one leading dummy, and
+       row_power counts both.
+   * - S6
+     - The random rail difference of the row was not budgeted.
+     - Built, unmet on both kits and listed: three sigma about 1.2 LSB on
+       SKY130 and 2.1 LSB on SG13G2.
+     - rail_skew is a 40-sample row of the row_mismatch bench.

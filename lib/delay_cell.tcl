@@ -19,7 +19,7 @@ proc dorlay::delay_cell {name {given {}}} {
     if {$wlp > $wp} {
         error "delay_cell: parameter 'wlp' = $wlp is wider than the switching pmos ($wp)"
     }
-    set fingers [list [expr {max($wn / $nf, $wln / $nfl)}] [expr {max($wp / $nf, $wlp / $nfl)}]]
+    set fingers [list [expr {max($wn / $nf, $wln / $nfl, $wtrim)}] [expr {max($wp / $nf, $wlp / $nfl)}]]
     cell_frame delay_cell $fingers [list $frame_n $frame_p] 3
 
     new_cell $name
@@ -105,7 +105,8 @@ proc dorlay::cell_drops {columns} {
 proc dorlay::trim_nmos {x w l} {
     set n [place_fet nfet $w $l 1 $x [frame ndiff_top]]
     set rail [frame rail]
-    foreach column [concat [list [dict get $n drain]] [dict get $n sources]] {
+    source_strap [dict get $n drain] [expr {$rail / 2}] contact
+    foreach column [dict get $n sources] {
         source_strap $column [expr {$rail / 2}]
     }
     lassign [dict get $n gate] x1 y1 x2 y2

@@ -33,7 +33,7 @@ proc dorlay::params {cell given defaults ranges} {
             if {![string is integer -strict $value]} {
                 error "$cell: parameter '$key' = '$value' is not an integer"
             }
-        } elseif {![string is double -strict $value]} {
+        } elseif {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
             error "$cell: parameter '$key' = '$value' is not a number"
         }
         if {$value < $low || $value > $high} {
@@ -77,9 +77,10 @@ proc dorlay::fit_frame {nfinger pfinger tracks} {
     variable shape
     set rules [kitget frame]
 
-    # a drain's contact metal is stretched by drain_m1_min away from the gates, so a
-    # short finger stands further from its rail
-    set clear [expr {[dict get $rules rail] + [rule m1_space] + [route drain_m1_min] + 0.1}]
+    # a drain's contact metal is stretched by drain_m1_min away from the gates, from a
+    # contact that sits inset within the finger, so a short finger stands further from
+    # its rail
+    set clear [expr {[dict get $rules rail] + [rule m1_space] + [route drain_m1_min] + [dict get $rules inset]}]
     dict set rules nbottom [expr {max([dict get $rules nbottom], $clear - $nfinger)}]
     dict set rules ptop [expr {max([dict get $rules ptop], $clear - $pfinger)}]
     set ntop [expr {[dict get $rules nbottom] + $nfinger}]
@@ -362,11 +363,11 @@ proc dorlay::inverter {x wn ln wp lp {fingers 1} {nsources rail}} {
     return $xd
 }
 
-# a source column joined to the rail at y on the contact layer
-proc dorlay::source_strap {column y} {
+# a source column joined to the rail at y
+proc dorlay::source_strap {column y {layer source}} {
     lassign $column x1 y1 x2 y2
     set grow [route column_over]
-    rect [route contact] [expr {$x1 - $grow}] [expr {min($y, $y1)}] [expr {$x2 + $grow}] [expr {max($y, $y2)}]
+    rect [route $layer] [expr {$x1 - $grow}] [expr {min($y, $y1)}] [expr {$x2 + $grow}] [expr {max($y, $y2)}]
 }
 
 # the gate of column x reaches track t beside the column

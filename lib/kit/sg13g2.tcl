@@ -44,7 +44,7 @@ namespace eval dorlay {
     # drains in metal2, tracks in metal3, drops to the buffer row in metal4
     dict set kit route {
         gate metal1 gate_w 0.16 gate_tap -0.5 gate_via {via1 via2}
-        contact metal1
+        contact metal1 source metal1
         drain metal2 drain_w 0.2 drain_via {via2s} drain_end_via {via1} drain_end 0.2
         drain_m1_min 0.5
         column_over 0.05
@@ -65,15 +65,16 @@ namespace eval dorlay {
         ptop 0.75
         track_h 0.3
         column 1.6
+        inset 0.1
         well_space 0.31
         well_min 2.4
         column_narrow 1.35
     }
 
     # default sizes in um; w is the total over all fingers
-    dict set kit delay_cell {wn 2.4 wp 3.6 ln 0.13 lp 0.13 wln 0.24 wlp 0.36 lln 0.13 llp 0.13 nf 2 nfl 1 wtrim 0.15 frame_n 0 frame_p 0}
-    dict set kit tap_buffer {wn 0.15 wp 0.3 ln 0.13 lp 0.13 nf 1}
-    dict set kit level_converter {wn 2.4 wp 2.8 latch 0.3 frame_n 0 frame_p 0}
+    dict set kit delay_cell {wn 2.4 wp 4.6 ln 0.13 lp 0.13 wln 0.24 wlp 0.24 lln 0.13 llp 0.13 nf 2 nfl 1 wtrim 0.15 frame_n 0 frame_p 0}
+    dict set kit tap_buffer {wn 0.15 wp 0.15 ln 0.13 lp 0.13 nf 1}
+    dict set kit level_converter {wn 2.4 wp 3.7 latch 0.3 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

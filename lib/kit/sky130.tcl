@@ -3,8 +3,8 @@ namespace eval dorlay {
     set kit [dict create \
         name sky130 \
         units_per_um 200 \
-        nfet {sky130::sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 full_metal 0}} \
-        pfet {sky130::sky130_fd_pr__pfet_01v8 {guard 0 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 full_metal 0}} \
+        nfet {sky130::sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 100 full_metal 1}} \
+        pfet {sky130::sky130_fd_pr__pfet_01v8 {guard 0 topc 0 botc 1 viagate 0 viasrc 0 viadrn 100 full_metal 1}} \
         lmin 0.15 \
         wmin 0.42 \
         wmax 6.0 \
@@ -42,7 +42,7 @@ namespace eval dorlay {
     # wiring of the column frame: gates joined in li, drains in metal1, tracks in metal2
     dict set kit route {
         gate locali gate_w 0.17 gate_tap -0.305 gate_via {mcon via1}
-        contact locali
+        contact locali source metal1
         drain metal1 drain_w 0.23 drain_via {via1} drain_end_via {mcon} drain_end 0.085
         drain_m1_min 0.0
         column_over 0.03
@@ -65,13 +65,14 @@ namespace eval dorlay {
         ptop 0.80
         track_h 0.32
         column 1.2
+        inset 0.1
         well_space 0.34
         well_min 0.0
         column_narrow 1.2
     }
 
     # default sizes in um
-    dict set kit delay_cell {wn 1.2 wp 2.4 ln 0.15 lp 0.15 wln 0.42 wlp 0.84 lln 0.15 llp 0.15 nf 1 nfl 1 wtrim 0.42 frame_n 0 frame_p 0}
+    dict set kit delay_cell {wn 1.2 wp 2.4 ln 0.15 lp 0.15 wln 0.42 wlp 0.42 lln 0.15 llp 0.15 nf 1 nfl 1 wtrim 0.42 frame_n 0 frame_p 0}
     dict set kit tap_buffer {wn 0.42 wp 0.42 ln 0.15 lp 0.15 nf 1}
     dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}

@@ -6,8 +6,8 @@ xmpa out_n in_p vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.15
 xmnb out_p in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
 xmpb out_p in_n vddl vddl sky130_fd_pr__pfet_01v8 w=2.4 l=0.15
 xmnc out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpc out_p out_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmpc out_p out_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmnd out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpd out_n out_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmpd out_n out_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmt vss out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -7,73 +7,239 @@ proc load_library {kit} {
     namespace delete ::dorlay
     source $::root/lib/kit/$kit.tcl
     source $::root/lib/dorlay.tcl
-    foreach file {delay_cell tap_buffer level_converter delay_row} {
+    foreach file {delay_cell tap_buffer level_converter lead_cell delay_row} {
         source $::root/lib/$file.tcl
+    }
+
+    # Magic is not loaded here, so a cell whose checks all pass stops where its
+    # drawing would begin, with a message the tests can expect
+    proc ::dorlay::new_cell {name} {
+        error "drawing $name"
     }
 }
 namespace eval ::dorlay {}
 
-# every range limit of each kit, a step past it on each side
-set limits {
+# numbers and nested lists of numbers, equal to 1e-9 um
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {[llength $e] > 1 || [llength $a] > 1} {
+            if {![near $e $a]} {
+                return 0
+            }
+        } elseif {abs($e - $a) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+proc frame_values {shape} {
+    lmap key {ndiff_bottom_min ndiff_top track pdiff_bottom pdiff_top_max height well_bottom} {
+        dict get $shape $key
+    }
+}
+
+# each numeric parameter with its range as the proc prints it
+set ranges {
     sky130 {
-        delay_cell {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0 lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 width 5.8 20.0}
-        tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1 width 2.9 20.0}
-        level_converter {wn 0.42 6.0 latch 0.2 1.0}
-        delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        delay_cell {
+            wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 wln 0.42 6.0 wlp 0.42 6.0
+            lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 wtrim 0 6.0 frame_n 0 6.0 frame_p 0 6.0
+        }
+        tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1}
+        buffer_pair {
+            wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0
+        }
+        level_converter {wn 0.42 6.0 wp 0.42 6.0 latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
+        lead_cell {latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
+        delay_row {leads 0 3 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
     sg13g2 {
-        delay_cell {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 wln 0.15 8.0 wlp 0.15 8.0 lln 0.13 2.0 llp 0.13 2.0 nf 1 2 nfl 1 2 width 5.8 20.0}
-        tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2 width 2.9 20.0}
-        level_converter {wn 0.15 8.0 latch 0.2 1.0}
-        delay_row {cells 21 21 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        delay_cell {
+            wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 wln 0.15 8.0 wlp 0.15 8.0
+            lln 0.13 2.0 llp 0.13 2.0 nf 1 2 nfl 1 2 wtrim 0 8.0 frame_n 0 8.0 frame_p 0 8.0
+        }
+        tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2}
+        buffer_pair {
+            wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0
+        }
+        level_converter {wn 0.15 8.0 wp 0.15 8.0 latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
+        lead_cell {latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
+        delay_row {leads 0 3 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
+}
+set integers {nf nfl leads}
+
+# buffer_pair takes its devices from the kit's tap buffer, and its place in the
+# row from the caller alone
+set placement {width 10 first 2 pitch 2}
+
+# kit figures that the cross-checks print: the minimum width, the narrow column, and
+# the tallest nmos and pmos fingers of the default delay cell and level converter
+set figures {
+    sky130 {wmin 0.42 wmax 6.0 half_wmin 0.21 column_narrow 1.2 narrow_pitch 1.15 cell_n 1.2 cell_p 2.4 converter_n 1.2 converter_p 2.4}
+    sg13g2 {wmin 0.15 wmax 8.0 half_wmin 0.075 column_narrow 1.35 narrow_pitch 1.3 cell_n 1.2 cell_p 2.3 converter_n 1.2 converter_p 1.85}
 }
 
 foreach kit {sky130 sg13g2} {
     load_library $kit
-    dict for {cell table} [dict get $limits $kit] {
+
+    # ranges, numbers and keys
+    dict for {cell table} [dict get $ranges $kit] {
+        set base [expr {$cell eq "buffer_pair" ? $placement : {}}]
         foreach {key low high} $table {
-            set step [expr {$key in {cells nf nfl} ? 1 : 0.01}]
-            test $kit-$cell-$key-low "$cell stops on $key below $low" -body {
-                dorlay::$cell test_cell [list $key [expr {$low - $step}]]
-            } -returnCodes error -match glob -result "$cell: parameter '$key' = * is outside*"
-            test $kit-$cell-$key-high "$cell stops on $key above $high" -body {
-                dorlay::$cell test_cell [list $key [expr {$high + $step}]]
-            } -returnCodes error -match glob -result "$cell: parameter '$key' = * is outside*"
+            set step [expr {$key in $integers ? 1 : 0.01}]
+            foreach {end value} [list low [format %.4g [expr {$low - $step}]] high [format %.4g [expr {$high + $step}]]] {
+                test $kit-$cell-$key-$end "$cell stops on $key = $value" -body {
+                    dorlay::$cell test_cell [dict merge $base [list $key $value]]
+                } -returnCodes error -result "$cell: parameter '$key' = $value is outside $low to $high"
+            }
+            set kind [expr {$key in $integers ? "an integer" : "a number"}]
             test $kit-$cell-$key-text "$cell stops on a $key that is no number" -body {
-                dorlay::$cell test_cell [list $key wide]
-            } -returnCodes error -match glob -result "$cell: parameter '$key' = 'wide' is not *"
+                dorlay::$cell test_cell [dict merge $base [list $key wide]]
+            } -returnCodes error -result "$cell: parameter '$key' = 'wide' is not $kind"
+            if {$key in $integers} {
+                test $kit-$cell-$key-fraction "$cell stops on a fractional $key" -body {
+                    dorlay::$cell test_cell [dict merge $base [list $key 1.5]]
+                } -returnCodes error -result "$cell: parameter '$key' = '1.5' is not an integer"
+            }
         }
 
+        set keys [lmap {key low high} $table {set key}]
+        set known [lsort $keys]
         test $kit-$cell-unknown "$cell stops on an unknown key" -body {
-            dorlay::$cell test_cell {fingers 2}
-        } -returnCodes error -match glob -result "$cell: unknown parameter 'fingers'*"
+            dorlay::$cell test_cell [dict merge $base {fingers 2}]
+        } -returnCodes error -result "$cell: unknown parameter 'fingers' (known: $known)"
 
         test $kit-$cell-odd "$cell stops on a list that is no dict" -body {
             dorlay::$cell test_cell {wn}
-        } -returnCodes error -match glob -result "$cell: parameters must be a dict*"
+        } -returnCodes error -result "$cell: parameters must be a dict of key and value pairs"
 
-        set first [lindex $table 0]
-        test $kit-$cell-missing "$cell stops on a key the kit gives no default for" -setup {
-            dict unset ::dorlay::kit $cell $first
-        } -body {
-            dorlay::$cell test_cell {}
-        } -cleanup {
-            load_library $kit
-        } -returnCodes error -match glob -result "$cell: parameter '$first' is missing*"
+        if {$cell ne "buffer_pair"} {
+            foreach key $keys {
+                test $kit-$cell-$key-missing "$cell stops on $key with no kit default" -setup {
+                    dict unset ::dorlay::kit $cell $key
+                } -body {
+                    dorlay::$cell test_cell {}
+                } -cleanup {
+                    load_library $kit
+                } -returnCodes error -result "$cell: parameter '$key' is missing and the kit gives no default"
+            }
+        }
     }
 
-    test $kit-delay_cell-latch "the latch may not be wider than the switching pair" -body {
+    foreach key {width first pitch} {
+        test $kit-buffer_pair-$key-missing "buffer_pair stops when $key is not given" -body {
+            dorlay::buffer_pair test_cell [dict remove $placement $key]
+        } -returnCodes error -result "buffer_pair: parameter '$key' is missing and the kit gives no default"
+    }
+
+    test $kit-delay_row-table "a kit with no delay_row table names the entry" -setup {
+        dict unset ::dorlay::kit delay_row
+    } -body {
+        dorlay::delay_row test_cell {}
+    } -cleanup {
+        load_library $kit
+    } -returnCodes error -result "kit $kit has no entry 'delay_row'"
+
+    dict with figures $kit {}
+
+    # delay cell cross-checks
+    test $kit-delay_cell-wln "the nmos latch may not be wider than the switching nmos" -body {
         dorlay::delay_cell test_cell {wn 1.0 wln 1.2}
-    } -returnCodes error -match glob -result "*'wln' = 1.2*"
+    } -returnCodes error -result "delay_cell: parameter 'wln' = 1.2 is wider than the switching nmos (1.0)"
 
-    test $kit-delay_cell-row "a switching nmos finger taller than the nmos row stops" -body {
-        dorlay::delay_cell test_cell {wn 3.9 nf 1}
-    } -returnCodes error -match glob -result "*'wn' = 3.9*does not fit*"
+    test $kit-delay_cell-wlp "the pmos latch may not be wider than the switching pmos" -body {
+        dorlay::delay_cell test_cell {wp 1.0 wlp 1.2}
+    } -returnCodes error -result "delay_cell: parameter 'wlp' = 1.2 is wider than the switching pmos (1.0)"
 
-    test $kit-delay_row-lead "a leading dummy that is no dict stops" -body {
-        dorlay::delay_row test_cell {lead_cell {wn}}
-    } -returnCodes error -match glob -result "delay_row: parameter 'lead_cell' must be a dict*"
+    test $kit-delay_cell-latch-equal "a latch as wide as the switching pair passes" -body {
+        dorlay::delay_cell test_cell {wn 1.0 wln 1.0 wp 1.0 wlp 1.0}
+    } -returnCodes error -result "drawing test_cell"
+
+    test $kit-delay_cell-wtrim "a trim nmos narrower than the kit allows stops" -body {
+        dorlay::delay_cell test_cell [list wtrim $half_wmin]
+    } -returnCodes error -result "delay_cell: parameter 'wtrim' = $half_wmin is neither 0 nor at least $wmin"
+
+    foreach wtrim [list 0 $wmin] {
+        test $kit-delay_cell-wtrim-$wtrim "a trim nmos of $wtrim um passes" -body {
+            dorlay::delay_cell test_cell [list wtrim $wtrim]
+        } -returnCodes error -result "drawing test_cell"
+    }
+
+    test $kit-delay_cell-frame_n "an nmos finger taller than frame_n stops" -body {
+        dorlay::delay_cell test_cell {frame_n 1.0}
+    } -returnCodes error -result "delay_cell: an nmos finger of $cell_n um does not fit the frame's 1.0 um (frame_n)"
+
+    test $kit-delay_cell-frame_p "a pmos finger taller than frame_p stops" -body {
+        dorlay::delay_cell test_cell {frame_p 2.0}
+    } -returnCodes error -result "delay_cell: a pmos finger of $cell_p um does not fit the frame's 2.0 um (frame_p)"
+
+    test $kit-delay_cell-frame-equal "fingers exactly as tall as the frame pass" -body {
+        dorlay::delay_cell test_cell [list frame_n $cell_n frame_p $cell_p]
+    } -returnCodes error -result "drawing test_cell"
+
+    # level converter cross-checks
+    test $kit-level_converter-latch-n "a converter latch below the kit's width on the nmos side stops" -body {
+        dorlay::level_converter test_cell [list wn [expr {5 * $wmin}] latch 0.1]
+    } -returnCodes error -result "level_converter: parameter 'latch' = 0.1 gives a latch below the kit's $wmin um"
+
+    test $kit-level_converter-latch-p "a converter latch below the kit's width on the pmos side stops" -body {
+        dorlay::level_converter test_cell [list wn $wmax wp [expr {5 * $wmin}] latch 0.1]
+    } -returnCodes error -result "level_converter: parameter 'latch' = 0.1 gives a latch below the kit's $wmin um"
+
+    test $kit-level_converter-latch-equal "a converter latch of exactly the kit's width passes" -body {
+        dorlay::level_converter test_cell [list wn [expr {2 * $wmin}] latch 0.5]
+    } -returnCodes error -result "drawing test_cell"
+
+    test $kit-level_converter-frame_n "a converter nmos finger taller than frame_n stops" -body {
+        dorlay::level_converter test_cell {frame_n 1.0}
+    } -returnCodes error -result "level_converter: an nmos finger of $converter_n um does not fit the frame's 1.0 um (frame_n)"
+
+    test $kit-level_converter-frame_p "a converter pmos finger taller than frame_p stops" -body {
+        dorlay::level_converter test_cell {frame_p 1.5}
+    } -returnCodes error -result "level_converter: a pmos finger of $converter_p um does not fit the frame's 1.5 um (frame_p)"
+
+    # the leading dummy's frame is checked by the delay cell it draws
+    test $kit-lead_cell-frame_n "a leading dummy taller than frame_n stops" -body {
+        dorlay::lead_cell test_cell {frame_n 1.0}
+    } -returnCodes error -result "delay_cell: an nmos finger of $cell_n um does not fit the frame's 1.0 um (frame_n)"
+
+    # buffer pair cross-checks
+    test $kit-buffer_pair-pitch "buffer columns closer than the kit's narrow column stop" -body {
+        dorlay::buffer_pair test_cell [dict merge $placement [list pitch $narrow_pitch]]
+    } -returnCodes error -result "buffer_pair: parameter 'pitch' = $narrow_pitch is below the kit's column of $column_narrow"
+
+    test $kit-buffer_pair-pitch-equal "buffer columns at the narrow column pass" -body {
+        dorlay::buffer_pair test_cell [dict merge $placement [list pitch $column_narrow]]
+    } -returnCodes error -result "drawing test_cell"
+
+    test $kit-buffer_pair-right "buffer columns past the right edge stop" -body {
+        dorlay::buffer_pair test_cell {width 5 first 1.5 pitch 1.5}
+    } -returnCodes error -result "buffer_pair: columns from 1.5 to 6.0 um do not fit a width of 5 um"
+
+    test $kit-buffer_pair-left "a first buffer column within half a pitch of the left edge stops" -body {
+        dorlay::buffer_pair test_cell {width 10 first 0.7 pitch 1.5}
+    } -returnCodes error -result "buffer_pair: columns from 0.7 to 5.2 um do not fit a width of 10 um"
+
+    test $kit-buffer_pair-fit "buffer columns half a pitch from both edges pass" -body {
+        dorlay::buffer_pair test_cell {width 6 first 0.75 pitch 1.5}
+    } -returnCodes error -result "drawing test_cell"
+
+    # cell frames
+    test $kit-cell_frame-own "a frame of 0 fits the cell's own fingers" -body {
+        frame_values [dorlay::cell_frame test_cell {1.2 2.0} {0 0} 3]
+    } -match near -result [frame_values [dorlay::fit_frame 1.2 2.0 3]]
+
+    test $kit-cell_frame-held "a cell in a taller frame takes the frame's height" -body {
+        frame_values [dorlay::cell_frame test_cell {0.8 1.6} {1.2 2.0} 3]
+    } -match near -result [frame_values [dorlay::fit_frame 1.2 2.0 3]]
 
     test $kit-no-kit "a library with no kit loaded names the missing kit" -setup {
         namespace delete ::dorlay
@@ -83,7 +249,68 @@ foreach kit {sky130 sg13g2} {
         dorlay::delay_cell test_cell {}
     } -cleanup {
         load_library $kit
-    } -returnCodes error -match glob -result "no kit loaded*"
+    } -returnCodes error -result "no kit loaded: source lib/kit/KIT.tcl first"
 }
+
+# fit_frame on sky130: rail 0.48, nbottom 0.88, gap_n 0.67, pitch 0.46, gap_p 0.73,
+# ptop 0.80, well_space 0.34, no well_min and no drain stretch (drain_m1_min 0)
+load_library sky130
+
+# nmos 0.88 to 2.08, tracks from 2.08 + 0.67, pmos from 3.67 + 0.73 to 4.40 + 2.4,
+# top at 6.80 + 0.80, well midway between 2.08 and 4.40
+test sky130-fit_frame-cell "the delay cell's frame" -body {
+    frame_values [dorlay::fit_frame 1.2 2.4 3]
+} -match near -result {0.88 2.08 {2.75 3.21 3.67} 4.40 6.80 7.60 3.24}
+
+# 0.48 + m1_space 0.14 + 0.1 is 0.72, below nbottom and ptop for every finger
+test sky130-fit_frame-short "short fingers keep nbottom and ptop" -body {
+    frame_values [dorlay::fit_frame 0.42 0.42 1]
+} -match near -result {0.88 1.30 1.97 2.70 3.12 3.92 2.00}
+
+# fit_frame on sg13g2: rail 0.48, nbottom 0.85, gap_n 0.70, pitch 0.55, gap_p 0.70,
+# ptop 0.75, well_space 0.31, well_min 2.4, well_over_tap 0.24, m1_space 0.18 and
+# drain metal stretched 0.5 from the gates
+load_library sg13g2
+
+# well midway between 2.05 and 4.55, since its top at 7.60 + 0.24 leaves room for 2.4
+test sg13g2-fit_frame-cell "the delay cell's frame" -body {
+    frame_values [dorlay::fit_frame 1.2 2.3 3]
+} -match near -result {0.85 2.05 {2.75 3.30 3.85} 4.55 6.85 7.60 3.30}
+
+# 0.48 + 0.18 + 0.5 + 0.1 puts a finger's top 1.26 above the cell's bottom, so nbottom
+# is 1.26 - 0.15 and the pmos finger ends 1.11 below the top; the well reaches down
+# from 3.92 + 0.24 by 2.4 rather than to the midpoint 1.96
+test sg13g2-fit_frame-short "short fingers raise nbottom and ptop" -body {
+    frame_values [dorlay::fit_frame 0.15 0.15 1]
+} -match near -result {1.11 1.26 1.96 2.66 2.81 3.92 1.76}
+
+test sg13g2-fit_frame-clear "stretched drain metal of a short finger stays 0.28 um off each rail" -body {
+    set shape [dorlay::fit_frame 0.15 0.15 1]
+    set rail [dict get $shape rail]
+    list [expr {[dict get $shape ndiff_top] - 0.5 - $rail}] \
+        [expr {[dict get $shape height] - $rail - ([dict get $shape pdiff_bottom] + 0.5)}]
+} -match near -result {0.28 0.28}
+
+test sg13g2-fit_frame-threshold "a finger of 0.41 um or more keeps nbottom" -body {
+    list [dict get [dorlay::fit_frame 0.41 1.0 1] ndiff_bottom_min] \
+        [dict get [dorlay::fit_frame 0.3 1.0 1] ndiff_bottom_min]
+} -match near -result {0.85 0.96}
+
+test sg13g2-fit_frame-well "the well is at least 2.4 um tall and 0.31 um above the nmos" -body {
+    set short {}
+    foreach nfinger {0.15 0.5 1.2 3.0} {
+        foreach pfinger {0.15 0.5 2.3 4.0} {
+            foreach tracks {1 3} {
+                set shape [dorlay::fit_frame $nfinger $pfinger $tracks]
+                set well [dict get $shape well_bottom]
+                if {[dict get $shape height] + 0.24 - $well < 2.4 - 1e-9
+                        || $well < [dict get $shape ndiff_top] + 0.31 - 1e-9} {
+                    lappend short [list $nfinger $pfinger $tracks]
+                }
+            }
+        }
+    }
+    set short
+} -result {}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # dorlay
 
-dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer, a level converter and a dummy-terminated matched row on both kits, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
+dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer, a level converter, a leading dummy and a dummy-terminated matched row on both kits, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
 
 Every cell is drawn by one procedure that takes a dict of parameters, checks each of them and draws the transistors with the kit's own Magic device generators. Each cell has a SPICE schematic written apart from its layout and an ngspice testbench that serves both kits.
 
