@@ -1,6 +1,6 @@
 KITS := sky130 sg13g2
-CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell delay_row
-CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell delay_row
+CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row
+CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row
 
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -40,6 +40,9 @@ check: test signoff
 
 test:
 	tclsh tests/tcl/all.tcl
+	@test -n "$(PYTHON_EXE)" || { echo "test: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	@test -n "$(wildcard tests/python/test_*.py)" || { echo "test: no Python tests under tests/python"; exit 1; }
+	$(PYTHON_EXE) -m unittest discover -s tests/python
 
 signoff: layouts
 	status=0; \

@@ -301,9 +301,9 @@ The delay_row bench was run at tt with the step limit of its kit and at a tenth 
      - 0.0071
      - 1.3449
    * - SKY130, 1 ps
-     - STEP_SKY_TAP
-     - STEP_SKY_DUTY
-     - STEP_SKY_VDDL
+     - 0.0066
+     - 0.0075
+     - 1.3446
    * - SG13G2, 5 ps
      - 0.0340
      - 0.0668

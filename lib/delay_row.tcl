@@ -33,15 +33,23 @@ proc dorlay::delay_row {name {given {}}} {
     set buffer_height [frame height]
     set shape $cellshape
 
-    new_cell $name
+    # the p+ ring around the whole row, its inner edge guard_space from the rails' ends
     set height [frame height]
+    set cells [concat [lrepeat $leads lead_cell] [lrepeat 19 delay_cell]]
+    set width [expr {$start + [llength $cells] * $pitch}]
+    set ring_box [list [expr {-$guard_space}] [expr {-$buffer_height - $guard_space}] \
+        [expr {$width + $guard_space}] [expr {$height + $guard_space}]]
+    lassign $ring_box bx1 by1 bx2 by2
+    guard_ring ${name}_ring [dict create width [expr {$bx2 - $bx1}] height [expr {$by2 - $by1}] \
+        ring $guard_width tap p net vss]
+
+    new_cell $name
     set rail [frame rail]
     set m1 [layer m1]
 
     # level converter, leading dummies, input cell, taps 0 to 16, end dummy
     set names [list level_converter]
     place level_converter 0 0
-    set cells [concat [lrepeat $leads lead_cell] [lrepeat 19 delay_cell]]
     set x $start
     foreach cellname $cells {
         lappend names $cellname
@@ -55,7 +63,7 @@ proc dorlay::delay_row {name {given {}}} {
     set width $x
 
     # rails: vss joined across, both vddl rails strapped at the ends
-    set ring_x [expr {$guard_space + 0.2}]
+    set ring_x [expr {$guard_space + 0.5 * $guard_width}]
     set bottom [expr {-$buffer_height}]
     rect $m1 [expr {-$ring_x}] [expr {-$rail}] [expr {$width + $ring_x}] $rail
     rect $m1 $start $bottom [expr {$width + 0.8}] [expr {$bottom + $rail}]
@@ -71,8 +79,7 @@ proc dorlay::delay_row {name {given {}}} {
         contacts [route strap_via] $x $yb
         rect $strap [expr {$x - $w}] $yb [expr {$x + $w}] $y
     }
-    ptap_ring [expr {-$ring_x}] [expr {$bottom - $guard_space}] \
-        [expr {$width + $ring_x}] [expr {$height + $guard_space}] $guard_width
+    place ${name}_ring $bx1 $by1
 
     # pins: the reference on the converter's inputs, the buffers' outputs of t0 to t16
     set h [expr {[frame track_h] / 2.0}]

@@ -29,6 +29,18 @@ proc dorlay::params {cell given defaults ranges} {
             }
             continue
         }
+        if {$kind eq "choice"} {
+            if {$value ni $low} {
+                error "$cell: parameter '$key' = '$value' is none of [join $low {, }]"
+            }
+            continue
+        }
+        if {$kind eq "name"} {
+            if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+                error "$cell: parameter '$key' = '$value' is no net name (lower case letters, digits and _)"
+            }
+            continue
+        }
         if {$kind eq "int"} {
             if {![string is integer -strict $value]} {
                 error "$cell: parameter '$key' = '$value' is not an integer"
@@ -440,47 +452,6 @@ proc dorlay::write_gds {name file} {
     load $name
     select top cell
     gds write $file
-}
-
-# closed p+ ring on metal1 around an inner box
-proc dorlay::ptap_ring {x1 y1 x2 y2 width} {
-    set tap [rule tap_w]
-    set pitch [rule tap_pitch]
-    set half [expr {$width / 2.0}]
-    set xa [expr {$x1 - $half}]
-    set xb [expr {$x2 + $half}]
-    set ya [expr {$y1 - $half}]
-    set yb [expr {$y2 + $half}]
-    set layers [list [layer ptap] $tap [layer m1] $width]
-    set strip [rule tap_strip]
-    if {$strip ne ""} {
-        lappend layers {*}$strip
-    }
-    foreach {layer w} $layers {
-        set h [expr {$w / 2.0}]
-        rect $layer [expr {$xa - $h}] [expr {$ya - $h}] [expr {$xb + $h}] [expr {$ya + $h}]
-        rect $layer [expr {$xa - $h}] [expr {$yb - $h}] [expr {$xb + $h}] [expr {$yb + $h}]
-        rect $layer [expr {$xa - $h}] [expr {$ya - $h}] [expr {$xa + $h}] [expr {$yb + $h}]
-        rect $layer [expr {$xb - $h}] [expr {$ya - $h}] [expr {$xb + $h}] [expr {$yb + $h}]
-    }
-    set points {}
-    set nx [expr {int(($xb - $xa) / $pitch)}]
-    set ny [expr {int(($yb - $ya) / $pitch)}]
-    for {set i 1} {$i < $nx} {incr i} {
-        set x [expr {$xa + $i * ($xb - $xa) / $nx}]
-        lappend points $x $ya $x $yb
-    }
-    for {set i 1} {$i < $ny} {incr i} {
-        set y [expr {$ya + $i * ($yb - $ya) / $ny}]
-        lappend points $xa $y $xb $y
-    }
-    foreach {x y} $points {
-        square [layer ptapc] $x $y [rule tap_contact]
-        foreach name [rule tap_via] {
-            contact $name $x $y
-        }
-    }
-    return [list [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$yb + $half}]]
 }
 
 # place a use with its origin at x y, mirrored about y = 0 when flip is set

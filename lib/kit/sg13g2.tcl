@@ -37,6 +37,7 @@ namespace eval dorlay {
         tap_strip {}
         tap_via {}
         m1_space 0.18
+        well_w 0.62
         well_over_tap 0.24
     }
 
@@ -76,5 +77,6 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.15 wp 0.15 ln 0.13 lp 0.13 nf 1}
     dict set kit level_converter {wn 2.4 wp 3.7 latch 0.3 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

@@ -36,6 +36,7 @@ namespace eval dorlay {
         tap_strip {locali 0.17}
         tap_via {mcon}
         m1_space 0.14
+        well_w 0.84
         well_over_tap 0.18
     }
 
@@ -76,5 +77,6 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.42 wp 0.42 ln 0.15 lp 0.15 nf 1}
     dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }
