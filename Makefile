@@ -1,11 +1,14 @@
 KITS := sky130 sg13g2
-CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row
-CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row
+CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core
+CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core
 
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 LAYERS_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# SG13G2: Magic's GDS leaves an rhigh's nSD and EXTBlock out, so they are added after it
+AFTER_sg13g2 = $(PYTHON_EXE) lib/rhigh_implants.py
 
 LIBRARY := lib/dorlay.tcl lib/build.tcl $(filter-out lib/dorlay.tcl lib/build.tcl,$(wildcard lib/*.tcl))
 JOBS ?= $(shell nproc)
@@ -13,7 +16,7 @@ JOBS ?= $(shell nproc)
 GDS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 PNG := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/png/$(cell).png))
 
-.PHONY: all layouts pictures check test signoff clean $(foreach kit,$(KITS),$(addprefix $(kit)-,$(CELLS_$(kit))))
+.PHONY: all layouts pictures check test structure signoff clean $(foreach kit,$(KITS),$(addprefix $(kit)-,$(CELLS_$(kit))))
 
 all: layouts pictures
 
@@ -23,10 +26,12 @@ pictures: $(PNG)
 
 # one rule a kit and cell, so a fault's build remakes only its own layout
 define cell_rules
-build/$(1)/gds/$(2).gds: $(LIBRARY) lib/kit/$(1).tcl
+build/$(1)/gds/$(2).gds: $(LIBRARY) lib/kit/$(1).tcl lib/rhigh_implants.py
 	@mkdir -p $$(@D)
 	DORLAY_KIT=$(1) DORLAY_CELL=$(2) DORLAY_GDS=$$@ magic -dnull -noconsole -rcfile $(MAGICRC_$(1)) lib/build.tcl </dev/null >build/$(1)/$(2).magic.log 2>&1 || { tail -n 20 build/$(1)/$(2).magic.log; exit 1; }
 	@test -s $$@
+	$(if $(AFTER_$(1)),@test -n "$(PYTHON_EXE)" || { echo "$$@: PYTHON_EXE must name a Python with the klayout module"; rm -f $$@; exit 1; })
+	$(if $(AFTER_$(1)),$(AFTER_$(1)) $$@ || { rm -f $$@; exit 1; })
 
 build/$(1)/png/$(2).png: build/$(1)/gds/$(2).gds doc/render.py
 	@mkdir -p $$(@D)
@@ -36,7 +41,18 @@ $(1)-$(2): build/$(1)/gds/$(2).gds
 endef
 $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(eval $(call cell_rules,$(kit),$(cell)))))
 
-check: test signoff
+check: test structure signoff
+
+# the layout structure check on every cell that holds a row or a ringed sub-block
+STRUCTURE_CELLS := delay_row interpolator phase_core
+
+structure: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "structure: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	status=0; \
+	for kit in $(KITS); do for cell in $(STRUCTURE_CELLS); do \
+		$(PYTHON_EXE) checks/structure.py build/$$kit/gds/$$cell.gds $$cell $$kit || status=1; \
+	done; done; \
+	exit $$status
 
 test:
 	tclsh tests/tcl/all.tcl

@@ -10,3 +10,12 @@ ce even vss {csharp}
 c1 odd1 vss {csharp/2}
 c2 odd2 vss {csharp/2}
 .ends
+
+* the interpolator as the input or end dummy's tap buffer sees it: one resistor into the
+* dummy node it shares with b0 or b16, which it charges half of, and one into its own
+.subckt interp_end_load tap vss
+r1 tap shared {rinterp}
+r2 tap own {rinterp}
+c1 shared vss {csharp/2}
+c2 own vss {csharp}
+.ends

@@ -11,7 +11,8 @@ vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
 
 xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
 + b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
-+ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n vddl vss delay_row
++ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n
++ vddl vss delay_row
 
 xl0p b0_p vss interp_load
 xl0n b0_n vss interp_load
@@ -47,6 +48,10 @@ xl15p b15_p vss interp_load
 xl15n b15_n vss interp_load
 xl16p b16_p vss interp_load
 xl16n b16_n vss interp_load
+xlinp bin_p vss interp_end_load
+xlinn bin_n vss interp_end_load
+xlendp bend_p vss interp_end_load
+xlendn bend_n vss interp_end_load
 cd0p d0_p vss {csharp}
 cd0n d0_n vss {csharp}
 cd9p d9_p vss {csharp}

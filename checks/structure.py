@@ -13,6 +13,10 @@ LEAD_CELL = "lead_cell"
 DELAY_OUTPUTS = ("out_p", "out_n")
 BUFFER_INPUTS = ("in_p", "in_n")
 BUFFER_OUTPUTS = ("b_p", "b_n", "d_p", "d_n")
+TAP_OUTPUTS = ("b_p", "b_n")
+# the end dummy's tap buffer may drive pins of this prefix: the interpolator's end node
+# loads it as every tap is loaded, and nothing else reads it
+DUMMY_LOAD = "bend_"
 
 # a stretch of ring further than this from a tap contact counts as a gap in its contacts, in um
 CONTACT_REACH = 2.0
@@ -296,7 +300,10 @@ def check_end(row, end, neighbour, dbu):
     for output in BUFFER_OUTPUTS:
         net, known = net_at(end.buffer.subcircuit, output)
         if known and net is not None and is_pin(net):
-            pins.append(net.name or net.expanded_name())
+            name = net.name or net.expanded_name()
+            if output in TAP_OUTPUTS and name.startswith(DUMMY_LOAD):
+                continue
+            pins.append(name)
 
     if pins:
         reasons.insert(0, f"drives pins ({', '.join(sorted(set(pins)))})")

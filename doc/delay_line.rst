@@ -121,7 +121,7 @@ The first drawing of the row carried 10.8 fF (SKY130) and 12.3 fF (SG13G2) on ev
 Benches
 -------
 
-Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), the interpolator resistor (rinterp, 20 kOhm) and the typical VDDL at lock (vlock), and benches/interp_load.spice, the interpolator as one tap buffer sees it. csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) and the tap buffers' ramp times for the interpolator bench, and benches/interp_load.spice, the interpolator as one tap buffer sees it (the input cell's and the end dummy's buffers drive two resistors, every other tap buffer four). This load splits each odd node into two halves, so it leaves out the current between neighbouring taps through an odd node's pair, which the phase core's power holds (see Interpolator, sharpener and phase core). csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configurati
      - three cells in a chain and a fourth as load, with a tap buffer and a detector buffer on each output and the interpolator load on each tap buffer rail
      - cell_delay_full (the later of rise and fall at VDDL = vdd - 0.01), cell delay at vdd - 0.01, 0.8 vdd and 0.65 vdd, and the rise and fall difference of one cell
    * - delay_row
-     - the row, driven by a VDD-swing reference, with the interpolator load on all 34 tap outputs and csharp on the six detector outputs
+     - the row, driven by a VDD-swing reference, with the interpolator load on all 38 tap outputs (b0 to b16, bin and bend on both rails) and csharp on the six detector outputs
      - row_tap_error, row_duty_error, the trimmed VDDL, the first spacing and row_power_mw, VDD times the mean VDDL current over the last two periods
    * - row_mismatch
      - the row as in delay_row, at VDDL = vlock, with the kit's mismatch models
@@ -287,7 +287,7 @@ rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77
 Step size
 ---------
 
-The delay_row bench was run at tt with the step limit of its kit and at a tenth of it (``--at stepdiv=4000``) on the drawing on main.
+The delay_row bench was run at tt with the step limit of its kit and at a tenth of it (``--at stepdiv=4000``) on the drawing on main. On SG13G2 the signoff run at a tenth of the step did not finish within the bench's time limit, so the last row comes from a run of the same deck in ngspice with VDDL held at 0.9157 V, the value the 5 ps run trimmed to, and both step limits; at 5 ps that run gave 0.0340 and 0.0668 LSB, as the signoff run did.
 
 .. list-table::
    :header-rows: 1
@@ -309,9 +309,9 @@ The delay_row bench was run at tt with the step limit of its kit and at a tenth 
      - 0.0668
      - 0.9157
    * - SG13G2, 0.5 ps
-     - STEP_SG_TAP
-     - STEP_SG_DUTY
-     - STEP_SG_VDDL
+     - 0.0341
+     - 0.0679
+     - 0.9157 (held)
 
 Faults
 ------

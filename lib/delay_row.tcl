@@ -81,7 +81,8 @@ proc dorlay::delay_row {name {given {}}} {
     }
     place ${name}_ring $bx1 $by1
 
-    # pins: the reference on the converter's inputs, the buffers' outputs of t0 to t16
+    # pins: the reference on the converter's inputs, the buffers' outputs of the input
+    # cell (bin), t0 to t16 and the end dummy (bend)
     set h [expr {[frame track_h] / 2.0}]
     foreach {pin t} {ref_p 3 ref_n 2} {
         set y [track_y $t]
@@ -89,9 +90,10 @@ proc dorlay::delay_row {name {given {}}} {
     }
     set half [expr {[route drain_w] / 2.0}]
     set y [expr {$y_buffer}]
-    for {set tap 0} {$tap <= 16} {incr tap} {
+    for {set tap -1} {$tap <= 17} {incr tap} {
         set x [expr {$start + ($leads + 1 + $tap) * $pitch + $first}]
-        set outputs [list b${tap}_p $x b${tap}_n [expr {$x + 2 * $spacing}]]
+        set b [expr {$tap < 0 ? "bin" : $tap > 16 ? "bend" : "b$tap"}]
+        set outputs [list ${b}_p $x ${b}_n [expr {$x + 2 * $spacing}]]
         if {$tap in {0 9 16}} {
             lappend outputs d${tap}_p [expr {$x + $spacing}] d${tap}_n [expr {$x + 3 * $spacing}]
         }
@@ -102,5 +104,17 @@ proc dorlay::delay_row {name {given {}}} {
     }
     pin vddl $m1 -0.8 [expr {$height - $rail}] 0 $height
     pin vss $m1 [expr {-$ring_x}] [expr {-$rail}] 0 $rail
+
+    # what a block that holds the row needs: the cell pitch, where the input cell
+    # starts, the tap buffers' drains within a cell, the ring and the vddl straps
+    dict set p pitch $pitch
+    dict set p first_cell [expr {$start + $leads * $pitch}]
+    dict set p tap_p [drain_x $first]
+    dict set p tap_n [drain_x [expr {$first + 2 * $spacing}]]
+    dict set p tap_y $y_buffer
+    dict set p ring [list [expr {$bx1 - $guard_width}] [expr {$by1 - $guard_width}] \
+        [expr {$bx2 + $guard_width}] [expr {$by2 + $guard_width}]]
+    dict set p vddl_strap [list -0.5 [expr {$bottom + $rail / 2}]]
+    dict set p width $width
     return $p
 }

@@ -3,6 +3,8 @@ namespace eval dorlay {
     variable shape
     variable placed
     variable fets {}
+    variable current {}
+    variable pins {}
 }
 
 # parameters
@@ -224,9 +226,28 @@ proc dorlay::drain_x {x} {
 }
 
 proc dorlay::pin {name layer x1 y1 x2 y2} {
+    variable current
+    variable pins
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+    dict set pins $current $name [list $layer $x1 $y1 $x2 $y2]
+}
+
+# a name on an inner net, at a point of its drawing on layer, so that benches and the
+# extracted netlist find the net by the schematic's name
+proc dorlay::net_label {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+}
+
+# the pins drawn in a cell built in this session: name -> layer x1 y1 x2 y2, in um
+proc dorlay::pins_of {cell} {
+    variable pins
+    if {![dict exists $pins $cell]} {
+        error "$cell: no pins drawn in this session"
+    }
+    return [dict get $pins $cell]
 }
 
 # devices from the kit's generators
@@ -331,7 +352,7 @@ proc dorlay::place_fet {type w l fingers x y} {
 }
 
 # an inverter column: nmos below, pmos above, gates and drains joined across the tracks
-proc dorlay::inverter {x wn ln wp lp {fingers 1} {nsources rail}} {
+proc dorlay::inverter {x wn ln wp lp {fingers 1} {nsources rail} {psources rail}} {
     variable placed
     set n [place_fet nfet $wn $ln $fingers $x [frame ndiff_top]]
     set p [place_fet pfet $wp $lp $fingers $x [frame pdiff_bottom]]
@@ -345,8 +366,10 @@ proc dorlay::inverter {x wn ln wp lp {fingers 1} {nsources rail}} {
             source_strap $column [expr {$rail / 2}]
         }
     }
-    foreach column [dict get $p sources] {
-        source_strap $column [expr {$height - $rail / 2}]
+    if {$psources eq "rail"} {
+        foreach column [dict get $p sources] {
+            source_strap $column [expr {$height - $rail / 2}]
+        }
     }
 
     # drains: contact metal along the fingers, stretched away from the gates where
@@ -439,13 +462,31 @@ proc dorlay::rail_pins {width} {
 # magic session helpers
 
 proc dorlay::new_cell {name} {
+    variable pins
     if {[lsearch [cellname list allcells] $name] >= 0} {
         cellname delete $name
     }
+    dict unset pins $name
+    edit $name
+}
+
+# go on drawing in a cell
+proc dorlay::edit {name} {
+    variable current
     load $name
     units internal
     snap internal
     box values 0 0 0 0
+    set current $name
+}
+
+# the bounding box of the cell being drawn, in um
+proc dorlay::extent {} {
+    select top cell
+    set values [box values]
+    select clear
+    box values 0 0 0 0
+    return [to_um $values]
 }
 
 proc dorlay::write_gds {name file} {

@@ -9,6 +9,7 @@ namespace eval dorlay {
         wmin 0.15 \
         wmax 8.0 \
         fingers_max 2 \
+        resistor {sg13g2::rhigh {guard 0 full_metal 1 vias 1 bar 0}} \
     ]
 
     # layer names
@@ -17,6 +18,7 @@ namespace eval dorlay {
         ntap ntap ntapc ntapc
         ptap ptap ptapc ptapc
         m1 metal1
+        resbody xpolyres
         ndiff {ndiff ndiffc nmos} pdiff {pdiff pdiffc pmos}
         ndc ndiffc pdc pdiffc gatec polycont
     }
@@ -27,6 +29,9 @@ namespace eval dorlay {
         via2 {cut via2 size 0.2 lower metal2 lower_pad {0.3 0.48} upper metal3 upper_pad {0.3 0.3}}
         via2s {cut via2 size 0.2 lower metal2 lower_pad {0.2 0.3} upper metal3 upper_pad {0.3 0.3}}
         via3 {cut via3 size 0.2 lower metal3 lower_pad {0.3 0.3} upper metal4 upper_pad {0.3 0.48}}
+        via2h {cut via2 size 0.2 lower metal2 lower_pad {0.3 0.6} upper metal3 upper_pad {0.3 0.6}}
+        via3h {cut via3 size 0.2 lower metal3 lower_pad {0.3 0.6} upper metal4 upper_pad {0.3 0.48}}
+        via4 {cut via4 size 0.2 lower metal4 lower_pad {0.3 0.48} upper metal5 upper_pad {0.3 0.48}}
     }
 
     # ties along the rails and in rings, in um
@@ -54,6 +59,10 @@ namespace eval dorlay {
         drop metal4 drop_w 0.3 drop_via {via3}
         strap metal2 strap_w 0.3 strap_via {via1}
         bar metal3 bar_w 0.3 bar_via {via1 via2}
+        term metal2 term_via {via2} res_gap 0.6
+        long metal5 long_w 0.3 long_via {via3 via4}
+        tap_drop_via {via2h via3h} tap_long_via {via2h via3h via4}
+        hold metal4 hold_via {via1 via2h via3h} hold_end_via {via3}
     }
 
     # cell frame rules in um, as on sky130
@@ -77,6 +86,9 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.15 wp 0.15 ln 0.13 lp 0.13 nf 1}
     dict set kit level_converter {wn 2.4 wp 3.7 latch 0.3 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
+    dict set kit interpolator {pitch 7.775 input_p 1.6 input_n 4.3 length 7.35 rwidth 0.5 guard_width 0.41 guard_space 1.0 even_stub 0.6}
+    dict set kit sharpener {wn 0.15 wp 0.3 l 0.13 width 0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

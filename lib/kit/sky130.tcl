@@ -9,6 +9,7 @@ namespace eval dorlay {
         wmin 0.42 \
         wmax 6.0 \
         fingers_max 1 \
+        resistor {sky130::sky130_fd_pr__res_xhigh_po_0p35 {guard 0 full_metal 1 vias 1}} \
     ]
 
     # layer names
@@ -17,6 +18,7 @@ namespace eval dorlay {
         ntap nsd ntapc nsc
         ptap psd ptapc psc
         m1 metal1
+        resbody xpolyres
         ndiff {ndiff ndiffc nmos} pdiff {pdiff pdiffc pmos}
         ndc ndiffc pdc pdiffc gatec polycont
     }
@@ -26,6 +28,7 @@ namespace eval dorlay {
         mcon {cut mcon size 0.17 lower locali lower_pad {0.17 0.17} upper metal1 upper_pad {0.32 0.32}}
         via1 {cut via1 size 0.26 lower metal1 lower_pad {0.32 0.32} upper metal2 upper_pad {0.32 0.32}}
         via2 {cut via2 size 0.28 lower metal2 lower_pad {0.37 0.32} upper metal3 upper_pad {0.33 0.33}}
+        via3 {cut via3 size 0.32 lower metal3 lower_pad {0.38 0.66} upper metal4 upper_pad {0.38 0.38}}
     }
 
     # ties along the rails and in rings, in um
@@ -52,6 +55,10 @@ namespace eval dorlay {
         drop metal3 drop_w 0.33 drop_via {via2}
         strap metal2 strap_w 0.32 strap_via {via1}
         bar metal2 bar_w 0.32 bar_via {mcon via1}
+        term metal1 term_via {via1} res_gap 0.6
+        long metal4 long_w 0.33 long_via {via2 via3}
+        tap_drop_via {via1 via2} tap_long_via {via1 via2 via3}
+        hold metal3 hold_via {via1 via2} hold_end_via {via2}
     }
 
     # cell frame rules in um: rail height, the vss rail to the nmos fingers, the nmos
@@ -77,6 +84,9 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.42 wp 0.42 ln 0.15 lp 0.15 nf 1}
     dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
+    dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
+    dict set kit interpolator {pitch 6.65 input_p 1.205 input_n 3.605 length 3.43 rwidth 0.35 guard_width 0.41 guard_space 1.0 even_stub 0.6}
+    dict set kit sharpener {wn 0.42 wp 0.84 l 0.15 width 0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

@@ -2,7 +2,7 @@
 * each cell output with one tap buffer and one detector buffer; out_p of each cell drives in_p of the next
 .subckt delay_row ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n b15_p b15_n b16_p b16_n d0_p
-+ d0_n d9_p d9_n d16_p d16_n vddl vss
++ d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n vddl vss
 xconv ref_p ref_n conv_p conv_n vddl vss level_converter
 xlead conv_p conv_n lead_p lead_n vddl vss lead_cell
 xin lead_p lead_n in_p in_n vddl vss delay_cell

@@ -69,6 +69,18 @@ class StructureTest(unittest.TestCase):
                 self.assertCaught(kit, "no_dummy", "delay_row", "delay_row: the row at y=0.00 ends in t16", "drives pins",
                                   "b16_p", "not in a dummy")
 
+    def test_dummy_tap_buffer_under_a_tap_name(self):
+        for kit in KITS:
+            with self.subTest(kit=kit):
+                self.assertCaught(kit, "dummy_load_renamed", "delay_row", "ends in t17", "drives pins (b17_p)",
+                                  "not in a dummy")
+
+    def test_dummy_load_pin_on_detector_output(self):
+        for kit in KITS:
+            with self.subTest(kit=kit):
+                self.assertCaught(kit, "dummy_detector_pin", "delay_row", "ends in t17", "drives pins (bend_d)",
+                                  "not in a dummy")
+
     def test_row_without_ring(self):
         for kit in KITS:
             with self.subTest(kit=kit):

@@ -41,6 +41,19 @@ def last(cell, name):
     return max(found, key=lambda instance: instance.trans.disp.x)
 
 
+def rename_text(cell, old, new):
+    found = 0
+    for index in cell.layout().layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text.string == old:
+                text = shape.text
+                text.string = new
+                shape.text = text
+                found += 1
+    if not found:
+        raise SystemExit(f"{cell.name} has no text {old}")
+
+
 def drop_dummy(cell):
     last(cell, "buffer_pair").delete()
     last(cell, "delay_cell").delete()
@@ -204,6 +217,24 @@ def make_cases(kit, folder):
         for place, which in enumerate(rows):
             copy_into(both, good if which == "good" else bad, db.Trans(0, place * step))
         write(layout, folder, f"one_cell_{order}")
+
+    # the end dummy's tap buffer output under a tap's name, and a dummy load pin on its
+    # detector buffer output
+    layout = load(source)
+    row = layout.cell("delay_row")
+    rename_text(row, "bend_p", "b17_p")
+    write(layout, folder, "dummy_load_renamed")
+
+    layout = load(source)
+    row = layout.cell("delay_row")
+    buffer = last(row, "buffer_pair")
+    for index in layout.layer_indexes():
+        for shape in buffer.cell.shapes(index).each():
+            if shape.is_text() and shape.text.string == "d_p":
+                text = shape.text.transformed(buffer.trans)
+                text.string = "bend_d"
+                row.shapes(index).insert(text)
+    write(layout, folder, "dummy_detector_pin")
 
     # unreadable inputs
     (folder / "garbled.gds").write_bytes(source.read_bytes()[:3000])

@@ -1,0 +1,97 @@
+Interpolator, sharpener and phase core
+======================================
+
+The interpolator doubles the row's 16 taps to 32 phases on each rail. Every phase node is fed by two equal poly resistors: node 2k from b_k twice, node 2k+1 from b_k and b_k+1. The two ramps of a tap pair overlap, so the odd node crosses mid-supply halfway between its neighbours, and the sharpener behind each node turns the slow node edge back into a steep one. Node 32 (b16 twice) is the measured endpoint and is not selected later. The input cell's and the end dummy's buffers (bin, bend) feed a dummy node beside b0 and b16 and one dummy node of their own, so that every tap buffer from b0 to b16 drives exactly four resistors and sees the same neighbours. The dummy nodes' sharpeners are held disabled.
+
+The phase core is the delay row above the interpolator, each in its own guard ring, inside a third ring. It brings out every sharpened node of both rails (s0 to s32) and every enable, and it is the first assembly of the library.
+
+Resistor
+--------
+
+Both kits use their high-resistance poly with the kit's own generator: SKY130 res_xhigh_po of 0.35 by 3.43 um, SG13G2 rhigh of 0.5 by 7.35 um. One drawn resistor with its heads measures 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2 at tt (ngspice operating point of the kit model). R is chosen between two limits.
+
+The lower limit is power. While b_k has risen and b_k+1 has not, the odd node's pair carries the difference of the two taps through 2R. With ramps of duration t_r spaced by Δ = T/32, that difference is a trapezoid of height V Δ/t_r, so one edge of one pair costs (V Δ/t_r)² (t_r - Δ/3) / (2R). On SKY130 (V = 1.35 V, Δ = 125 ps, ramps of 332 ps rising and 129 ps falling, R = 25.1 kOhm) this is 1.5 fJ for a rising and 3.0 fJ for a falling edge. With 18 pairs a rail and two rails, the crowbar costs 0.16 pJ a period, 40 uW from VDDL or 54 uW from VDD at 250 MHz, about a tenth of the row's line in the power table. On SG13G2 (V = 0.91 V, Δ = 62.5 ps, ramps of 255 ps and 144 ps, R = 24.1 kOhm) the edges overlap far more, and it is 0.24 fJ and 0.40 fJ an edge, 15 uW from VDD at 500 MHz. The crowbar scales as 1/R, so halving R would double it.
+
+The upper limit is the node's time constant. A node sees R/2 (12.5 kOhm) into its sharpener's input and its own wiring, about 2 fF on SKY130 and 1.5 fF on SG13G2 (csharp of the bench parameters), so it lags its ramps by about 25 ps and 18 ps. Every node lags alike, so this lag is no error, but every femtofarad that differs between two nodes moves one of them by R/2 times that charge. The sharpener's enable changes its input charge (see below), so enable_error grows in proportion to R, and at R = 25 kOhm the gated sharpener's 0.5 ps leaves the 0.02 LSB row (1.25 ps on SKY130, 0.63 ps on SG13G2) a margin of about two. The midpoint error itself stays small at any R here, because both ramps of an odd node are still on their linear part when the node crosses mid-supply, which holds while Δ is shorter than the ramp.
+
+The row bench loads every tap buffer with this R and csharp (benches/interp_load.spice), but it splits each odd node into two halves, so the crowbar between neighbouring taps is not in row_power. The phase core's power, measured on the whole assembly, holds it (see Results).
+
+Sharpener
+---------
+
+A sharpener is a gated inverter from the node into x, then an inverter to out. Its pmos stack has the node's pmos at the rail and the enb pmos next to x, and the enb nmos pulls x low beside the node's nmos. An enabled sharpener (enb low) follows its node. A disabled one cuts the crowbar path through the stack, holds x low and out high, and draws only leakage.
+
+Only the selected sharpener switches in the block, so the node's load must not change with its enable. The node's two devices keep the same source biases in both states, and only their drain side differs: the disabled stack's middle stays at VDDL instead of following x. The first drawing gated at the rail (a NOR with the enb pmos at VDDL), which left the node's pmos without a channel when disabled. A pre-layout comparison of the two orders, one node driven through R/2 = 10 kOhm from a ramp of the buffer's edge at tt, gave these delay changes between enabled and disabled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gating
+     - SKY130 rise / fall (ps)
+     - SG13G2 rise / fall (ps)
+   * - NOR, enb pmos at the rail
+     - 4.4 / 1.8
+     - 1.4 / 0.4
+   * - enb pmos and nmos both on the drain side
+     - 0.8 / 0.8
+     - 0.26 / 0.03
+   * - enb nmos on the drain side, pmos holding x high
+     - 0.13 / 0.59
+     - 0.005 / 0.27
+   * - enb pmos on the drain side, nmos holding x low (drawn)
+     - 0.04 / 0.51
+     - 0.11 / 0.11
+
+All devices are at the kit's minimum (SKY130 nmos 0.42, pmos 0.84 um; SG13G2 nmos 0.15, pmos 0.3 um). The enabled sharpener draws about 1.2 uA from VDDL on SKY130 with the node's edges, and a disabled one 15 nA of leakage, so the 66 ungated sharpeners' 0.2 mW falls to the one selected.
+
+Layout
+------
+
+Each rail is one block: a row of resistor groups at the cell pitch above two rows of sharpeners that share a vss rail, the even nodes' sharpeners above it and the odd and dummy nodes' mirrored below. The p rail's block sits above the n rail's. Group k lies straight under the cell that drives tap k and holds four resistors in the order c, a, b, d across the pitch: a and b go to the even node 2k, c to the odd node 2k - 1 and d to 2k + 1, so the even node's pair is centred on the group and each odd node's pair is spread evenly about the group boundary. Groups -1 and 17 (bin, bend) hold c and d only. The tops of a group's resistors are joined by a tap bar, and their bottoms by node bars that run to the neighbouring group. Offsets within a group are put on the kit's grid once, so every group is drawn exactly alike. The proc draws this order only; the resistor order is not yet a parameter.
+
+The even node's bar is drawn as long as an odd node's, and its line drops to its sharpener over the a resistor and runs on below it as far as an odd node's line, because the odd nodes' sharpeners sit in the lower row. The n rail's input lines pass over the p block near the middle of each group on the long layer. With the even lines at the middle of the group, each p even node coupled 0.22 fF into the n rail's inputs, which fall as the p nodes rise, and the p rail's odd phases came out 5 ps early on SG13G2 (0.16 LSB, signoff sim of the interpolator bench at tt). Over the a resistor, the coupling falls to 0.09 fF on SG13G2 and 0.16 fF on SKY130.
+
+Every integer node carries a label n0_p to n32_n on its bar, so the benches reach it in the extracted netlist. The dummy nodes' enables are strapped to the vddl rail of their sharpener row. A p+ ring on vss surrounds the whole interpolator, guard_space (1 um) from its drawing and from the top edge where the tap lines come in.
+
+In the phase core, every tap buffer's drain is taken out over the middle of its pmos finger and carried down to the interpolator's input straight below: the p rail's taps on the drop layer, the n rail's on a higher layer that passes over the p block (SKY130 metal3 and metal4, SG13G2 metal4 and metal5). The procedure stops if an input lies more than 5 nm from its buffer's drain. The row's and the interpolator's rings are joined on metal1 at both ends, and the row's vddl strap runs down into the gap to the interpolator's.
+
+On SG13G2 Magic writes an rhigh resistor without its nSD and EXTBlock layers, which the kit's rule deck and device recognition need, so lib/rhigh_implants.py copies each rhigh cell's pSD onto both layers after the GDS is written. It stops on an rhigh cell without poly resistor marking, a pSD that does not cover it, or layers already present.
+
+.. list-table:: Area (signoff, drawn layout)
+   :header-rows: 1
+
+   * - Cell
+     - SKY130 (um²)
+     - SG13G2 (um²)
+   * - sharpener
+     - 22.0
+     - 24.0
+   * - interpolator
+     - 5926
+     - 6931
+   * - phase_core
+     - 9219
+     - 10762
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Holds
+     - Figures
+   * - interpolator
+     - the interpolator driven at all 38 tap inputs by ramps T/32 apart, with the tap buffers' full ramp times (benches/kit), run once with every sharpener enabled and once with every one disabled
+     - interp_error_lsb, the largest midpoint error of an odd node against its even neighbours with every sharpener enabled, and enable_error_lsb, the largest change of a node's delay between the two runs, both at the node and in LSB (T/64)
+   * - mismatch
+     - the phase core with every sharpener enabled and the kit's mismatch models, run at VDDL = vlock - 10 mV and vlock + 10 mV
+     - every node's rising edge for analysis/inl.py, which prints inl_max_lsb
+   * - core_power
+     - the phase core, VDDL trimmed until d16_p rises with d0_n
+     - VDD times the mean VDDL current over the last two periods, with every sharpener enabled (core_power_all_mw) and with only node 15 of the p rail enabled (core_power_one_mw)
+
+analysis/inl.py takes the 64 phases of both rails on one grid: nodes 0 to 31 of the p rail are phases 0 to 31 and those of the n rail, half a period later, 32 to 63. It finds the VDDL at which d16_p meets d0_n by a straight line through the two runs, interpolates every edge to it, removes the mean offset from the ideal T/64 grid and prints the largest remaining offset in LSB. No separate fit per rail is made, so the difference between the rails' row delays stays in the figure. It refuses a log with a missing or repeated edge, an edge that is not a finite number, runs at one VDDL, a lock more than half the runs' spacing outside them, or edges out of order by more than an LSB.
+
+Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh_po model lowers its body resistance with the voltage across it, and the operating point of the whole core settled on a solution volts beyond the rails, from which the transient could not start.
