@@ -16,9 +16,9 @@ JOBS ?= $(shell nproc)
 GDS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 PNG := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/png/$(cell).png))
 
-.PHONY: all layouts pictures check test structure signoff clean $(foreach kit,$(KITS),$(addprefix $(kit)-,$(CELLS_$(kit))))
+.PHONY: all layouts pictures models rtl check test structure signoff clean $(foreach kit,$(KITS),$(addprefix $(kit)-,$(CELLS_$(kit))))
 
-all: layouts pictures
+all: layouts pictures models
 
 layouts: $(GDS)
 
@@ -41,7 +41,7 @@ $(1)-$(2): build/$(1)/gds/$(2).gds
 endef
 $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(eval $(call cell_rules,$(kit),$(cell)))))
 
-check: test structure signoff
+check: test structure rtl signoff
 
 # the layout structure check on every cell that holds a row or a ringed sub-block
 STRUCTURE_CELLS := delay_row interpolator phase_core
@@ -59,6 +59,29 @@ test:
 	@test -n "$(PYTHON_EXE)" || { echo "test: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@test -n "$(wildcard tests/python/test_*.py)" || { echo "test: no Python tests under tests/python"; exit 1; }
 	$(PYTHON_EXE) -m unittest discover -s tests/python
+
+# lock state machine: one verilated model for d_cosim a code width
+RTL_WIDTHS := 10 8
+MODELS := $(foreach n,$(RTL_WIDTHS),build/cosim/model_n$(n)/lock_fsm.so)
+
+models: $(MODELS)
+
+# vlnggen writes into the current folder and names the library after the source; the
+# -- keeps ngspice from taking verilator's -G for an option of its own, and its exit
+# status says nothing, so the library itself is tested
+build/cosim/model_n%/lock_fsm.so: rtl/lock_fsm.v
+	@rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen -- -GN=$* $(CURDIR)/rtl/lock_fsm.v >build.log 2>&1 || { tail -n 20 build.log; exit 1; }
+	@test -s $@ || { tail -n 20 $(@D)/build.log; echo "$@ was not built"; exit 1; }
+
+# icarus benches and sweep, then the d_cosim comparison with its planted difference; a
+# failing case passes only as a miss:rtl row of signoff/pending
+rtl: models
+	@mkdir -p build/rtl build/cosim
+	tests/rtl/run.sh >build/rtl/results.txt 2>&1; echo "exit $$?" >>build/rtl/results.txt; cat build/rtl/results.txt
+	tests/cosim/run.sh >build/cosim/results.txt 2>&1; echo "exit $$?" >>build/cosim/results.txt; cat build/cosim/results.txt
+	python3 checks/misses.py signoff/pending rtl build/rtl/results.txt build/cosim/results.txt
 
 signoff: layouts
 	status=0; \

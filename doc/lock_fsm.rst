@@ -1,0 +1,179 @@
+Lock state machine
+==================
+
+The lock state machine (rtl/lock_fsm.v) sets the supply DAC code from the phase detector. It runs on the reference clock, samples early and slow on every rising edge and moves the code until the row delay sits at T/2, then freezes the code and asserts locked. The code width N is a parameter: 10 on SKY130 and 8 on SG13G2 (9 is accepted as well). Other widths stop elaboration with an unknown module. The source is plain Verilog-2005 without system tasks, and it is read without a warning by Icarus (``iverilog -g2005 -Wall``), by Verilator (``--lint-only -Wall`` for N = 8, 9 and 10) and, for N = 8 and 10, by Yosys with read_slang. One Verilator warning is waived in the source, with its reason.
+
+.. list-table:: States (register mode)
+   :header-rows: 1
+
+   * - State
+     - Entered
+     - Left
+   * - SEARCH
+     - at reset, on a release without a kept code, when an attempt is given up and when the local search falls back
+     - after the last step of the table, to CHECK
+   * - CHECK
+     - after the search or the local search
+     - to LOCKED when the decision turns between adjacent codes, to SEARCH at a limit
+   * - RELOCK
+     - on a release with a kept code
+     - to LOCKED, to LOCAL when the kept code and its neighbour agree, or to CHECK
+   * - LOCAL
+     - from RELOCK
+     - to CHECK, or to SEARCH when every step pointed the same way
+   * - LOCKED
+     - from CHECK or RELOCK
+     - only on pd, preload_en or reset
+   * - PAUSE
+     - while pd (after its synchroniser) or preload_en is high
+     - to RELOCK or SEARCH one edge after both are low
+
+Trials and votes
+----------------
+
+Every decision is a trial. The code is set, the state machine waits a number of cycles from a table, and then takes three samples of early and of slow on three consecutive rising edges. The majority of each decides, and the code moves up when slow is set or early is clear. A trial therefore lasts its wait plus two cycles, and the next trial starts on the edge of the third sample.
+
+Two properties of the samples are kept beside the majority. A trial is clean when neither output changes more than once in the last eight samples, because VDDL settles without overshoot and a real decision can change only once while it settles. It is firm when it is clean and the three votes agree. A trial that is not clean counts as noise.
+
+Search
+------
+
+After reset the code starts at the middle of its range, and the search moves it by a fixed sequence of steps, up or down as each trial decides. The steps shrink by a ratio of about 1.5 rather than 2, so the steps still to come always cover more than the step just taken. A trial decided the wrong way because VDDL had not settled is repaired by the later steps, as long as its error was smaller than that surplus. This lets the early trials wait one cycle instead of settling to half a code.
+
+.. list-table:: Search tables of rtl/lock_fsm.v
+   :header-rows: 1
+
+   * - N
+     - Steps, first to last
+     - Waits, first to last but one (cycles)
+   * - 10
+     - 243 162 108 72 48 32 21 14 9 6 4 3 2 1 1
+     - 1 for all fourteen
+   * - 9
+     - 108 72 48 32 21 14 9 6 4 3 2 1 1
+     - 2, then 1
+   * - 8
+     - 48 32 21 14 9 6 4 3 2 1 1
+     - 2, then 1
+
+The waits were chosen for a regulator time constant of 1.5 cycles and a detector whose decision reaches the state machine half a period after it was made. The wait of a trial counts from the edge that sets its code, so with a wait of one cycle the second vote sees VDDL one and a half cycles after the code changed. The last trial of the search waits CHECK_WAIT (6 cycles) instead of a table entry, so that it is settled and can serve as the first half of the check.
+
+Settled check and lock
+----------------------
+
+After the search the state machine walks one code at a time with settled trials (CHECK_WAIT, 6 cycles, enough for VDDL to come within 0.03 code after a one-code step). locked is asserted only when two adjacent codes give opposite decisions: the lower one up and the upper one down, slow clear in both, and at least one of the two trials firm. The other trial may be the metastable one, because a code whose settled VDDL falls inside the arbiter's metastable band decides at random. The code is then set to the lower code of the pair, which is the last code on the slow side, and frozen. Nothing changes the code or locked afterwards except power-down, preload and reset.
+
+An attempt is given up, and the search starts again from the middle code, in three cases: the walk would leave the code range (a dead row or a stuck detector always ends here), the walk has taken WALK_LIMIT (8) steps, or more than UNCLEAN_LIMIT (3) trials of the attempt were not clean (noise on early or slow). No attempt that ends this way asserts locked.
+
+Power-down and relock
+---------------------
+
+pd passes through two flip-flops. While it is high the code is kept, locked is cleared and nothing else happens. After release the state machine waits RELEASE_WAIT cycles (9 for N = 10, 7 for N = 8) for VDDL to return and then checks the kept code and its neighbour in the direction of the first decision. If the decision changes between them, locked is asserted again. If both point the same way, the lock point has moved, and a local search follows with steps of 8 (from the kept code), 4, 2 and 1, and then the settled check. If every one of these decisions pointed the same way as the kept code's, the lock point lies outside the window and the full search from reset follows. A relock whose first pair turns without a firm trial goes on as a settled check.
+
+preload_en loads preload_code, clears locked and marks the code as kept, so that the next release, or the falling edge of preload_en when pd is low, starts a relock from it. Reset forgets the kept code, so a release after reset starts the full search. preload_en and preload_code must be synchronous to clk.
+
+Ports and parameters
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - reference clock, rising edges
+   * - rst_n
+     - in
+     - asynchronous reset, active low, to the middle code with locked clear
+   * - pd
+     - in
+     - power-down, active high, synchronised inside
+   * - early
+     - in
+     - arbiter: row delay shorter than T/2
+   * - slow
+     - in
+     - guard: row delay longer than 8T/9, forces the code up
+   * - preload_en, preload_code[N-1:0]
+     - in
+     - plant a kept code (benches)
+   * - code[N-1:0]
+     - out
+     - supply DAC code, higher code for a shorter row
+   * - locked
+     - out
+     - the code is frozen at a settled lock
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - N
+     - 10
+     - code width, 8 to 10
+   * - TRIALS, STEP_TABLE, WAIT_TABLE
+     - per N, as above
+     - search steps and waits, 16 entries of 10 and 4 bits
+   * - CHECK_WAIT
+     - 6
+     - wait of a settled trial
+   * - RELEASE_WAIT
+     - 9 (N = 10), 8 (N = 9), 7 (N = 8)
+     - wait of the first relock trial after pd falls
+   * - LOCAL_WAIT
+     - 2, 1, 1
+     - waits of the local search trials at 8, 4 and 2
+   * - WALK_LIMIT
+     - 8
+     - settled steps before an attempt is given up
+   * - UNCLEAN_LIMIT
+     - 3
+     - trials that are not clean before an attempt is given up
+
+Verification
+------------
+
+The Icarus testbenches in tests/rtl hold a behavioural row (tests/rtl/row_model.v). Its delay falls linearly with VDDL, with the slope and the lock point set per case. VDDL follows the code through a first-order regulator whose time constant is given in cycles, and falls to zero in power-down. The arbiter and the guard decide at the falling reference edge from the row delay, each with an offset of either sign and a metastable band in which the decision comes from ``$random`` with a fixed seed. The arbiter's changeover near D = T (where it points the wrong way until 3T/2) is modelled, so the guard is exercised. ``tests/rtl/run.sh`` compiles and runs every bench in its own folder under build/rtl, checks that every expected case prints exactly one PASS or FAIL line and a final DONE line, and exits non-zero on a failure, a missing line, a missing tool or a watchdog. Limits are counted in cycles.
+
+Lock cycles are counted from the first rising edge after rst_n rises or pd falls to the edge after which locked is high. The counter and the worst-case selection have their own bench (tb_meter), which checks 60 against 61 and 200 against 201 cycles, both orders of two unequal counts, and a lock that never comes or is unknown.
+
+The sweep (tb_sweep) places the lock point at every offset from -50 to +50 codes around every multiple of 128 (N = 10) or 32 (N = 8), with fractions from 0.1 to 0.9 and an arbiter offset of plus or minus 0.0016 T (0.1 LSB) in turn. Points whose settled answer falls outside the code range are skipped. Each point runs a cold lock, a relock after 30 cycles of power-down, and a relock after the lock point has moved 20 to 26 codes, beyond the window of the local search. Every final code was within one code of the settled answer, and no count passed 200 cycles.
+
+.. list-table:: Lock cycles of the sweep, ``tests/rtl/run.sh`` (stat lines of build/rtl/tb_sweep_n10/log.txt and tb_sweep_n8/log.txt)
+   :header-rows: 1
+
+   * - 
+     - N = 10
+     - N = 8
+   * - lock points run
+     - 807
+     - 769
+   * - cold lock, worst and mean
+     - 74, 61.8
+     - 63, 51.0
+   * - relock with the kept code valid, worst and mean
+     - 47, 22.3
+     - 53, 20.5
+   * - relock with fallback, worst and mean
+     - 105, 92.7
+     - 92, 79.8
+
+Against the lock table's budgets (95, 40 and 135 cycles) the cold lock and the fallback pass on both kits. The relock passes at all but 41 of 807 lock points (N = 10) and 44 of 769 (N = 8), where the kept code and its neighbour no longer gave opposite decisions and the local search ran. In the one such case that was traced (N = 8, lock point 23.7) the arbiter's threshold sat inside the metastable band of the code above the kept one. The review's tighter figures (60, 20 and 80 cycles) are missed: a cold lock without a walk step costs 58 cycles for N = 10 and 47 for N = 8, each walk step adds 8, a relock of a valid kept code costs 21 cycles for N = 10 and 19 for N = 8, and a fallback costs a relock pair, the local search and a full search.
+
+d_cosim
+-------
+
+``make`` builds the Verilated state machine for each width with ``ngspice -b vlnggen -- -GN=<n> rtl/lock_fsm.v`` in build/cosim/model_n10 and model_n8. The deck tests/cosim/lock_cosim.cir runs it in d_cosim against the same row made of B sources: a regulator (an RC from a B source of the code, off in reset and power-down), the row delay, the arbiter and the guard, and two flip-flops that hold the detector's decision from the falling edge. ngspice 45 hands the model its vector ports most significant bit first, in the order in which Verilator declares them (grouped by width, so code comes before locked for N = 8 and after it for N = 10). tests/cosim/cosim.py therefore writes the instance line from the model's own inputs.h and outputs.h. d_cosim shows the model's outputs somewhere between the clock edge and its next input event (the falling edge), depending on the time step. The deck takes the code into the regulator through flip-flops on the following rising edge, so the regulator sees every code exactly one period late, and it reads the code table a quarter period after the falling edge.
+
+``tests/cosim/run.sh`` runs one stimulus a width (tests/cosim/stimulus_n10.txt and stimulus_n8.txt: cold lock, relock, a fallback, and a preload in power-down) in the deck and in Icarus (tests/cosim/tb_cosim.v, with the same one-period DAC delay and the deck's few picoseconds of event delay), and compares code and locked edge by edge. It also checks that the Icarus run does not change when the event delays move by 1 to 2 ps, so that the stimulus is not marginal, and that Icarus runs with the DAC delay set to half a period or to 1.25 periods do differ from the deck. A patched copy of the state machine (tests/faults/lock_fsm_last_vote.patch, whose arbiter vote follows only the last sample) is built and run in the deck, and its sequence must differ from the Icarus run. The comparison script has its own unit tests (tests/cosim/test_cosim.py).
+
+Limitations
+-----------
+
+- A detector whose outputs hold random values for one to three cycles at a time can pass the settled check. The bench case random_runs_1_to_3 fails on both widths. tests/rtl/tb_noise.v, built with ``iverilog -g2005 -Ptb_noise.N=10 -Ptb_noise.MODE=5 -I tests/rtl -o tb_noise.vvp tests/rtl/tb_noise.v tests/rtl/row_model.v rtl/lock_fsm.v`` (N = 8, and MODE = 4 for outputs that change at random on every cycle) and run with ``vvp tb_noise.vvp +cycles=1000000``, counted 987 false locks (N = 10) and 1182 (N = 8) in one million cycles of such a detector, and 0 and 2 with outputs that change on every cycle.
+- A guard stuck low lets the state machine lock at D = 3T/2, where the arbiter turns as it does at T/2, if the row is longer than T at the code where the search ends. Only the guard prevents this.
+- The release wait assumes VDDL returns with the regulator's time constant. A slower release, as the regulator's 16-cycle specification allows, needs a longer RELEASE_WAIT.

@@ -1,0 +1,330 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+module lock_fsm #(
+    parameter N = 10,
+
+    // search table, entry i in bits [10*i +: 10] and [4*i +: 4]; the last
+    // trial has no wait entry because it waits CHECK_WAIT
+    parameter TRIALS = (N == 8) ? 11 : (N == 9) ? 13 : 15,
+    parameter [159:0] STEP_TABLE =
+        (N == 8) ? {10'd0, 10'd0, 10'd0, 10'd0, 10'd0, 10'd1, 10'd1, 10'd2,
+                    10'd3, 10'd4, 10'd6, 10'd9, 10'd14, 10'd21, 10'd32, 10'd48} :
+        (N == 9) ? {10'd0, 10'd0, 10'd0, 10'd1, 10'd1, 10'd2, 10'd3, 10'd4,
+                    10'd6, 10'd9, 10'd14, 10'd21, 10'd32, 10'd48, 10'd72, 10'd108} :
+                   {10'd0, 10'd1, 10'd1, 10'd2, 10'd3, 10'd4, 10'd6, 10'd9,
+                    10'd14, 10'd21, 10'd32, 10'd48, 10'd72, 10'd108, 10'd162, 10'd243},
+    parameter [63:0] WAIT_TABLE =
+        (N == 8) ? {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd1,
+                    4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd2} :
+        (N == 9) ? {4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1,
+                    4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd2} :
+                   {4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1,
+                    4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1},
+
+    // settled trials and relock
+    parameter CHECK_WAIT = 6,
+    parameter RELEASE_WAIT = (N == 8) ? 7 : (N == 9) ? 8 : 9,
+    parameter [11:0] LOCAL_WAIT = {4'd1, 4'd1, 4'd2},
+
+    // give-up limits of one attempt
+    parameter WALK_LIMIT = 8,
+    parameter UNCLEAN_LIMIT = 3
+) (
+    input  wire         clk,
+    input  wire         rst_n,
+    input  wire         pd,
+    input  wire         early,
+    input  wire         slow,
+    input  wire         preload_en,
+    input  wire [N-1:0] preload_code,
+    output reg  [N-1:0] code,
+    output reg          locked
+);
+
+    // the tables hold 16 entries of at most 10-bit steps
+    generate
+        if (N < 8 || N > 10 || TRIALS < 2 || TRIALS > 16) begin : unsupported
+            lock_fsm_supports_n_8_to_10_and_2_to_16_trials missing ();
+        end
+    endgenerate
+
+    localparam [2:0] SEARCH = 3'd0,
+                     CHECK  = 3'd1,
+                     RELOCK = 3'd2,
+                     LOCAL  = 3'd3,
+                     LOCKED = 3'd4,
+                     PAUSE  = 3'd5;
+
+    localparam [11:0] MID = 12'd1 << (N - 1);
+    localparam [11:0] TOP = (12'd1 << N) - 12'd1;
+
+    reg  [2:0]   mode;
+    reg  [3:0]   index;
+    reg  [5:0]   timer;
+    reg  [3:0]   walk;
+    reg  [3:0]   unclean;
+    reg          kept;
+    reg          local_up;
+    reg          same_way;
+    reg          pd_meta;
+    reg          pd_sync;
+
+    // samples of the running trial
+    reg          early_first;
+    reg          early_second;
+    reg          slow_first;
+    reg          slow_second;
+    reg          early_last;
+    reg          slow_last;
+    reg  [1:0]   early_changes;
+    reg  [1:0]   slow_changes;
+    reg          fresh;
+
+    // the previous settled trial
+    reg  [N-1:0] previous_code;
+    reg          previous_up;
+    reg          previous_slow;
+    reg          previous_valid;
+    reg          previous_firm;
+
+    // votes
+    wire early_major = (early_first & early_second) | (early_second & early) | (early_first & early);
+    wire slow_major  = (slow_first & slow_second) | (slow_second & slow) | (slow_first & slow);
+    wire up = slow_major | ~early_major;
+    wire unanimous = (early_first == early_second) && (early_second == early) &&
+                     (slow_first == slow_second) && (slow_second == slow);
+
+    // vddl settles without overshoot, so a detector output that changes twice
+    // within the last eight samples of a trial is noise or metastability
+    wire       early_step = !fresh && (early != early_last);
+    wire       slow_step  = !fresh && (slow != slow_last);
+    wire [1:0] early_seen = (early_changes == 2'd2) ? 2'd2 : early_changes + {1'b0, early_step};
+    wire [1:0] slow_seen  = (slow_changes == 2'd2) ? 2'd2 : slow_changes + {1'b0, slow_step};
+    wire       clean = (early_seen != 2'd2) && (slow_seen != 2'd2);
+    wire       firm = clean && unanimous;
+    wire [3:0] unclean_next = clean ? unclean : unclean + 4'd1;
+
+    wire deciding = (mode != LOCKED) && (mode != PAUSE) && (timer == 6'd1);
+
+    // table look-up
+    wire [9:0] search_step = STEP_TABLE[10 * index +: 10];
+    wire [3:0] next_wait   = (index + 4'd2 == TRIALS[3:0]) ? CHECK_WAIT[3:0] :
+                             WAIT_TABLE[4 * (index + 4'd1) +: 4];
+    wire [3:0] first_wait  = WAIT_TABLE[3:0];
+    wire [3:0] local_next_wait = LOCAL_WAIT[4 * (index + 4'd1) +: 4];
+    wire [9:0] local_step  = 10'd4 >> index;
+
+    // code arithmetic, on 12 bits so that no move wraps
+    wire [11:0] code_wide = {{(12 - N){1'b0}}, code};
+    wire [11:0] previous_wide = {{(12 - N){1'b0}}, previous_code};
+
+    function [N-1:0] moved;
+        input [11:0] from;
+        input [9:0]  step;
+        input        towards_top;
+        // target is clamped to TOP, so its bits above N are always zero
+        /* verilator lint_off UNUSEDSIGNAL */
+        reg   [11:0] target;
+        /* verilator lint_on UNUSEDSIGNAL */
+        begin
+            if (towards_top)
+                target = (from + {2'b00, step} > TOP) ? TOP : from + {2'b00, step};
+            else
+                target = (from < {2'b00, step}) ? 12'd0 : from - {2'b00, step};
+            moved = target[N-1:0];
+        end
+    endfunction
+
+    wire [N-1:0] search_next = moved(code_wide, search_step, up);
+    wire [N-1:0] local_next  = moved(code_wide, local_step, up);
+    wire [N-1:0] window_next = moved(previous_wide, 10'd8, previous_up);
+    wire [N-1:0] walk_next   = moved(code_wide, 10'd1, up);
+
+    // lock: the decision turns between two adjacent codes with the guard quiet
+    // and at least one side firm, since the other may sit in the arbiter's
+    // metastable band
+    wire adjacent = previous_up ? (code_wide == previous_wide + 12'd1)
+                                : (code_wide + 12'd1 == previous_wide);
+    wire flip = previous_valid && adjacent && (previous_up != up) &&
+                !previous_slow && !slow_major && (previous_firm || firm);
+    wire at_limit = (up && code_wide == TOP) || (!up && code_wide == 12'd0) ||
+                    (walk == WALK_LIMIT[3:0]);
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code <= MID[N-1:0];
+            locked <= 1'b0;
+            mode <= SEARCH;
+            index <= 4'd0;
+            timer <= {2'b00, first_wait} + 6'd2;
+            walk <= 4'd0;
+            unclean <= 4'd0;
+            kept <= 1'b0;
+            local_up <= 1'b0;
+            same_way <= 1'b0;
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+            early_first <= 1'b0;
+            early_second <= 1'b0;
+            slow_first <= 1'b0;
+            slow_second <= 1'b0;
+            early_last <= 1'b0;
+            slow_last <= 1'b0;
+            early_changes <= 2'd0;
+            slow_changes <= 2'd0;
+            fresh <= 1'b1;
+            previous_code <= {N{1'b0}};
+            previous_up <= 1'b0;
+            previous_slow <= 1'b0;
+            previous_valid <= 1'b0;
+            previous_firm <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+
+            // sampling
+            if (mode != LOCKED && mode != PAUSE && timer <= 6'd8) begin
+                early_last <= early;
+                slow_last <= slow;
+                fresh <= 1'b0;
+                early_changes <= early_seen;
+                slow_changes <= slow_seen;
+                if (timer == 6'd3) begin
+                    early_first <= early;
+                    slow_first <= slow;
+                end
+                if (timer == 6'd2) begin
+                    early_second <= early;
+                    slow_second <= slow;
+                end
+            end
+            if (deciding || mode == PAUSE) begin
+                early_changes <= 2'd0;
+                slow_changes <= 2'd0;
+                fresh <= 1'b1;
+            end
+
+            if (preload_en) begin
+                code <= preload_code;
+                kept <= 1'b1;
+                locked <= 1'b0;
+                mode <= PAUSE;
+            end else if (pd_sync) begin
+                locked <= 1'b0;
+                mode <= PAUSE;
+            end else if (mode == PAUSE) begin
+                previous_valid <= 1'b0;
+                walk <= 4'd0;
+                unclean <= 4'd0;
+                if (kept) begin
+                    // this edge is the first of the wait
+                    mode <= RELOCK;
+                    timer <= RELEASE_WAIT[5:0] + 6'd1;
+                end else begin
+                    mode <= SEARCH;
+                    index <= 4'd0;
+                    code <= MID[N-1:0];
+                    timer <= {2'b00, first_wait} + 6'd1;
+                end
+            end else if (mode != LOCKED && !deciding) begin
+                timer <= timer - 6'd1;
+            end else if (deciding) begin
+                unclean <= unclean_next;
+
+                // restart: a noisy attempt, the end of the code range or a long walk
+                if (unclean_next > UNCLEAN_LIMIT[3:0] ||
+                    ((mode == CHECK || mode == RELOCK) && !flip &&
+                     !(mode == RELOCK && previous_valid && up == previous_up) && at_limit)) begin
+                    mode <= SEARCH;
+                    index <= 4'd0;
+                    code <= MID[N-1:0];
+                    timer <= {2'b00, first_wait} + 6'd2;
+                    kept <= 1'b0;
+                    previous_valid <= 1'b0;
+                    walk <= 4'd0;
+                    unclean <= 4'd0;
+                end else begin
+                    case (mode)
+                        SEARCH: begin
+                            code <= search_next;
+                            if (index == TRIALS[3:0] - 4'd1) begin
+                                // the last trial waited as long as a check and counts as one
+                                mode <= CHECK;
+                                previous_code <= code;
+                                previous_up <= up;
+                                previous_slow <= slow_major;
+                                previous_firm <= firm;
+                                previous_valid <= 1'b1;
+                                walk <= 4'd0;
+                                timer <= CHECK_WAIT[5:0] + 6'd2;
+                            end else begin
+                                index <= index + 4'd1;
+                                timer <= {2'b00, next_wait} + 6'd2;
+                            end
+                        end
+
+                        CHECK, RELOCK: begin
+                            if (flip) begin
+                                code <= previous_up ? previous_code : code;
+                                locked <= 1'b1;
+                                kept <= 1'b1;
+                                mode <= LOCKED;
+                            end else if (mode == RELOCK && previous_valid && up == previous_up) begin
+                                // kept code and its neighbour agree, so look further out
+                                mode <= LOCAL;
+                                index <= 4'd0;
+                                local_up <= previous_up;
+                                same_way <= 1'b1;
+                                code <= window_next;
+                                timer <= {2'b00, LOCAL_WAIT[3:0]} + 6'd2;
+                            end else begin
+                                // walk on; a relock pair that turned without a firm
+                                // side goes on as a check
+                                mode <= (mode == RELOCK && !previous_valid) ? RELOCK : CHECK;
+                                previous_code <= code;
+                                previous_up <= up;
+                                previous_slow <= slow_major;
+                                previous_firm <= firm;
+                                previous_valid <= 1'b1;
+                                code <= walk_next;
+                                walk <= walk + 4'd1;
+                                timer <= CHECK_WAIT[5:0] + 6'd2;
+                            end
+                        end
+
+                        LOCAL: begin
+                            code <= local_next;
+                            if (index == 4'd2) begin
+                                if (same_way && up == local_up) begin
+                                    // lock point outside the window: full search
+                                    mode <= SEARCH;
+                                    index <= 4'd0;
+                                    code <= MID[N-1:0];
+                                    timer <= {2'b00, first_wait} + 6'd2;
+                                    kept <= 1'b0;
+                                    unclean <= 4'd0;
+                                end else begin
+                                    mode <= CHECK;
+                                    previous_valid <= 1'b0;
+                                    walk <= 4'd0;
+                                    timer <= CHECK_WAIT[5:0] + 6'd2;
+                                end
+                            end else begin
+                                same_way <= same_way && (up == local_up);
+                                index <= index + 4'd1;
+                                timer <= {2'b00, local_next_wait} + 6'd2;
+                            end
+                        end
+
+                        default: begin
+                        end
+                    endcase
+                end
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -9,7 +9,7 @@ Every cell is drawn by one procedure that takes a dict of parameters, checks eac
 The project runs on a machine with Magic, Netgen, ngspice, KLayout and both kits under `$PDK_ROOT`. Two commands build and check everything:
 
     make          # every layout (GDS and a PNG under build/) for both kits
-    make check    # the unit tests (Tcl and Python), then signoff run on both configurations
+    make check    # the unit tests (Tcl and Python), the layout structure check, then signoff run on both configurations
 
 The Python tests and scripts run under `$PYTHON_EXE`, a Python with the klayout and numpy modules. On SG13G2 every layout also passes through lib/rhigh_implants.py after Magic, because Magic's GDS leaves the nSD and EXTBlock layers out of an rhigh resistor, and the build stops if that step fails.
 
