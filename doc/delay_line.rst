@@ -156,29 +156,29 @@ Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on 
      - row_power (mW)
    * - tt
      - 81.8
-     - 0.007
-     - 0.007
-     - 0.691
+     - 0.006
+     - 0.006
+     - 0.698
    * - ss_hot
      - 104.9
-     - 0.030
+     - 0.031
      - 0.008
-     - 0.656
+     - 0.663
    * - ff_cold
      - 65.4
-     - 0.006
+     - 0.004
      - 0.017
-     - 0.742
+     - 0.750
    * - sf
      - 87.7
-     - 0.012
-     - 0.034
-     - 0.730
+     - 0.013
+     - 0.031
+     - 0.738
    * - fs
      - 77.1
-     - 0.014
-     - 0.004
-     - 0.675
+     - 0.016
+     - 0.006
+     - 0.682
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -190,35 +190,35 @@ Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on 
      - row_power (mW)
    * - tt
      - 34.1
-     - 0.034
-     - 0.067
-     - 0.756
+     - 0.033
+     - 0.068
+     - 0.761
    * - ss_hot
      - 53.1
-     - 0.084
+     - 0.089
      - 0.031
-     - 0.738
+     - 0.743
    * - ff_cold
      - 21.8
      - 0.043
-     - 0.094
-     - 0.775
+     - 0.095
+     - 0.780
    * - sf
      - 33.4
-     - 0.033
-     - 0.076
-     - 0.754
+     - 0.032
+     - 0.078
+     - 0.759
    * - fs
      - 37.1
-     - 0.034
+     - 0.036
      - 0.046
-     - 0.763
+     - 0.768
 
-The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row but rail_skew, with 0.06 ps of margin on cell_delay_full at ss_hot and 5 mW per thousand on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power by 0.16 mW at ff_cold.
+The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. The input cell's and the end dummy's tap buffers carry their interpolator load since the phase core was built, which adds about 5 uW on SG13G2. SG13G2 meets every row but rail_skew and, by 0.2 uW at ff_cold, row_power, with 0.06 ps of margin on cell_delay_full at ss_hot. SKY130 meets the delay and uniformity rows and misses row_power by 0.17 mW at ff_cold.
 
 rail_skew over 40 samples at tt, as mean less and plus three sigma, is -1.33 to 1.15 LSB on SKY130 and -2.17 to 2.00 LSB on SG13G2, against -1.0 to 1.0.
 
-The row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 34 --csharp F`` at the trimmed VDDL of the same run): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.560 mW against the bench's 0.691 mW on SKY130 (19 % lower) and 0.748 mW against 0.756 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.34 V on SKY130 that window is wider than at 0.92 V on SG13G2.
+The row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 37 --csharp F`` at the trimmed VDDL of the same run, where 37 counts the 34 inner tap outputs at two sharpener inputs each and the four end outputs at one and a half): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.567 mW against the bench's 0.698 mW on SKY130 (19 % lower) and 0.753 mW against 0.761 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.35 V on SKY130 that window is wider than at 0.92 V on SG13G2.
 
 Sizing attempts
 ---------------

@@ -101,7 +101,7 @@ Results
 
 Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on the extracted layouts, unless a row names another run.
 
-.. list-table:: interp_error and enable_error (LSB, every odd node and every node of both rails)
+.. list-table:: interp_error and enable_error (LSB, every odd node and every node of both rails; SKY130 from ``signoff sim signoff/dorlay_sky130.toml interpolator`` on the same layout, because the run above stopped these two rows on a missing reason)
    :header-rows: 1
 
    * - Corner
@@ -109,7 +109,31 @@ Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on 
      - SKY130 enable_error
      - SG13G2 interp_error
      - SG13G2 enable_error
-@INTERP_ROWS@
+   * - tt
+     - 0.022
+     - 0.004
+     - 0.022
+     - 0.007
+   * - ss_hot
+     - 0.028
+     - 0.006
+     - 0.022
+     - 0.007
+   * - ff_cold
+     - 0.017
+     - 0.007
+     - 0.021
+     - 0.006
+   * - sf
+     - 0.023
+     - 0.008
+     - 0.022
+     - 0.007
+   * - fs
+     - 0.022
+     - 0.004
+     - 0.023
+     - 0.007
 
 The limits are 0.15 LSB and 0.02 LSB. Both sit far inside them once the even nodes carry the odd nodes' wiring and the p rail's even lines drop clear of the n rail's inputs (see Layout). The ramps of this bench are straight, so the bench holds the interpolator alone. In the phase core the tap buffers' edges bend towards the end, and the odd nodes there came out 8 to 9 ps late on SG13G2 before the even nodes were loaded alike (mismatch bench without mismatch at tt, on the first drawing).
 
@@ -129,10 +153,10 @@ inl_3sigma over 40 samples at tt, with each sample's largest INL over the 64 pha
      - 1.66 / 3.55
      - 3.81
    * - SG13G2
-     - @SG_MEAN@
-     - @SG_SIGMA@
-     - @SG_RANGE@
-     - @SG_3SIGMA@
+     - 3.18
+     - 0.54
+     - 2.21 / 4.50
+     - 4.81
 
 Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signoff/study_KIT.toml core_nodes --corner tt --samples 2``, the first two samples, and ``--samples 0`` for the nominal run) probes each p rail node and its sharpened output. The sharpeners carry most of the error:
 
@@ -150,7 +174,7 @@ Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signo
    * - SG13G2, samples 1 and 2
      - 342.8 / 341.5
      - 35.8 / 34.5
-     - not printed by this first version of the bench
+     - 38.9 / 0.85, 38.9 / 0.63
    * - SG13G2, no mismatch
      - 340.8
      - 4.9
@@ -158,7 +182,7 @@ Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signo
 
 A minimal sharpener takes about 340 ps, five to eleven LSB, from its node's mid-point to its output. The node's edge comes from a weak tap buffer through the resistors and approaches VDDL slowly, and the first stage's 0.15 um nmos (SG13G2, 0.42 um on SKY130) pulls x down only once the node is at about 80 % of VDDL, where the node's slope is less than half its slope at mid-supply (a probe of node 4 and its sharpener in SG13G2 sample 1: x crosses mid-supply 250 ps after its node). Each sharpener's threshold mismatch is therefore multiplied by a shallow slope, and its delay varies by 35 to 53 ps between nodes, against LSBs of 62.5 ps and 31.25 ps, while the delay from a tap buffer to its even node varies by less than 2 ps. Wider sharpener input devices and a first stage that switches at mid-supply are the next step. They add to the nodes' load, which the row's tap buffers and the row_power line pay for, and to enable_error, which scales with the input devices.
 
-One sample was compared with a fully trimmed run (``signoff sim signoff/study_sg13g2.toml mismatch_trimmed --corner tt --samples 2``), which searches VDDL until d16_p meets d0_n and takes the INL of that run in ngspice itself. On SG13G2 sample 1 gave @TRIM_COMPARE@.
+One sample was compared with a fully trimmed run (``signoff sim signoff/study_sg13g2.toml mismatch_trimmed --corner tt --samples 2``), which searches VDDL until d16_p meets d0_n and takes the INL of that run in ngspice itself. On SG13G2, sample 1 gave 3.8149 LSB trimmed (VDDL 0.9121 V) against 3.8147 LSB from the two runs of the mismatch bench, and sample 2 gave 3.1477 against 3.1452 LSB, both well within 0.05 LSB.
 
 The phase core's power at tt from VDD, against the row bench's row_power of the same run:
 
@@ -174,8 +198,8 @@ The phase core's power at tt from VDD, against the row bench's row_power of the 
      - 0.866
      - 1.190
    * - SG13G2
-     - @SG_ROW@
-     - @SG_ONE@
-     - @SG_ALL@
+     - 0.761
+     - 0.903
+     - 1.102
 
-With one sharpener enabled, the phase core draws 0.17 mW (24 %) more than the row bench on SKY130 and @SG_DIFF@ on SG13G2. The row bench's load gives each node csharp (2 fF, 1.5 fF) and splits the odd nodes, while the extracted interpolator carries 2.1 to 3.2 fF of wiring on each node besides the sharpener's input, the resistors' own capacitance and the tap lines from the row, and the crowbar between neighbouring taps (54 uW from VDD estimated above on SKY130). The row_power figures therefore understate what the row draws with this interpolator. The 65 further sharpeners add 0.32 mW on SKY130 and @SG_SHARP@ on SG13G2, about 5 uW each, which is why only the selected one may switch.
+With one sharpener enabled, the phase core draws 0.17 mW (24 %) more than the row bench on SKY130 and 0.14 mW (19 %) on SG13G2. The row bench's load gives each node csharp (2 fF, 1.5 fF) and splits the odd nodes, while the extracted interpolator carries 2.1 to 3.2 fF of wiring on each node besides the sharpener's input, the resistors' own capacitance and the tap lines from the row, and the crowbar between neighbouring taps (54 uW from VDD estimated above on SKY130). The row_power figures therefore understate what the row draws with this interpolator. The 65 further sharpeners add 0.32 mW on SKY130 and 0.20 mW on SG13G2, about 5 uW and 3 uW each, which is why only the selected one may switch.
