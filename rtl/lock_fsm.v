@@ -29,7 +29,13 @@ module lock_fsm #(
 
     // give-up limits of one attempt
     parameter WALK_LIMIT = 8,
-    parameter UNCLEAN_LIMIT = 3
+    parameter UNCLEAN_LIMIT = 3,
+
+    // samples a firm trial ends with, all equal
+    parameter FIRM_RUN = 5,
+
+    // search trials at the end that must see slow low, with the walk after them
+    parameter QUIET_TRIALS = 6
 ) (
     input  wire         clk,
     input  wire         rst_n,
@@ -75,11 +81,13 @@ module lock_fsm #(
     reg          early_second;
     reg          slow_first;
     reg          slow_second;
-    reg          early_last;
-    reg          slow_last;
     reg  [1:0]   early_changes;
     reg  [1:0]   slow_changes;
     reg          fresh;
+    reg  [2:0]   early_run;
+    reg          slow_seen_high;
+    reg          quiet;
+    reg          stepped;
 
     // the previous settled trial
     reg  [N-1:0] previous_code;
@@ -87,6 +95,12 @@ module lock_fsm #(
     reg          previous_slow;
     reg          previous_valid;
     reg          previous_firm;
+
+    // the settled trial before that
+    reg  [N-1:0] earlier_code;
+    reg          earlier_up;
+    reg          earlier_valid;
+    reg          earlier_firm;
 
     // votes
     wire early_major = (early_first & early_second) | (early_second & early) | (early_first & early);
@@ -97,15 +111,18 @@ module lock_fsm #(
 
     // vddl settles without overshoot, so a detector output that changes twice
     // within the last eight samples of a trial is noise or metastability
-    wire       early_step = !fresh && (early != early_last);
-    wire       slow_step  = !fresh && (slow != slow_last);
+    wire       early_step = !fresh && (early != early_second);
+    wire       slow_step  = !fresh && (slow != slow_second);
     wire [1:0] early_seen = (early_changes == 2'd2) ? 2'd2 : early_changes + {1'b0, early_step};
     wire [1:0] slow_seen  = (slow_changes == 2'd2) ? 2'd2 : slow_changes + {1'b0, slow_step};
     wire       clean = (early_seen != 2'd2) && (slow_seen != 2'd2);
-    wire       firm = clean && unanimous;
-    wire [3:0] unclean_next = clean ? unclean : unclean + 4'd1;
+    wire [2:0] early_run_now = (fresh || early != early_second) ? 3'd1 :
+                               (early_run == 3'd7) ? 3'd7 : early_run + 3'd1;
 
-    wire deciding = (mode != LOCKED) && (mode != PAUSE) && (timer == 6'd1);
+    // slow stays low at the lock point, so a firm trial never saw it high
+    wire       firm = clean && unanimous && !slow && !slow_seen_high &&
+                      (early_run_now >= FIRM_RUN[2:0]);
+    wire [3:0] unclean_next = clean ? unclean : unclean + 4'd1;
 
     // table look-up
     wire [9:0] search_step = STEP_TABLE[10 * index +: 10];
@@ -139,15 +156,38 @@ module lock_fsm #(
     wire [N-1:0] search_next = moved(code_wide, search_step, up);
     wire [N-1:0] local_next  = moved(code_wide, local_step, up);
     wire [N-1:0] window_next = moved(previous_wide, 10'd8, previous_up);
-    wire [N-1:0] walk_next   = moved(code_wide, 10'd1, up);
 
     // lock: the decision turns between two adjacent codes with the guard quiet
     // and at least one side firm, since the other may sit in the arbiter's
     // metastable band
     wire adjacent = previous_up ? (code_wide == previous_wide + 12'd1)
                                 : (code_wide + 12'd1 == previous_wide);
-    wire flip = previous_valid && adjacent && (previous_up != up) &&
-                !previous_slow && !slow_major && (previous_firm || firm);
+    wire pair = previous_valid && adjacent && (previous_up != up) &&
+                previous_firm && firm;
+
+    // a code whose settled vddl sits in the arbiter's metastable band is never
+    // firm, so the firm codes either side of it lock at it
+    wire [11:0] earlier_wide = {{(12 - N){1'b0}}, earlier_code};
+    wire straddle = earlier_valid && earlier_firm && firm && !previous_firm &&
+                    !previous_slow && (earlier_up == previous_up) && (earlier_up != up) &&
+                    (earlier_up ? (code_wide == earlier_wide + 12'd2)
+                                : (code_wide + 12'd2 == earlier_wide));
+    wire flip = quiet && (pair || straddle);
+
+    // the walk steps over a code that is not firm, towards the far side of it
+    wire walk_up = (firm || !previous_valid) ? up : previous_up;
+    wire [N-1:0] walk_next = moved(code_wide, 10'd1, walk_up);
+
+    // a one-code step from a settled trial leaves vddl on the far side of the
+    // new code's own level, so a decision against the step is already final
+    // once three clean votes agree and the trial can end early
+    wire turned = (mode == CHECK || mode == RELOCK) && stepped && (timer > 6'd1) && flip;
+
+    // a settled decision that changed late is held until it is firm or noisy
+    wire late = (mode == CHECK || mode == RELOCK) && clean && !slow && !slow_seen_high &&
+                (early_run_now < FIRM_RUN[2:0]);
+
+    wire deciding = (mode != LOCKED) && (mode != PAUSE) && (((timer == 6'd1) && !late) || turned);
     wire at_limit = (up && code_wide == TOP) || (!up && code_wide == 12'd0) ||
                     (walk == WALK_LIMIT[3:0]);
 
@@ -169,40 +209,47 @@ module lock_fsm #(
             early_second <= 1'b0;
             slow_first <= 1'b0;
             slow_second <= 1'b0;
-            early_last <= 1'b0;
-            slow_last <= 1'b0;
             early_changes <= 2'd0;
             slow_changes <= 2'd0;
             fresh <= 1'b1;
+            early_run <= 3'd0;
+            slow_seen_high <= 1'b0;
+            quiet <= 1'b0;
+            stepped <= 1'b0;
             previous_code <= {N{1'b0}};
             previous_up <= 1'b0;
             previous_slow <= 1'b0;
             previous_valid <= 1'b0;
             previous_firm <= 1'b0;
+            earlier_code <= {N{1'b0}};
+            earlier_up <= 1'b0;
+            earlier_valid <= 1'b0;
+            earlier_firm <= 1'b0;
         end else begin
             pd_meta <= pd;
             pd_sync <= pd_meta;
 
             // sampling
             if (mode != LOCKED && mode != PAUSE && timer <= 6'd8) begin
-                early_last <= early;
-                slow_last <= slow;
                 fresh <= 1'b0;
                 early_changes <= early_seen;
                 slow_changes <= slow_seen;
-                if (timer == 6'd3) begin
-                    early_first <= early;
-                    slow_first <= slow;
-                end
-                if (timer == 6'd2) begin
-                    early_second <= early;
-                    slow_second <= slow;
-                end
+                early_first <= early_second;
+                slow_first <= slow_second;
+                early_second <= early;
+                slow_second <= slow;
+                early_run <= early_run_now;
+                slow_seen_high <= slow_seen_high | slow;
+                if (slow)
+                    quiet <= 1'b0;
             end
             if (deciding || mode == PAUSE) begin
                 early_changes <= 2'd0;
                 slow_changes <= 2'd0;
                 fresh <= 1'b1;
+                early_run <= 3'd0;
+                slow_seen_high <= 1'b0;
+                stepped <= 1'b0;
             end
 
             if (preload_en) begin
@@ -214,7 +261,9 @@ module lock_fsm #(
                 locked <= 1'b0;
                 mode <= PAUSE;
             end else if (mode == PAUSE) begin
+                quiet <= 1'b1;
                 previous_valid <= 1'b0;
+                earlier_valid <= 1'b0;
                 walk <= 4'd0;
                 unclean <= 4'd0;
                 if (kept) begin
@@ -228,7 +277,8 @@ module lock_fsm #(
                     timer <= {2'b00, first_wait} + 6'd1;
                 end
             end else if (mode != LOCKED && !deciding) begin
-                timer <= timer - 6'd1;
+                if (timer != 6'd1)
+                    timer <= timer - 6'd1;
             end else if (deciding) begin
                 unclean <= unclean_next;
 
@@ -242,6 +292,7 @@ module lock_fsm #(
                     timer <= {2'b00, first_wait} + 6'd2;
                     kept <= 1'b0;
                     previous_valid <= 1'b0;
+                    earlier_valid <= 1'b0;
                     walk <= 4'd0;
                     unclean <= 4'd0;
                 end else begin
@@ -256,17 +307,22 @@ module lock_fsm #(
                                 previous_slow <= slow_major;
                                 previous_firm <= firm;
                                 previous_valid <= 1'b1;
+                                earlier_valid <= 1'b0;
+                                stepped <= 1'b1;
                                 walk <= 4'd0;
                                 timer <= CHECK_WAIT[5:0] + 6'd2;
                             end else begin
                                 index <= index + 4'd1;
                                 timer <= {2'b00, next_wait} + 6'd2;
+                                if (index + QUIET_TRIALS[3:0] + 4'd1 == TRIALS[3:0])
+                                    quiet <= 1'b1;
                             end
                         end
 
                         CHECK, RELOCK: begin
                             if (flip) begin
-                                code <= previous_up ? previous_code : code;
+                                if (straddle || previous_up)
+                                    code <= previous_code;
                                 locked <= 1'b1;
                                 kept <= 1'b1;
                                 mode <= LOCKED;
@@ -282,12 +338,17 @@ module lock_fsm #(
                                 // walk on; a relock pair that turned without a firm
                                 // side goes on as a check
                                 mode <= (mode == RELOCK && !previous_valid) ? RELOCK : CHECK;
+                                earlier_code <= previous_code;
+                                earlier_up <= previous_up;
+                                earlier_firm <= previous_firm;
+                                earlier_valid <= previous_valid;
                                 previous_code <= code;
-                                previous_up <= up;
+                                previous_up <= walk_up;
                                 previous_slow <= slow_major;
                                 previous_firm <= firm;
                                 previous_valid <= 1'b1;
                                 code <= walk_next;
+                                stepped <= 1'b1;
                                 walk <= walk + 4'd1;
                                 timer <= CHECK_WAIT[5:0] + 6'd2;
                             end
@@ -307,6 +368,7 @@ module lock_fsm #(
                                 end else begin
                                     mode <= CHECK;
                                     previous_valid <= 1'b0;
+                                    earlier_valid <= 1'b0;
                                     walk <= 4'd0;
                                     timer <= CHECK_WAIT[5:0] + 6'd2;
                                 end
