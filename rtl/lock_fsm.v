@@ -32,7 +32,7 @@ module lock_fsm #(
     parameter UNCLEAN_LIMIT = 3,
 
     // samples a firm trial ends with, all equal
-    parameter FIRM_RUN = 5,
+    parameter FIRM_RUN = 3,
 
     // search trials at the end that must see slow low, with the walk after them
     parameter QUIET_TRIALS = 6
@@ -285,7 +285,7 @@ module lock_fsm #(
                 // restart: a noisy attempt, the end of the code range or a long walk
                 if (unclean_next > UNCLEAN_LIMIT[3:0] ||
                     ((mode == CHECK || mode == RELOCK) && !flip &&
-                     !(mode == RELOCK && previous_valid && up == previous_up) && at_limit)) begin
+                     !(mode == RELOCK && previous_valid && up == previous_up && firm) && at_limit)) begin
                     mode <= SEARCH;
                     index <= 4'd0;
                     code <= MID[N-1:0];
@@ -326,7 +326,7 @@ module lock_fsm #(
                                 locked <= 1'b1;
                                 kept <= 1'b1;
                                 mode <= LOCKED;
-                            end else if (mode == RELOCK && previous_valid && up == previous_up) begin
+                            end else if (mode == RELOCK && previous_valid && up == previous_up && firm) begin
                                 // kept code and its neighbour agree, so look further out
                                 mode <= LOCAL;
                                 index <= 4'd0;
