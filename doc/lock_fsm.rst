@@ -17,7 +17,7 @@ The lock state machine (rtl/lock_fsm.v) sets the supply DAC code from the phase 
      - to LOCKED when the decision turns between adjacent codes, to SEARCH at a limit
    * - RELOCK
      - on a release with a kept code
-     - to LOCKED, to LOCAL when the kept code and its neighbour agree, or to CHECK
+     - to LOCKED, to LOCAL when the kept code and its neighbour agree firmly, or to CHECK
    * - LOCAL
      - from RELOCK
      - to CHECK, or to SEARCH when every step pointed the same way
@@ -33,7 +33,7 @@ Trials and votes
 
 Every decision is a trial. The code is set, the state machine waits a number of cycles from a table, and then takes three samples of early and of slow on three consecutive rising edges. The majority of each decides, and the code moves up when slow is set or early is clear. A trial therefore lasts its wait plus two cycles, and the next trial starts on the edge of the third sample.
 
-Two properties of the samples are kept beside the majority. A trial is clean when neither output changes more than once in the last eight samples, because VDDL settles without overshoot and a real decision can change only once while it settles. It is firm when it is clean and the three votes agree. A trial that is not clean counts as noise.
+Three properties of the samples are kept beside the majority. A trial is clean when neither output changes more than once in its last eight samples, because VDDL settles without overshoot and a real decision can change only once while it settles. A trial that is not clean counts as noise. A trial is firm when it is clean, slow was low in every sample, and the last FIRM_RUN (3) samples of early agree. Finally, the state machine counts the trials in a row whose samples all saw slow low (register calm). Near the lock point the row delay is far below the guard's 8T/9, so a real detector keeps slow low there, while a detector that only produces noise rarely does so for many trials.
 
 Search
 ------
@@ -61,14 +61,18 @@ The waits were chosen for a regulator time constant of 1.5 cycles and a detector
 Settled check and lock
 ----------------------
 
-After the search the state machine walks one code at a time with settled trials (CHECK_WAIT, 6 cycles, enough for VDDL to come within 0.03 code after a one-code step). locked is asserted only when two adjacent codes give opposite decisions: the lower one up and the upper one down, slow clear in both, and at least one of the two trials firm. The other trial may be the metastable one, because a code whose settled VDDL falls inside the arbiter's metastable band decides at random. The code is then set to the lower code of the pair, which is the last code on the slow side, and frozen. Nothing changes the code or locked afterwards except power-down, preload and reset.
+After the search the state machine walks one code at a time with settled trials (CHECK_WAIT, 6 cycles, enough for VDDL to come within 0.03 code after a one-code step). locked is asserted only when two adjacent codes give opposite firm decisions (the lower one up and the upper one down) and the last QUIET_TRIALS (11) trials, the pair included, all saw slow low. The code is then set to the lower code of the pair, which is the last code on the slow side, and frozen. Nothing changes the code or locked afterwards except power-down, preload and reset.
+
+A code whose settled VDDL lies inside the arbiter's metastable band decides at random and is never firm. The walk therefore does not follow the majority of a trial that is not firm. It keeps the direction of the previous trial and steps over the code, and when the codes on either side of it give opposite firm decisions, locked is asserted with the code set to the middle one. A settled trial whose early output changed within its last three samples is held, one cycle at a time, until it is firm or no longer clean, because VDDL may simply have crossed the arbiter's threshold late.
+
+A trial that follows a one-code step from a settled trial starts with VDDL on the far side of the new code's own level, so a decision against the direction of the step cannot be reversed by further settling. When such a trial completes a lock pair, it ends as soon as it is firm instead of waiting out CHECK_WAIT. This shortens the last trial of every lock, including the neighbour's trial of a relock.
 
 An attempt is given up, and the search starts again from the middle code, in three cases: the walk would leave the code range (a dead row or a stuck detector always ends here), the walk has taken WALK_LIMIT (8) steps, or more than UNCLEAN_LIMIT (3) trials of the attempt were not clean (noise on early or slow). No attempt that ends this way asserts locked.
 
 Power-down and relock
 ---------------------
 
-pd passes through two flip-flops. While it is high the code is kept, locked is cleared and nothing else happens. After release the state machine waits RELEASE_WAIT cycles (9 for N = 10, 7 for N = 8) for VDDL to return and then checks the kept code and its neighbour in the direction of the first decision. If the decision changes between them, locked is asserted again. If both point the same way, the lock point has moved, and a local search follows with steps of 8 (from the kept code), 4, 2 and 1, and then the settled check. If every one of these decisions pointed the same way as the kept code's, the lock point lies outside the window and the full search from reset follows. A relock whose first pair turns without a firm trial goes on as a settled check.
+pd passes through two flip-flops. While it is high the code is kept, locked is cleared and nothing else happens. After release the state machine waits RELEASE_WAIT cycles (9 for N = 10, 7 for N = 8) for VDDL to return and then checks the kept code and its neighbour in the direction of the first decision. If the decision changes between them, locked is asserted again. If both point the same way with a firm neighbour, the lock point has moved, and a local search follows with steps of 8 (from the kept code), 4, 2 and 1, and then the settled check. If every one of these decisions pointed the same way as the kept code's, the lock point lies outside the window and the full search from reset follows. A neighbour that is not firm is stepped over as in the settled check. A release with a kept code restores calm, so the relock pair alone can lock.
 
 preload_en loads preload_code, clears locked and marks the code as kept, so that the next release, or the falling edge of preload_en when pd is low, starts a relock from it. Reset forgets the kept code, so a release after reset starts the full search. preload_en and preload_code must be synchronous to clk.
 
@@ -133,6 +137,12 @@ Ports and parameters
    * - UNCLEAN_LIMIT
      - 3
      - trials that are not clean before an attempt is given up
+   * - FIRM_RUN
+     - 3
+     - equal samples of early at the end of a firm trial, 3 to 7
+   * - QUIET_TRIALS
+     - 11
+     - trials in a row with slow low before a lock, 1 to 15
 
 Verification
 ------------
@@ -153,16 +163,19 @@ The sweep (tb_sweep) places the lock point at every offset from -50 to +50 codes
      - 807
      - 769
    * - cold lock, worst and mean
-     - 74, 61.8
-     - 63, 51.0
+     - 71, 58.3
+     - 58, 47.3
    * - relock with the kept code valid, worst and mean
-     - 47, 22.3
-     - 53, 20.5
+     - 59, 18.1
+     - 57, 16.1
    * - relock with fallback, worst and mean
-     - 105, 92.7
-     - 92, 79.8
+     - 102, 89.2
+     - 88, 76.3
+   * - lock points over 60, 20 and 80 cycles
+     - 379, 58, 807
+     - 0, 36, 109
 
-Against the lock table's budgets (95, 40 and 135 cycles) the cold lock and the fallback pass on both kits. The relock passes at all but 41 of 807 lock points (N = 10) and 44 of 769 (N = 8), where the kept code and its neighbour no longer gave opposite decisions and the local search ran. In the one such case that was traced (N = 8, lock point 23.7) the arbiter's threshold sat inside the metastable band of the code above the kept one. The review's tighter figures (60, 20 and 80 cycles) are missed: a cold lock without a walk step costs 58 cycles for N = 10 and 47 for N = 8, each walk step adds 8, a relock of a valid kept code costs 21 cycles for N = 10 and 19 for N = 8, and a fallback costs a relock pair, the local search and a full search.
+Against the lock table's budgets (95, 40 and 135 cycles) the cold lock and the fallback pass on both kits. The relock passes at all but 12 of 807 lock points (N = 10) and 3 of 769 (N = 8). In the traced cases the arbiter's threshold lay within about 0.02 code of the kept code or of its neighbour, so one of them was not firm, or was firm on the same side, and the relock stepped over it or ran the local search. Against the review's figures (60, 20 and 80 cycles) the cold lock passes for N = 8 only. The search takes 50 cycles for N = 10 and 39 for N = 8, the trial that completes the lock pair 3 to 8 more, and each further walk step 8. A relock of a valid kept code costs 14 to 20 cycles, and 21 to 26 where the neighbour's decision turns late because the lock point lies just below it. A fallback costs a relock pair, the local search and a full search from the middle code.
 
 d_cosim
 -------
@@ -174,6 +187,8 @@ d_cosim
 Limitations
 -----------
 
-- A detector whose outputs hold random values for one to three cycles at a time can pass the settled check. The bench case random_runs_1_to_3 fails on both widths. tests/rtl/tb_noise.v, built with ``iverilog -g2005 -Ptb_noise.N=10 -Ptb_noise.MODE=5 -I tests/rtl -o tb_noise.vvp tests/rtl/tb_noise.v tests/rtl/row_model.v rtl/lock_fsm.v`` (N = 8, and MODE = 4 for outputs that change at random on every cycle) and run with ``vvp tb_noise.vvp +cycles=1000000``, counted 987 false locks (N = 10) and 1182 (N = 8) in one million cycles of such a detector, and 0 and 2 with outputs that change on every cycle.
+- The rejection of a noisy detector is statistical. tests/rtl/tb_noise.v, built with ``iverilog -g2005 -Ptb_noise.N=10 -Ptb_noise.MODE=5 -I tests/rtl -o tb_noise.vvp tests/rtl/tb_noise.v tests/rtl/row_model.v rtl/lock_fsm.v`` (N = 8, and MODE = 4 for outputs that change at random on every cycle) and run with ``vvp tb_noise.vvp +cycles=1000000``, counted no false lock in one million cycles for either width and mode, and none in three million cycles with MODE = 5 for either width. With QUIET_TRIALS at 9 the same detector still gave one false lock in three million cycles for N = 10.
+- A release with a kept code restores calm, so a relock pair is judged by its own two firm trials only. No bench runs a noisy detector after a release.
+- A lock across a code in the metastable band keeps that code, so the next relock starts from a code that is not firm and takes one or two more trials.
 - A guard stuck low lets the state machine lock at D = 3T/2, where the arbiter turns as it does at T/2, if the row is longer than T at the code where the search ends. Only the guard prevents this.
 - The release wait assumes VDDL returns with the regulator's time constant. A slower release, as the regulator's 16-cycle specification allows, needs a longer RELEASE_WAIT.

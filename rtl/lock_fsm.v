@@ -34,8 +34,8 @@ module lock_fsm #(
     // samples a firm trial ends with, all equal
     parameter FIRM_RUN = 3,
 
-    // search trials at the end that must see slow low, with the walk after them
-    parameter QUIET_TRIALS = 6
+    // trials in a row, the lock pair included, that must see slow low
+    parameter QUIET_TRIALS = 11
 ) (
     input  wire         clk,
     input  wire         rst_n,
@@ -86,7 +86,7 @@ module lock_fsm #(
     reg          fresh;
     reg  [2:0]   early_run;
     reg          slow_seen_high;
-    reg          quiet;
+    reg  [3:0]   calm;
     reg          stepped;
 
     // the previous settled trial
@@ -119,7 +119,8 @@ module lock_fsm #(
     wire [2:0] early_run_now = (fresh || early != early_second) ? 3'd1 :
                                (early_run == 3'd7) ? 3'd7 : early_run + 3'd1;
 
-    // slow stays low at the lock point, so a firm trial never saw it high
+    // slow is low near the lock point, so a firm trial never saw it high and a
+    // lock needs QUIET_TRIALS such trials in a row to reject a noisy detector
     wire       firm = clean && unanimous && !slow && !slow_seen_high &&
                       (early_run_now >= FIRM_RUN[2:0]);
     wire [3:0] unclean_next = clean ? unclean : unclean + 4'd1;
@@ -157,22 +158,20 @@ module lock_fsm #(
     wire [N-1:0] local_next  = moved(code_wide, local_step, up);
     wire [N-1:0] window_next = moved(previous_wide, 10'd8, previous_up);
 
-    // lock: the decision turns between two adjacent codes with the guard quiet
-    // and at least one side firm, since the other may sit in the arbiter's
-    // metastable band
+    // lock pair
     wire adjacent = previous_up ? (code_wide == previous_wide + 12'd1)
                                 : (code_wide + 12'd1 == previous_wide);
     wire pair = previous_valid && adjacent && (previous_up != up) &&
                 previous_firm && firm;
 
     // a code whose settled vddl sits in the arbiter's metastable band is never
-    // firm, so the firm codes either side of it lock at it
+    // firm, so a turn across it between the firm codes either side locks at it
     wire [11:0] earlier_wide = {{(12 - N){1'b0}}, earlier_code};
     wire straddle = earlier_valid && earlier_firm && firm && !previous_firm &&
                     !previous_slow && (earlier_up == previous_up) && (earlier_up != up) &&
                     (earlier_up ? (code_wide == earlier_wide + 12'd2)
                                 : (code_wide + 12'd2 == earlier_wide));
-    wire flip = quiet && (pair || straddle);
+    wire flip = (calm >= QUIET_TRIALS[3:0] - 4'd1) && (pair || straddle);
 
     // the walk steps over a code that is not firm, towards the far side of it
     wire walk_up = (firm || !previous_valid) ? up : previous_up;
@@ -214,7 +213,7 @@ module lock_fsm #(
             fresh <= 1'b1;
             early_run <= 3'd0;
             slow_seen_high <= 1'b0;
-            quiet <= 1'b0;
+            calm <= 4'd0;
             stepped <= 1'b0;
             previous_code <= {N{1'b0}};
             previous_up <= 1'b0;
@@ -240,9 +239,9 @@ module lock_fsm #(
                 slow_second <= slow;
                 early_run <= early_run_now;
                 slow_seen_high <= slow_seen_high | slow;
-                if (slow)
-                    quiet <= 1'b0;
             end
+            if (deciding)
+                calm <= (slow || slow_seen_high) ? 4'd0 : (calm == 4'd15) ? calm : calm + 4'd1;
             if (deciding || mode == PAUSE) begin
                 early_changes <= 2'd0;
                 slow_changes <= 2'd0;
@@ -261,7 +260,7 @@ module lock_fsm #(
                 locked <= 1'b0;
                 mode <= PAUSE;
             end else if (mode == PAUSE) begin
-                quiet <= 1'b1;
+                calm <= kept ? QUIET_TRIALS[3:0] : 4'd0;
                 previous_valid <= 1'b0;
                 earlier_valid <= 1'b0;
                 walk <= 4'd0;
@@ -314,8 +313,6 @@ module lock_fsm #(
                             end else begin
                                 index <= index + 4'd1;
                                 timer <= {2'b00, next_wait} + 6'd2;
-                                if (index + QUIET_TRIALS[3:0] + 4'd1 == TRIALS[3:0])
-                                    quiet <= 1'b1;
                             end
                         end
 
@@ -335,8 +332,7 @@ module lock_fsm #(
                                 code <= window_next;
                                 timer <= {2'b00, LOCAL_WAIT[3:0]} + 6'd2;
                             end else begin
-                                // walk on; a relock pair that turned without a firm
-                                // side goes on as a check
+                                // walk on
                                 mode <= (mode == RELOCK && !previous_valid) ? RELOCK : CHECK;
                                 earlier_code <= previous_code;
                                 earlier_up <= previous_up;
