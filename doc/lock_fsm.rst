@@ -33,7 +33,7 @@ Trials and votes
 
 Every decision is a trial. The code is set, the state machine waits a number of cycles from a table, and then takes three samples of early and of slow on three consecutive rising edges. The majority of each decides, and the code moves up when slow is set or early is clear. A trial therefore lasts its wait plus two cycles, and the next trial starts on the edge of the third sample.
 
-Three properties of the samples are kept beside the majority. A trial is clean when neither output changes more than once in its last eight samples, because VDDL settles without overshoot and a real decision can change only once while it settles. A trial that is not clean counts as noise. A trial is firm when it is clean, slow was low in every sample, and the last FIRM_RUN (3) samples of early agree. Finally, the state machine counts the trials in a row whose samples all saw slow low (register calm). Near the lock point the row delay is far below the guard's 8T/9, so a real detector keeps slow low there, while a detector that only produces noise rarely does so for many trials.
+Two properties of a trial are kept beside the majority. A trial is clean when neither output changes more than once in its last eight samples, because VDDL settles without overshoot and a real decision can change only once while it settles. A trial that is not clean counts as noise. A trial is firm when it is clean, slow was low in every sample, and the last FIRM_RUN (3) samples of early agree. The state machine also counts the trials in a row whose samples all saw slow low (register calm). Near the lock point the row delay is far below the guard's 8T/9, so a real detector keeps slow low there, while a detector that only produces noise rarely does so for many trials.
 
 Search
 ------
@@ -63,7 +63,7 @@ Settled check and lock
 
 After the search the state machine walks one code at a time with settled trials (CHECK_WAIT, 6 cycles, enough for VDDL to come within 0.03 code after a one-code step). locked is asserted only when two adjacent codes give opposite firm decisions (the lower one up and the upper one down) and the last QUIET_TRIALS (11) trials, the pair included, all saw slow low. The code is then set to the lower code of the pair, which is the last code on the slow side, and frozen. Nothing changes the code or locked afterwards except power-down, preload and reset.
 
-A code whose settled VDDL lies inside the arbiter's metastable band decides at random and is never firm. The walk therefore does not follow the majority of a trial that is not firm. It keeps the direction of the previous trial and steps over the code, and when the codes on either side of it give opposite firm decisions, locked is asserted with the code set to the middle one. A settled trial whose early output changed within its last three samples is held, one cycle at a time, until it is firm or no longer clean, because VDDL may simply have crossed the arbiter's threshold late.
+A code whose settled VDDL lies inside the arbiter's metastable band decides at random and is never firm. The walk therefore does not follow the majority of a trial that is not firm. It keeps the direction of the previous trial and steps over the code, and when the codes on either side of it give opposite firm decisions, locked is asserted with the code set to the middle one. A settled trial whose early output changed within its last FIRM_RUN samples is held, one cycle at a time, until it is firm or no longer clean, because VDDL may simply have crossed the arbiter's threshold late.
 
 A trial that follows a one-code step from a settled trial starts with VDDL on the far side of the new code's own level, so a decision against the direction of the step cannot be reversed by further settling. When such a trial completes a lock pair, it ends as soon as it is firm instead of waiting out CHECK_WAIT. This shortens the last trial of every lock, including the neighbour's trial of a relock.
 
