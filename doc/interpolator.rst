@@ -47,7 +47,9 @@ All devices are at the kit's minimum (SKY130 nmos 0.42, pmos 0.84 um; SG13G2 nmo
 Layout
 ------
 
-Each rail is one block: a row of resistor groups at the cell pitch above two rows of sharpeners that share a vss rail, the even nodes' sharpeners above it and the odd and dummy nodes' mirrored below. The p rail's block sits above the n rail's. Group k lies straight under the cell that drives tap k and holds four resistors in the order c, a, b, d across the pitch: a and b go to the even node 2k, c to the odd node 2k - 1 and d to 2k + 1, so the even node's pair is centred on the group and each odd node's pair is spread evenly about the group boundary. Groups -1 and 17 (bin, bend) hold c and d only. The tops of a group's resistors are joined by a tap bar, and their bottoms by node bars that run to the neighbouring group. Offsets within a group are put on the kit's grid once, so every group is drawn exactly alike. The proc draws this order only; the resistor order is not yet a parameter.
+Each rail is one block: a row of resistor groups at the cell pitch above two rows of sharpeners that share a vss rail, the even nodes' sharpeners above it and the odd and dummy nodes' mirrored below. The p rail's block sits above the n rail's. Group k lies straight under the cell that drives tap k and holds four resistors in the order c, a, b, d across the pitch: a and b go to the even node 2k, c to the odd node 2k - 1 and d to 2k + 1, so the even node's pair is centred on the group and each odd node's pair is spread evenly about the group boundary. Groups -1 and 17 (bin, bend) hold c and d only. The tops of a group's resistors are joined by a tap bar, and their bottoms by node bars that run to the neighbouring group. Offsets within a group are put on the kit's grid once, so every group is drawn exactly alike.
+
+The parameter order chooses the resistors' order within a group. The kits' default, centroid, is the order above. interleaved places them as a, c, b, d, so the two resistors of every node, even or odd, lie half a pitch apart and alternate with the other node's. The even node's bar then crosses c and takes a second track one track pitch below, reached from a and b by their terminal metal, and the interpolator grows by that track (6057 against 5926 um² on SKY130, 7099 against 6931 um² on SG13G2). Both orders are clean in DRC and LVS on both kits. On the extracted interpolator at tt (signoff sim of the interpolator bench with order set to interleaved in the kit file), interleaved gave interp_error 0.045 LSB on SKY130 and 0.066 LSB on SG13G2 against 0.022 LSB for the centroid order, and enable_error 0.004 and 0.007 LSB, because its even_stub is the one tuned for the centroid order.
 
 The even node's bar is drawn as long as an odd node's, and its line drops to its sharpener over the a resistor and runs on below it as far as an odd node's line, because the odd nodes' sharpeners sit in the lower row. The n rail's input lines pass over the p block near the middle of each group on the long layer. With the even lines at the middle of the group, each p even node coupled 0.22 fF into the n rail's inputs, which fall as the p nodes rise, and the p rail's odd phases came out 5 ps early on SG13G2 (0.16 LSB, signoff sim of the interpolator bench at tt). Over the a resistor, the coupling falls to 0.09 fF on SG13G2 and 0.16 fF on SKY130.
 

@@ -8,7 +8,8 @@ proc dorlay::interpolator {name {given {}}} {
     variable shape
     set p [params interpolator $given [kitget interpolator] [dict create \
         pitch {3.0 20.0} input_p {0.0 20.0} input_n {0.0 20.0} length {0.5 20.0} rwidth {0.3 2.0} \
-        guard_width {0.3 2.0} guard_space {0.5 5.0} even_stub {0.0 1.5}]]
+        guard_width {0.3 2.0} guard_space {0.5 5.0} even_stub {0.0 1.5} \
+        order {{centroid interleaved} {} choice}]]
     dict with p {}
     set spacing [expr {$pitch / 4.0}]
     foreach {key value} [list input_p $input_p input_n $input_n] {
@@ -45,6 +46,15 @@ proc dorlay::interpolator {name {given {}}} {
         dict set at $quarter [on_grid [expr {$quarter * $spacing}]]
     }
 
+    # where each resistor of a group sits, in quarters of the pitch; the interleaved
+    # order puts the even node's pair apart, so its bar takes a second track below
+    set places [dict get {
+        centroid {c 0.5 a 1.5 b 2.5 d 3.5}
+        interleaved {a 0.5 c 1.5 b 2.5 d 3.5}
+    } $order]
+    set bar_step [expr {[frame track_h] + [route track_space]}]
+    set term_half [expr {[frame track_h] / 2.0}]
+
     # groups -2 to 17; group k starts at x(k)
     set groups {}
     for {set k -2} {$k <= 17} {incr k} {
@@ -59,49 +69,63 @@ proc dorlay::interpolator {name {given {}}} {
         set centre [expr {$y - $gap - $half_res}]
         set tap_bar [expr {$centre + $top_y}]
         set node_bar [expr {$centre + $bottom_y}]
+        set even_bar [expr {$order eq "centroid" ? $node_bar : $node_bar - $bar_step}]
 
-        # resistors: c, a, b, d across each group; bin and bend have c and d only
+        # resistors across each group in the chosen order; bin and bend have c and d only
         for {set k -1} {$k <= 17} {incr k} {
             set x0 [dict get $groups $k]
-            set kinds [expr {$k == -1 || $k == 17 ? {c d} : {c a b d}}]
+            set kinds [expr {$k == -1 || $k == 17 ? {c d} : [dict keys $places]}]
             set xs {}
             foreach kind $kinds {
-                set offset [dict get {c 0.5 a 1.5 b 2.5 d 3.5} $kind]
-                set x [expr {$x0 + [dict get $at $offset]}]
+                set x [expr {$x0 + [dict get $at [dict get $places $kind]]}]
                 lappend xs $x
                 place_centre [dict get $resistor name] $x $centre
                 contacts [route term_via] $x $tap_bar
-                contacts [route term_via] $x $node_bar
+                if {$kind in {a b} && $even_bar != $node_bar} {
+                    rect [route term] [expr {$x - $term_half}] [expr {$even_bar - $term_half}] \
+                        [expr {$x + $term_half}] [expr {$node_bar + $term_half}]
+                    contacts [route term_via] $x $even_bar
+                } else {
+                    contacts [route term_via] $x $node_bar
+                }
             }
-            bar [expr {[lindex $xs 0]}] [expr {[lindex $xs end]}] $tap_bar
-
-            # the tap's input comes down from the interpolator's top edge
+            # the tap's input comes down from the interpolator's top edge onto the tap bar,
+            # which reaches it in every group
             set name_k [expr {$k == -1 ? "bin" : ($k == 17 ? "bend" : "b$k")}]
             set x_in [expr {$x0 + [on_grid [expr {$rail_name eq "p" ? $input_p : $input_n}]]}]
+            set xs [lsort -real [lappend xs $x_in]]
+            bar [expr {[lindex $xs 0]}] [expr {[lindex $xs end]}] $tap_bar
             set layer [expr {$rail_name eq "p" ? "drop" : "long"}]
             riser $layer $x_in $tap_bar 0.0
             dict set labels ${name_k}_$rail_name [list [route $layer] $x_in $layer]
 
-            # node bars: the even node under a and b, drawn as long as an odd node's bar,
-            # and the odd node to the next group
+            # node bars: the even node's from a to b, in the centroid order drawn as long
+            # as an odd node's bar, and the odd node's from d to the next group's c
+            set c_at [dict get $at [dict get $places c]]
+            set d_at [dict get $at [dict get $places d]]
             if {$k >= 0 && $k <= 16} {
-                bar [expr {$x0 + [dict get $at 1.0]}] [expr {$x0 + [dict get $at 3.0]}] $node_bar
+                if {$order eq "centroid"} {
+                    bar [expr {$x0 + [dict get $at 1.0]}] [expr {$x0 + [dict get $at 3.0]}] $node_bar
+                } else {
+                    set ends [lsort -real [list [dict get $at [dict get $places a]] [dict get $at [dict get $places b]]]]
+                    bar [expr {$x0 + [lindex $ends 0]}] [expr {$x0 + [lindex $ends 1]}] $even_bar
+                }
             }
             if {$k <= 16} {
-                bar [expr {$x0 + [dict get $at 3.5]}] [expr {$x0 + $pitch + [dict get $at 0.5]}] $node_bar
+                bar [expr {$x0 + $d_at}] [expr {$x0 + $pitch + $c_at}] $node_bar
             }
         }
-        bar [expr {[dict get $groups -1] - [dict get $at 0.5]}] [expr {[dict get $groups -1] + [dict get $at 0.5]}] $node_bar
-        bar [expr {[dict get $groups 17] + [dict get $at 3.5]}] [expr {[dict get $groups 17] + $pitch + [dict get $at 0.5]}] $node_bar
+        bar [expr {[dict get $groups -1] - [dict get $at 0.5]}] [expr {[dict get $groups -1] + $c_at}] $node_bar
+        bar [expr {[dict get $groups 17] + $d_at}] [expr {[dict get $groups 17] + $pitch + [dict get $at 0.5]}] $node_bar
 
         # sharpener rows sharing vss: even nodes above, odd and dummy nodes mirrored below
-        set vss_y [expr {$node_bar - $gap - $rows_height}]
+        set vss_y [expr {min($node_bar, $even_bar) - $gap - $rows_height}]
         # an even node's line drops over its a resistor, clear of the n rail's input
         # line, which passes over the p block near the group's middle and would couple
         # into the p rail's even nodes
         set nodes {}
         for {set k 0} {$k <= 16} {incr k} {
-            lappend nodes [expr {2 * $k}] even [expr {[dict get $groups $k] + [dict get $at 1.5]}]
+            lappend nodes [expr {2 * $k}] even [expr {[dict get $groups $k] + [dict get $at [dict get $places a]]}]
         }
         for {set k -2} {$k <= 16} {incr k} {
             set node [expr {$k == -2 ? "in" : ($k == -1 ? "lo" : ($k == 16 ? "hi" : 2 * $k + 1))}]
@@ -112,7 +136,7 @@ proc dorlay::interpolator {name {given {}}} {
             set flip [expr {$row eq "odd"}]
             set sign [expr {$flip ? -1 : 1}]
             place interpolator_sharpener [expr {$x - $land}] $vss_y $flip
-            drop $x $node_bar [expr {$vss_y + $sign * $in_y}]
+            drop $x [expr {$flip ? $node_bar : $even_bar}] [expr {$vss_y + $sign * $in_y}]
 
             # an even node's line runs on past its sharpener by even_stub of the odd
             # line's extra length, so that both nodes carry the same load and the odd
@@ -124,7 +148,7 @@ proc dorlay::interpolator {name {given {}}} {
             }
             set enb_at [expr {$vss_y + $sign * $enb_y}]
             if {[string is integer $node]} {
-                net_label n${node}_$rail_name [route track] $x $node_bar
+                net_label n${node}_$rail_name [route track] $x [expr {$flip ? $node_bar : $even_bar}]
                 dict set labels enb${node}_$rail_name [list [route track] [expr {$x - $land}] enb $enb_at]
                 dict set labels s${node}_$rail_name [list [route drain] [expr {$x - $land + $out_x}] out [expr {$vss_y + $sign * $out_y}]]
             } else {

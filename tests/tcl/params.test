@@ -88,6 +88,9 @@ set ranges {
 }
 set integers {nf nfl leads}
 
+# parameters that name a choice rather than a number, tested apart
+set choices {interpolator order}
+
 # buffer_pair takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
 set placement {width 10 first 2 pitch 2}
@@ -124,7 +127,7 @@ foreach kit {sky130 sg13g2} {
         }
 
         set keys [lmap {key low high} $table {set key}]
-        set known [lsort $keys]
+        set known [lsort [concat $keys [expr {[dict exists $choices $cell] ? [dict get $choices $cell] : {}}]]]
         test $kit-$cell-unknown "$cell stops on an unknown key" -body {
             dorlay::$cell test_cell [dict merge $base {fingers 2}]
         } -returnCodes error -result "$cell: unknown parameter 'fingers' (known: $known)"
@@ -249,6 +252,24 @@ foreach kit {sky130 sg13g2} {
     test $kit-interpolator-input-ends "inputs at both ends of the tap bar pass the checks" -body {
         dorlay::interpolator test_cell [list input_p $low input_n $high]
     } -returnCodes error -match regexp -result {^(?!interpolator: )}
+
+    test $kit-interpolator-order "an interpolator order that is no known order stops" -body {
+        dorlay::interpolator test_cell {order spiral}
+    } -returnCodes error -result "interpolator: parameter 'order' = 'spiral' is none of centroid, interleaved"
+
+    test $kit-interpolator-order-missing "interpolator stops on order with no kit default" -setup {
+        dict unset ::dorlay::kit interpolator order
+    } -body {
+        dorlay::interpolator test_cell {}
+    } -cleanup {
+        load_library $kit
+    } -returnCodes error -result "interpolator: parameter 'order' is missing and the kit gives no default"
+
+    foreach order {centroid interleaved} {
+        test $kit-interpolator-order-$order "the $order order passes the checks" -body {
+            dorlay::interpolator test_cell [list order $order]
+        } -returnCodes error -match regexp -result {^(?!interpolator: )}
+    }
 
     test $kit-interpolator-inputs-close "inputs closer than 1 um stop" -body {
         dorlay::interpolator test_cell [list input_p 2.0 input_n 2.99]
