@@ -144,7 +144,7 @@ The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is 
 Results
 -------
 
-Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on the extracted layouts. Power is in mW from VDD.
+Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff run on both configurations, layouts of commit fc54c8b) on the extracted layouts. Power is in mW from VDD.
 
 .. list-table:: SKY130
    :header-rows: 1

@@ -21,7 +21,7 @@ Sharpener
 
 A sharpener is a gated inverter from the node into x, then an inverter to out. Its pmos stack has the node's pmos at the rail and the enb pmos next to x, and the enb nmos pulls x low beside the node's nmos. An enabled sharpener (enb low) follows its node. A disabled one cuts the crowbar path through the stack, holds x low and out high, and draws only leakage.
 
-Only the selected sharpener switches in the block, so the node's load must not change with its enable. The node's two devices keep the same source biases in both states, and only their drain side differs: the disabled stack's middle stays at VDDL instead of following x. The first drawing gated at the rail (a NOR with the enb pmos at VDDL), which left the node's pmos without a channel when disabled. A pre-layout comparison of the two orders, one node driven through R/2 = 10 kOhm from a ramp of the buffer's edge at tt, gave these delay changes between enabled and disabled:
+Only the selected sharpener switches in the block, so the node's load must not change with its enable. The node's two devices keep the same source biases in both states, and only their drain side differs: the disabled stack's middle stays at VDDL instead of following x. The first drawing gated at the rail (a NOR with the enb pmos at VDDL), which left the node's pmos without a channel when disabled. A pre-layout comparison of four gatings (the decks gating_sky130.sp and gating_sg13g2.sp of the study branch, one node driven through 10 kOhm from a ramp of the buffer's edge at tt) gave these delay changes between enabled and disabled:
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Each rail is one block: a row of resistor groups at the cell pitch above two row
 
 The parameter order chooses the resistors' order within a group. The kits' default, centroid, is the order above. interleaved places them as a, c, b, d, so the two resistors of every node, even or odd, lie half a pitch apart and alternate with the other node's. The even node's bar then crosses c and takes a second track one track pitch below, reached from a and b by their terminal metal, and the interpolator grows by that track (6057 against 5926 um² on SKY130, 7099 against 6931 um² on SG13G2). Both orders are clean in DRC and LVS on both kits. On the extracted interpolator at tt (signoff sim of the interpolator bench with order set to interleaved in the kit file), interleaved gave interp_error 0.045 LSB on SKY130 and 0.066 LSB on SG13G2 against 0.022 LSB for the centroid order, and enable_error 0.004 and 0.007 LSB, because its even_stub is the one tuned for the centroid order.
 
-The even node's bar is drawn as long as an odd node's, and its line drops to its sharpener over the a resistor and runs on below it as far as an odd node's line, because the odd nodes' sharpeners sit in the lower row. The n rail's input lines pass over the p block near the middle of each group on the long layer. With the even lines at the middle of the group, each p even node coupled 0.22 fF into the n rail's inputs, which fall as the p nodes rise, and the p rail's odd phases came out 5 ps early on SG13G2 (0.16 LSB, signoff sim of the interpolator bench at tt). Over the a resistor, the coupling falls to 0.09 fF on SG13G2 and 0.16 fF on SKY130.
+The even node's bar is drawn as long as an odd node's, and its line drops to its sharpener over the a resistor and runs on below it, because the odd nodes' sharpeners sit in the lower row and their lines are longer. The parameter even_stub sets that run as a fraction of the odd line's extra length; 0.6 on both kits brings the odd phases to within 1.4 ps (SKY130) and 0.7 ps (SG13G2) of the midpoint at tt, where the full length made them 1 to 4 ps early. The n rail's input lines pass over the p block near the middle of each group on the long layer. With the even lines at the middle of the group, each p even node coupled 0.22 fF into the n rail's inputs, which fall as the p nodes rise, and the p rail's odd phases came out 5 ps early on SG13G2 (0.16 LSB, signoff sim of the interpolator bench at tt). Over the a resistor, the coupling falls to 0.09 fF on SG13G2 and 0.16 fF on SKY130.
 
 Every integer node carries a label n0_p to n32_n on its bar, so the benches reach it in the extracted netlist. The dummy nodes' enables are strapped to the vddl rail of their sharpener row. A p+ ring on vss surrounds the whole interpolator, guard_space (1 um) from its drawing and from the top edge where the tap lines come in.
 
@@ -101,7 +101,7 @@ Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh
 Results
 -------
 
-Figures of ``make check`` of 2026-12-21 (signoff run on both configurations) on the extracted layouts, unless a row names another run.
+Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff run on both configurations, layouts of commit fc54c8b, which the later resistor order parameter leaves unchanged in its default) on the extracted layouts, unless a row names another run.
 
 .. list-table:: interp_error and enable_error (LSB, every odd node and every node of both rails; SKY130 from ``signoff sim signoff/dorlay_sky130.toml interpolator`` on the same layout, because the run above stopped these two rows on a missing reason)
    :header-rows: 1
@@ -182,7 +182,7 @@ Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signo
      - 4.9
      - 38.0 / 0.06
 
-A minimal sharpener takes about 340 ps, five to eleven LSB, from its node's mid-point to its output. The node's edge comes from a weak tap buffer through the resistors and approaches VDDL slowly, and the first stage's 0.15 um nmos (SG13G2, 0.42 um on SKY130) pulls x down only once the node is at about 80 % of VDDL, where the node's slope is less than half its slope at mid-supply (a probe of node 4 and its sharpener in SG13G2 sample 1: x crosses mid-supply 250 ps after its node). Each sharpener's threshold mismatch is therefore multiplied by a shallow slope, and its delay varies by 35 to 53 ps between nodes, against LSBs of 62.5 ps and 31.25 ps, while the delay from a tap buffer to its even node varies by less than 2 ps. Wider sharpener input devices and a first stage that switches at mid-supply are the next step. They add to the nodes' load, which the row's tap buffers and the row_power line pay for, and to enable_error, which scales with the input devices.
+A minimal sharpener takes about 340 ps, five to eleven LSB, from its node's mid-point to its output. The node's edge comes from a weak tap buffer through the resistors and approaches VDDL slowly, and on SG13G2 the first stage's 0.15 um nmos pulls x down only once the node is at about 80 % of VDDL, where the node's slope is less than half its slope at mid-supply (a probe of node 4 and its sharpener in SG13G2 sample 1: x crosses mid-supply 250 ps after its node). Each sharpener's threshold mismatch is therefore multiplied by a shallow slope, and its delay varies by 35 to 53 ps between nodes, against LSBs of 62.5 ps and 31.25 ps, while the delay from a tap buffer to its even node varies by less than 2 ps. Wider sharpener input devices and a first stage that switches at mid-supply are the next step. They add to the nodes' load, which the row's tap buffers and the row_power line pay for, and to enable_error, which scales with the input devices.
 
 One sample was compared with a fully trimmed run (``signoff sim signoff/study_sg13g2.toml mismatch_trimmed --corner tt --samples 2``), which searches VDDL until d16_p meets d0_n and takes the INL of that run in ngspice itself. On SG13G2, sample 1 gave 3.8149 LSB trimmed (VDDL 0.9121 V) against 3.8147 LSB from the two runs of the mismatch bench, and sample 2 gave 3.1477 against 3.1452 LSB, both well within 0.05 LSB.
 
