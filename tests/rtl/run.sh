@@ -43,6 +43,8 @@ lock_cases="cold_lock frozen_after_lock threshold_0p95 threshold_0p95_code_held
     preload_in_pd preload_in_pd_beyond_window"
 sweep_cases="sweep_final_code sweep_limit_200 sweep_cold_budget sweep_relock_budget
     sweep_fallback_budget sweep_cold_table_95 sweep_relock_table_40 sweep_fallback_table_135"
+interrupt_cases="interrupted_search_pd1 interrupted_search_pd2 interrupted_search_pd5
+    interrupted_search_pd12 interrupted_fallback_search_pd5"
 meter_cases="meter_count_60 meter_budget_60_at_60 meter_count_61 meter_budget_60_at_61
     meter_limit_200_at_200 meter_limit_200_at_201 meter_count_1 meter_no_lock
     meter_unknown_lock meter_worse_ascending meter_worse_descending
@@ -88,6 +90,7 @@ bench tb_meter "" "$meter_cases" ""
 for n in 10 8; do
     bench tb_lock $n "$lock_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
     bench tb_sweep $n "$sweep_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
+    bench tb_interrupt $n "$interrupt_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
 done
 
 exit $status

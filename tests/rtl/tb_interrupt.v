@@ -1,0 +1,184 @@
+`timescale 1ns / 1ps
+
+module tb_interrupt;
+
+    parameter N = 10;
+    localparam integer WATCHDOG = 2000000;
+    localparam [8*16-1:0] BENCH = "tb_interrupt";
+
+    // cold budget of the lock table, which also holds for a release without a kept code
+    localparam integer COLD_TABLE = 95;
+    localparam integer POINTS = 6;
+    localparam integer LENGTHS = 4;
+    localparam integer FALLBACK_PD = 5;
+
+    `include "bench.vh"
+
+    integer point_index;
+    integer length_index;
+    integer length;
+    integer cold;
+    integer at;
+    integer partial;
+    integer waited;
+    integer cycles;
+    integer answer;
+    integer runs;
+    integer off_answer;
+    integer over;
+    integer worst;
+    real    sum;
+    real    point;
+    reg     last;
+    reg [8*64-1:0] name;
+    reg [8*96-1:0] text;
+
+    // lock points: both ends of the sweep's range, a quarter and three quarters of the
+    // range, beside the middle code and on it
+    function real lock_point;
+        input integer index;
+        begin
+            case (index)
+                0: lock_point = 4.3;
+                1: lock_point = 0.25 * (1 << N) + 0.2;
+                2: lock_point = MID - 2.3;
+                3: lock_point = MID + 0.5;
+                4: lock_point = 0.75 * (1 << N) + 0.5;
+                default: lock_point = TOP - 4.4;
+            endcase
+        end
+    endfunction
+
+    // power-down lengths in cycles: 1, 2, a middle value and one beyond RELEASE_WAIT
+    function integer pd_length;
+        input integer index;
+        begin
+            case (index)
+                0: pd_length = 1;
+                1: pd_length = 2;
+                2: pd_length = 5;
+                default: pd_length = 12;
+            endcase
+        end
+    endfunction
+
+    task set_point;
+        input integer index;
+        begin
+            row_defaults;
+            point = lock_point(index);
+            row.slope = (2.4 / (point + 1.0) < 0.0047) ? 2.4 / (point + 1.0) : 0.0047;
+            row.offset = (index % 2) ? 0.0016 : -0.0016;
+            row.lock_point = point;
+            answer = row.settled_answer(0);
+        end
+    endtask
+
+    task clear_tally;
+        begin
+            runs = 0;
+            off_answer = 0;
+            over = 0;
+            worst = 0;
+            sum = 0.0;
+        end
+    endtask
+
+    task tally;
+        begin
+            runs = runs + 1;
+            if (!near_answer(answer))
+                off_answer = off_answer + 1;
+            if (!within(cycles, COLD_TABLE) || !near_answer(answer))
+                $display("run n%0d lock_point %0.3f answer %0d pd %0d at %0d code %0d cycles %0d",
+                         N, point, answer, length, at, code, cycles);
+            if (!within(cycles, COLD_TABLE))
+                over = over + 1;
+            worst = worse(worst, cycles);
+            sum = sum + cycles;
+        end
+    endtask
+
+    task close_case;
+        input [8*24-1:0] what;
+        begin
+            $display("stat n%0d interrupted %0s pd %0d runs %0d worst %0d mean %0.1f",
+                     N, what, length, runs, worst, sum / runs);
+            $sformat(text, "worst %0d against %0d, %0d of %0d runs over, %0d off by more than one code",
+                     worst, COLD_TABLE, over, runs, off_answer);
+            report(name, runs > 0 && over == 0 && off_answer == 0 && within(worst, COLD_TABLE), text);
+        end
+    endtask
+
+    initial begin
+        row.seed = 17;
+
+        // pd at every cycle of the cold search from reset; cycles count from the release
+        for (length_index = 0; length_index < LENGTHS; length_index = length_index + 1) begin
+            length = pd_length(length_index);
+            clear_tally;
+            for (point_index = 0; point_index < POINTS; point_index = point_index + 1) begin
+                set_point(point_index);
+
+                // pd rises at the falling edge after rising edge 'at', up to the lock edge
+                cold_start(400, cold);
+                if (cold < 0) begin
+                    at = 0;
+                    cycles = cold;
+                    tally;
+                end
+                for (at = 1; at <= cold; at = at + 1) begin
+                    cold_start(at, partial);
+                    power_down(length);
+                    release_pd(400, cycles);
+                    tally;
+                end
+            end
+            $sformat(name, "interrupted_search_pd%0d", length);
+            close_case("search");
+        end
+
+        // pd at every cycle of the full search that follows a fallback
+        length = FALLBACK_PD;
+        clear_tally;
+        for (point_index = 0; point_index < POINTS; point_index = point_index + 1) begin
+            last = 1'b0;
+            for (at = 1; !last && at <= 400; at = at + 1) begin
+                set_point(point_index);
+                cold_start(400, cold);
+
+                // the lock point leaves the window, towards the middle of the range
+                power_down(30);
+                row.lock_point = (point < MID) ? point + 23.0 : point - 23.0;
+                answer = row.settled_answer(0);
+                @(negedge clk);
+                pd = 1'b0;
+                waited = 0;
+                while (dut.mode != dut.SEARCH && waited < 400) begin
+                    @(posedge clk);
+                    #1;
+                    waited = waited + 1;
+                end
+
+                if (waited >= 400) begin
+                    last = 1'b1;
+                    cycles = -1;
+                    tally;
+                end else begin
+                    // the run whose lock comes at or before its pd edge is the last
+                    count_to_lock(at, partial);
+                    last = (partial >= 0);
+                    power_down(length);
+                    release_pd(400, cycles);
+                    tally;
+                end
+            end
+        end
+        $sformat(name, "interrupted_fallback_search_pd%0d", length);
+        close_case("fallback search");
+
+        $display("DONE tb_interrupt n%0d failures %0d", N, failures);
+        $finish;
+    end
+
+endmodule
