@@ -270,10 +270,13 @@ module lock_fsm #(
                     mode <= RELOCK;
                     timer <= RELEASE_WAIT[5:0] + 6'd1;
                 end else begin
+                    // no sample is taken on this edge, so the first trial is timed
+                    // as after reset; one cycle less leaves a vote from before pd,
+                    // and a wrong first step at vddl still low from pd is never repaired
                     mode <= SEARCH;
                     index <= 4'd0;
                     code <= MID[N-1:0];
-                    timer <= {2'b00, first_wait} + 6'd1;
+                    timer <= {2'b00, first_wait} + 6'd2;
                 end
             end else if (mode != LOCKED && !deciding) begin
                 if (timer != 6'd1)
