@@ -26,10 +26,13 @@ module tb_interrupt;
     integer runs;
     integer off_answer;
     integer over;
+    integer not_middle;
     integer worst;
     real    sum;
     real    point;
     reg     last;
+    reg     lock_seen;
+    reg     middle;
     reg [8*64-1:0] name;
     reg [8*96-1:0] text;
 
@@ -62,6 +65,43 @@ module tb_interrupt;
         end
     endfunction
 
+    // a lock since reset, or since the full search started (cleared by the bench)
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            lock_seen <= 1'b0;
+        else if (locked === 1'b1)
+            lock_seen <= 1'b1;
+
+    // counted as the meter counts, from the first rising edge after pd falls. pd reaches
+    // the state machine on the third rising edge after it rises, after the release when
+    // pd is shorter than three cycles, and a lock up to that edge is the one pd cuts off,
+    // so the count goes on to the next lock. Without a lock before pd took effect, the
+    // code must be the middle code on the third rising edge after the release.
+    task release_counted;
+        integer reached;
+        integer more;
+        begin
+            reached = 3 - length;
+            middle = 1'b1;
+            fork
+                begin
+                    release_pd(400, cycles);
+                    if (cycles > 0 && cycles <= reached) begin
+                        count_to_lock(400 - cycles, more);
+                        cycles = (more < 0) ? more : cycles + more;
+                    end
+                end
+                begin
+                    @(negedge pd);
+                    repeat (3) @(posedge clk);
+                    #1;
+                    if (!lock_seen)
+                        middle = (code == MID);
+                end
+            join
+        end
+    endtask
+
     task set_point;
         input integer index;
         begin
@@ -79,6 +119,7 @@ module tb_interrupt;
             runs = 0;
             off_answer = 0;
             over = 0;
+            not_middle = 0;
             worst = 0;
             sum = 0.0;
         end
@@ -89,9 +130,11 @@ module tb_interrupt;
             runs = runs + 1;
             if (!near_answer(answer))
                 off_answer = off_answer + 1;
-            if (!within(cycles, COLD_TABLE) || !near_answer(answer))
-                $display("run n%0d lock_point %0.3f answer %0d pd %0d at %0d code %0d cycles %0d",
-                         N, point, answer, length, at, code, cycles);
+            if (!middle)
+                not_middle = not_middle + 1;
+            if (!within(cycles, COLD_TABLE) || !near_answer(answer) || !middle)
+                $display("run n%0d lock_point %0.3f answer %0d pd %0d at %0d code %0d cycles %0d middle %b",
+                         N, point, answer, length, at, code, cycles, middle);
             if (!within(cycles, COLD_TABLE))
                 over = over + 1;
             worst = worse(worst, cycles);
@@ -104,9 +147,10 @@ module tb_interrupt;
         begin
             $display("stat n%0d interrupted %0s pd %0d runs %0d worst %0d mean %0.1f",
                      N, what, length, runs, worst, sum / runs);
-            $sformat(text, "worst %0d against %0d, %0d of %0d runs over, %0d off by more than one code",
-                     worst, COLD_TABLE, over, runs, off_answer);
-            report(name, runs > 0 && over == 0 && off_answer == 0 && within(worst, COLD_TABLE), text);
+            $sformat(text, "worst %0d against %0d, %0d of %0d over, %0d off the answer, %0d not from the middle",
+                     worst, COLD_TABLE, over, runs, off_answer, not_middle);
+            report(name, runs > 0 && over == 0 && off_answer == 0 && not_middle == 0 &&
+                   within(worst, COLD_TABLE), text);
         end
     endtask
 
@@ -125,12 +169,13 @@ module tb_interrupt;
                 if (cold < 0) begin
                     at = 0;
                     cycles = cold;
+                    middle = 1'b1;
                     tally;
                 end
                 for (at = 1; at <= cold; at = at + 1) begin
                     cold_start(at, partial);
                     power_down(length);
-                    release_pd(400, cycles);
+                    release_counted;
                     tally;
                 end
             end
@@ -163,13 +208,15 @@ module tb_interrupt;
                 if (waited >= 400) begin
                     last = 1'b1;
                     cycles = -1;
+                    middle = 1'b1;
                     tally;
                 end else begin
                     // the run whose lock comes at or before its pd edge is the last
+                    lock_seen = 1'b0;
                     count_to_lock(at, partial);
                     last = (partial >= 0);
                     power_down(length);
-                    release_pd(400, cycles);
+                    release_counted;
                     tally;
                 end
             end
