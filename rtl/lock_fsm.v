@@ -270,9 +270,10 @@ module lock_fsm #(
                     mode <= RELOCK;
                     timer <= RELEASE_WAIT[5:0] + 6'd1;
                 end else begin
-                    // no sample is taken on this edge, so the first trial is timed
-                    // as after reset; one cycle less leaves a vote from before pd,
-                    // and a wrong first step at vddl still low from pd is never repaired
+                    // this edge takes no sample, so the first trial gets the wait and
+                    // three fresh votes it has after reset. With one cycle less, one vote
+                    // would come from before pd, and the first step could go the wrong
+                    // way at a vddl still low from pd, further than the later steps repair
                     mode <= SEARCH;
                     index <= 4'd0;
                     code <= MID[N-1:0];
