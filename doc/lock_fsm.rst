@@ -74,7 +74,9 @@ Power-down and relock
 
 pd passes through two flip-flops. While it is high the code is kept, locked is cleared and nothing else happens. After release the state machine waits RELEASE_WAIT cycles (9 for N = 10, 7 for N = 8) for VDDL to return and then checks the kept code and its neighbour in the direction of the first decision. If the decision changes between them, locked is asserted again. If both point the same way with a firm neighbour, the lock point has moved, and a local search follows with steps of 8 (from the kept code), 4, 2 and 1, and then the settled check. If every one of these decisions pointed the same way as the kept code's, the lock point lies outside the window and the full search from reset follows. A neighbour that is not firm is stepped over as in the settled check. A release with a kept code restores calm, so the relock pair alone can lock.
 
-preload_en loads preload_code, clears locked and marks the code as kept, so that the next release, or the falling edge of preload_en when pd is low, starts a relock from it. Reset forgets the kept code, so a release after reset starts the full search. preload_en and preload_code must be synchronous to clk.
+preload_en loads preload_code, clears locked and marks the code as kept, so that the next release, or the falling edge of preload_en when pd is low, starts a relock from it. preload_en and preload_code must be synchronous to clk.
+
+A code is kept only after a lock or a preload. Reset forgets it, and so does every start of the full search after a fallback or an attempt that is given up. A power-down before the first lock, or during an attempt that has not locked since the full search started, therefore leaves no kept code, and the release starts the full search from the middle code as reset does. The edge that leaves PAUSE sets the middle code and takes no sample. The first trial counts its wait from that edge, as every search trial does from the edge that sets its code, so all three of its votes are taken after the release. With one cycle less, one vote would come from before the power-down, and at N = 10 the first step could go the wrong way while VDDL is still low after the power-down, further than the later steps can repair. The settled walk then runs to WALK_LIMIT before the search starts again.
 
 Ports and parameters
 --------------------
@@ -176,6 +178,32 @@ The sweep (tb_sweep) places the lock point at every offset from -50 to +50 codes
      - 0, 36, 109
 
 Against the lock table's budgets (95, 40 and 135 cycles) the cold lock and the fallback pass on both kits. The relock passes at all but 12 of 807 lock points (N = 10) and 3 of 769 (N = 8). In the traced cases the arbiter's threshold lay within about 0.02 code of the kept code or of its neighbour, so one of them was not firm, or was firm on the same side, and the relock stepped over it or ran the local search. Against the review's figures (60, 20 and 80 cycles) the cold lock passes for N = 8 only. The search takes 50 cycles for N = 10 and 39 for N = 8, the trial that completes the lock pair 3 to 8 more, and each further walk step 8. A relock of a valid kept code costs 14 to 20 cycles, and 21 to 26 where the neighbour's decision turns late because the lock point lies just below it. A fallback costs a relock pair, the local search and a full search from the middle code.
+
+The interruption bench (tb_interrupt) starts a cold search from reset and raises pd at the falling edge after each of its rising edges, from the first after reset up to the lock edge. pd stays high for 1, 2, 5 or 12 cycles (12 is longer than RELEASE_WAIT for every width) and is then released. A further case raises pd for 5 cycles at each rising edge of the full search that follows a fallback (a lock, 30 cycles of pd, and the lock point moved 23 codes towards the middle of the range). The lock points are 4.3, a quarter of the range plus 0.2 (256.2 for N = 10), the middle code minus 2.3 and plus 0.5, three quarters of the range plus 0.5 and the top code minus 4.4, with the slope and the arbiter offset set as in the sweep. The cycles are counted as above, from the first rising edge after pd falls. pd reaches the state machine on the third rising edge after it rises, which comes after the release when pd is shorter than three cycles. A lock up to that edge is the one that the power-down cuts off, so the count goes on to the next lock. Every run must end within one code of the settled answer and within the cold budget of 95 cycles. When no lock came before pd took effect, the code must also be the middle code on the third rising edge after the release.
+
+.. list-table:: Lock cycles after a power-down in a search, ``tests/rtl/run.sh`` at commit cd7e1a1 (stat lines of build/rtl/tb_interrupt_n10/log.txt and tb_interrupt_n8/log.txt)
+   :header-rows: 1
+
+   * - Case
+     - N = 10, worst and mean (runs)
+     - N = 8, worst and mean (runs)
+   * - interrupted_search_pd1
+     - 65, 59.3 (345)
+     - 55, 47.8 (282)
+   * - interrupted_search_pd2
+     - 65, 59.0 (346)
+     - 55, 48.1 (278)
+   * - interrupted_search_pd5
+     - 65, 59.3 (346)
+     - 55, 48.2 (281)
+   * - interrupted_search_pd12
+     - 65, 59.3 (346)
+     - 55, 48.3 (280)
+   * - interrupted_fallback_search_pd5
+     - 66, 59.4 (345)
+     - 62, 50.0 (291)
+
+Every run ended within one code of the settled answer, and every release without a lock started at the middle code. The same bench run against the state machine of commit bec612c gave 178 cycles in 3 runs of each cold search case for N = 10 (means 59.1 to 59.4), all at the lock point 256.2 with pd raised after the fourth to sixth rising edge. Its fallback case gave 65 cycles at worst for N = 10, and for N = 8 the cold search cases gave 54 cycles and the fallback case 60, all within the budget. pd_mid_search and reset_during_pd now take one cycle more than at that commit (56 and 57 cycles for N = 10, 55 for N = 8).
 
 d_cosim
 -------
