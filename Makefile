@@ -83,9 +83,20 @@ rtl: models
 	tests/cosim/run.sh >build/cosim/results.txt 2>&1; echo "exit $$?" >>build/cosim/results.txt; cat build/cosim/results.txt
 	python3 checks/misses.py signoff/pending rtl build/rtl/results.txt build/cosim/results.txt
 
+# both configurations side by side, each offered every core, so that neither's last long
+# runs leave cores idle; their outputs are printed one after the other once both end
 signoff: layouts
+	@mkdir -p build
+	@rm -f $(foreach kit,$(KITS),build/signoff_$(kit).txt build/signoff_$(kit).status)
+	for kit in $(KITS); do \
+		{ signoff run -j $(JOBS) signoff/dorlay_$$kit.toml >build/signoff_$$kit.txt 2>&1; echo $$? >build/signoff_$$kit.status; } & \
+	done; \
+	wait; \
 	status=0; \
-	for kit in $(KITS); do signoff run -j $(JOBS) signoff/dorlay_$$kit.toml || status=1; done; \
+	for kit in $(KITS); do \
+		cat build/signoff_$$kit.txt; \
+		test "$$(cat build/signoff_$$kit.status 2>/dev/null)" = 0 || { echo "signoff: $$kit did not pass"; status=1; }; \
+	done; \
 	exit $$status
 
 clean:

@@ -66,5 +66,6 @@ echo "sharpener_sigma_ps = $&sharp_sigma_ps"
 echo "sharpener_spread_ps = $&sharp_spread_ps"
 echo "tap_to_node_ps = $&feed_mean_ps"
 echo "tap_to_node_sigma_ps = $&feed_sigma_ps"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -29,6 +29,8 @@ xlbn tb_n vss interp_load
 xlc tc_p vss interp_load
 xlcn tc_n vss interp_load
 
+* the chain starts from its operating point, and its second edges are taken after one
+* period of settling
 .control
 let stop = 2.5 * tref
 let step = tref / stepdiv
@@ -60,5 +62,6 @@ echo "cell_delay_mid = $delay_1"
 echo "cell_delay_lo = $delay_2"
 echo "cell_asym_hi = $asym_0"
 echo "cell_asym_lo = $asym_2"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -2,8 +2,13 @@ delay_row: tap spacing, duty error and power with vddl trimmed until t16 - t0 = 
 .csparam vdd={vdd}
 .csparam tref={tref}
 .csparam vlock={vlock}
-.param stepdiv=400
+.param stepdiv={row_stepdiv}
 .csparam stepdiv={stepdiv}
+
+* the row starts from its operating point and settles within its first period; the
+* edges and the power are taken after settle periods
+.param settle=1
+.csparam settle={settle}
 
 vl vddl 0 {vlock}
 vs vss 0 0
@@ -61,74 +66,26 @@ cd16p d16_p vss {csharp}
 cd16n d16_n vss {csharp}
 
 .control
-let stop = 5 * tref
+let stop = (settle + 2) * tref
 let step = tref / stepdiv
-let target = tref / 2
-let lsb = tref / 64
-let vmin = 0.4 * vdd
-let vmax = vdd
-let v = vlock
-let v_old = 0
-let d = 0
-let d_old = 0
-let iteration = 0
-let done = 0
-
-* secant search on vddl, started from two points; t16 is found through t8, so a
-* row delay up to two periods is measured without taking an edge of the wrong period
-while done = 0
-  alter vl dc = v
-  tran 1p $&stop 0 $&step
-  let half = v / 2
-  let first = -1
-  let middle = -1
-  let last = -1
-  meas tran first when v(b0_p)=$&half rise=3
-  meas tran middle when v(b8_p)=$&half rise=1 td=$&first
-  meas tran last when v(b16_p)=$&half rise=1 td=$&middle
-
-  * a row too slow to show its edges in the run counts as two periods long
-  if last > 0
-    let d = last - first
-  else
-    let d = 2 * tref
-  end
-  echo "trim: vddl = $&v row delay = $&d"
-  if abs(d - target) < 0.02 * lsb
-    let done = 1
-  else
-    let iteration = iteration + 1
-    if iteration > 12
-      let done = 2
-    else
-      if iteration = 1
-        let v_next = v + 0.03 * vdd
-      else
-        * two equal delays (a stalled row) give no slope, so step towards T/2 instead
-        if abs(d - d_old) < 1e-15
-          if d > target
-            let v_next = v + 0.05 * vdd
-          else
-            let v_next = v - 0.05 * vdd
-          end
-        else
-          let v_next = v - (d - target) * (v - v_old) / (d - d_old)
-        end
-      end
-      let v_old = v
-      let d_old = d
-      let v = max(vmin, min(vmax, v_next))
-    end
-  end
-end
-
+let edge = settle + 1
+set trim_first = b0_p
+set trim_middle = b8_p
+set trim_last = b16_p
+let trim_rise = edge
+let trim_from = 0
+let trim_opposite = 0
+set trim_uic = ""
+.endc
+.include $ROOT/benches/trim_vddl.ctl
+.control
 if done = 1
   let from = stop - 2 * tref
   meas tran current avg i(vl) from=$&from to=$&stop
   let power = -1e3 * vdd * current
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    meas tran r{$k} when v(b{$k}_p)=$&half rise=3
-    meas tran f{$k} when v(b{$k}_p)=$&half fall=3
+    meas tran r{$k} when v(b{$k}_p)=$&half rise=$&edge
+    meas tran f{$k} when v(b{$k}_p)=$&half fall=$&edge
   end
   let spacing = (r16 - r0) / 16
   let worst = 0
@@ -149,5 +106,6 @@ if done = 1
 else
   echo "trim: the search did not reach T/2 within 0.02 LSB"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

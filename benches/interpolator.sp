@@ -2,6 +2,13 @@ interpolator: midpoint error of the odd nodes and the change of every node's del
 .csparam tref={tref}
 .csparam vlock={vlock}
 .param ramp_width={tref/2 - (buffer_rise + buffer_fall)/2}
+.param stepdiv=50
+.csparam stepdiv={stepdiv}
+
+* ideal ramps drive the nodes, so the first period gives the figure of later ones;
+* settle counts periods run before the measured one
+.param settle=0
+.csparam settle={settle}
 
 vl vddl 0 {vlock}
 vs vss 0 0
@@ -44,7 +51,9 @@ xint bin_p b0_p b1_p b2_p b3_p b4_p b5_p b6_p b7_p b8_p b9_p b10_p b11_p b12_p b
 + enb enb enb enb enb enb enb enb enb enb enb enb enb enb enb enb enb enb enb vddl vss interpolator
 
 .control
-let stop = 2.5 * tref
+let stop = (settle + 1.5) * tref
+let step = tref / stepdiv
+let edge = settle + 1
 let lsb = tref / 64
 let half = vlock / 2
 let now_p = vector(33) * 0
@@ -62,12 +71,12 @@ end
 while run < 2
   let level = run * vlock
   alter ve dc = level
-  tran 1p $&stop 0 2p
+  tran 1p $&stop 0 $&step
 
-  * second rising edge at each node
+  * first rising edge at each node after the settling periods
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-    meas tran p{$j} when v(xint.n{$j}_p)=$&half rise=2
-    meas tran n{$j} when v(xint.n{$j}_n)=$&half rise=2
+    meas tran p{$j} when v(xint.n{$j}_p)=$&half rise=$&edge
+    meas tran n{$j} when v(xint.n{$j}_n)=$&half rise=$&edge
     let now_p[$j] = p{$j}
     let now_n[$j] = n{$j}
   end
@@ -91,5 +100,6 @@ end
 
 echo "interp_error_lsb = $&interp_worst"
 echo "enable_error_lsb = $&enable_worst"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -2,8 +2,13 @@ mismatch: phase node edges at vddl 10 mV either side of the typical lock, for an
 .csparam vdd={vdd}
 .csparam tref={tref}
 .csparam vlock={vlock}
-.param stepdiv=400
+.param stepdiv=100
 .csparam stepdiv={stepdiv}
+
+* the edges of the first period after the start from zero already agree with later
+* ones; settle counts periods run before the measured one
+.param settle=0
+.csparam settle={settle}
 
 vl vddl 0 {vlock}
 vs vss 0 0
@@ -33,10 +38,10 @@ cd16n d16_n vss {csharp}
 * with the voltage across it, and the operating point of the whole core then settles on
 * a solution volts beyond the rails, from which the transient cannot start
 .control
-let stop = 3.25 * tref
+let origin = (settle + 0.25) * tref
+let stop = origin + 1.75 * tref
 let step = tref / stepdiv
 let lsb = tref / 64
-let origin = 5 * tref / 4
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   save s{$j}_p s{$j}_n
 end
@@ -90,5 +95,6 @@ foreach run lo hi
   end
   let offset = 0.01
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

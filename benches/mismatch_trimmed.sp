@@ -31,73 +31,23 @@ cd16n d16_n vss {csharp}
 .control
 let stop = 3.25 * tref
 let step = tref / stepdiv
-let lsb = tref / 64
 let origin = 5 * tref / 4
-let vmin = 0.4 * vdd
-let vmax = vdd
 let phase = vector(64) * 0
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   save s{$j}_p s{$j}_n
 end
 save d0_p d0_n d9_p d16_p
-
-let v = vlock
-let v_old = 0
-let d = 0
-let d_old = 0
-let iteration = 0
-let done = 0
-
-* secant search on vddl, started from two points; d16_p is found through d9_p, so that a
-* row delay up to nearly two periods takes no edge of the wrong period
-while done = 0
-  alter vl dc = v
-  tran 1p $&stop 0 $&step uic
-  let half = v / 2
-  let first = -1
-  let middle = -1
-  let last = -1
-  let opposite = -1
-  meas tran first when v(d0_p)=$&half rise=1 td=$&origin
-  meas tran middle when v(d9_p)=$&half rise=1 td=$&first
-  meas tran last when v(d16_p)=$&half rise=1 td=$&middle
-  meas tran opposite when v(d0_n)=$&half rise=1 td=$&first
-
-  * a row too slow to show its edges in the run counts as half a period late
-  if (first > 0) & (last > 0) & (opposite > 0)
-    let d = last - opposite
-  else
-    let d = tref / 2
-  end
-  echo "trim: vddl = $&v d16_p less d0_n = $&d"
-  if abs(d) < 0.02 * lsb
-    let done = 1
-  else
-    let iteration = iteration + 1
-    if iteration > 12
-      let done = 2
-    else
-      if iteration = 1
-        let v_next = v + 0.03 * vdd
-      else
-        * two equal gaps (a stalled row) give no slope, so step towards lock instead
-        if abs(d - d_old) < 1e-15
-          if d > 0
-            let v_next = v + 0.05 * vdd
-          else
-            let v_next = v - 0.05 * vdd
-          end
-        else
-          let v_next = v - d * (v - v_old) / (d - d_old)
-        end
-      end
-      let v_old = v
-      let d_old = d
-      let v = max(vmin, min(vmax, v_next))
-    end
-  end
-end
-
+set trim_first = d0_p
+set trim_middle = d9_p
+set trim_last = d16_p
+set trim_reference = d0_n
+let trim_rise = 1
+let trim_from = origin
+let trim_opposite = 1
+set trim_uic = uic
+.endc
+.include $ROOT/benches/trim_vddl.ctl
+.control
 if done = 1
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
     let p{$j} = -1
@@ -130,5 +80,6 @@ if done = 1
 else
   echo "trim: the search did not bring d16_p to d0_n within 0.02 LSB"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

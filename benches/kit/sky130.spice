@@ -6,3 +6,5 @@
 * full ramp times of a tap buffer's rising and falling edges on the extracted row at tt
 * (10 to 90 % in 266 ps and 103 ps)
 .param buffer_rise=332.5p buffer_fall=128.75p
+* step limit of the row bench, T/200
+.param row_stepdiv=200
