@@ -2,10 +2,11 @@ namespace eval bench_cost {
     variable usage "usage: tclsh analysis/bench_cost.tcl RUN_FOLDER \[RUN_FOLDER ...\]"
 }
 
-# every run.log under a folder, as paths relative to it
+# every run.log of a bench under a folder, as paths relative to it; signoff's own logs
+# of a fault's run share the name but lie outside any spec folder
 proc bench_cost::logs {folder {prefix {}}} {
     set found {}
-    foreach path [lsort [glob -nocomplain -directory $folder -types f run.log]] {
+    if {[file isfile [file join $folder run.log]] && "spec" in $prefix} {
         lappend found [file join {*}$prefix run.log]
     }
     foreach sub [lsort [glob -nocomplain -directory $folder -types d *]] {
@@ -14,19 +15,22 @@ proc bench_cost::logs {folder {prefix {}}} {
     return $found
 }
 
-# the group of a run: its bench, after the fault or check it ran for when it was not the
-# spec check itself (faults/NAME/.../spec/BENCH/RUN/run.log)
+# the group of a run: its bench, or the fault and the bench that the fault ran again
+# (faults/NAME/run/spec/BENCH/RUN/run.log)
 proc bench_cost::group {relative} {
     set parts [file split $relative]
     set at [lindex [lsearch -exact -all $parts spec] end]
-    if {$at eq "" || $at + 3 != [llength $parts] - 1} {
+    if {$at + 3 != [llength $parts] - 1} {
         return -code error "$relative: not a run of a bench (spec/BENCH/RUN/run.log)"
     }
     set bench [lindex $parts [expr {$at + 1}]]
     if {$at == 0} {
         return $bench
     }
-    return "[lindex $parts [expr {$at - 1}]]/$bench"
+    if {[lindex $parts 0] eq "faults" && $at >= 2} {
+        return "[lindex $parts 1]/$bench"
+    }
+    return -code error "$relative: a bench run outside spec/ and faults/"
 }
 
 proc bench_cost::seconds {path} {

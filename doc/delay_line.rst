@@ -121,7 +121,7 @@ The first drawing of the row carried 10.8 fF (SKY130) and 12.3 fF (SG13G2) on ev
 Benches
 -------
 
-Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) and the tap buffers' ramp times for the interpolator bench, and benches/interp_load.spice, the interpolator as one tap buffer sees it (the input cell's and the end dummy's buffers drive two resistors, every other tap buffer four). This load splits each odd node into two halves, so it leaves out the current between neighbouring taps through an odd node's pair, which the phase core's power holds (see Interpolator, sharpener and phase core). csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. The step limit is T/400 (10 ps on SKY130, 5 ps on SG13G2), set by the deck parameter stepdiv.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) and the tap buffers' ramp times for the interpolator bench, and benches/interp_load.spice, the interpolator as one tap buffer sees it (the input cell's and the end dummy's buffers drive two resistors, every other tap buffer four). This load splits each odd node into two halves, so it leaves out the current between neighbouring taps through an odd node's pair, which the phase core's power holds (see Interpolator, sharpener and phase core). csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configurati
      - the row as in delay_row, at VDDL = vlock, with the kit's mismatch models
      - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, and the row delay over T/2
 
-The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is within 0.02 LSB of T/2, measured on the third rising edge of b0_p and the next one of b16_p. It prints no figure when the search has not converged in 12 steps, so the rows then fail. The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance takes minutes a transient, so delay_row and row_mismatch run with capacitance only. Their figures are differences between equal cells.
+The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is within 0.02 LSB of T/2, measured on the second rising edge of b0_p and the next one of b16_p. The benches/trim_vddl.ctl control script holds the search, and the phase-core decks source it too. It prints no figure when the search has not converged in 12 steps, so the rows then fail. The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance takes minutes a transient, so delay_row and row_mismatch run with capacitance only. Their figures are differences between equal cells.
 
 Results
 -------
@@ -284,34 +284,71 @@ rail_skew on SKY130 at the lock VDDL (1.35 V, 40 samples, sigma): 0.41 LSB with 
 
 rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77 with a latch of 0.48 / 0.48, and 0.43 with tap buffers of 0.3 / 0.3, which then drew 0.80 mW at ff_cold and gave 53.5 ps and a duty error of 0.12 LSB at fs. On SG13G2 the minimal tap buffers carry most of the spread, and the rail_skew row cannot be met together with row_power and cell_delay_full in this row. The next step the plan names for SG13G2's power, moving the interpolator behind the multiplexer, would free the tap buffers' load and leave room for larger buffers.
 
-Step size
----------
+Step limits and periods
+-----------------------
 
-The delay_row bench was run at tt with the step limit of its kit and at a tenth of it (``--at stepdiv=4000``) on the drawing on main. On SG13G2 the signoff run at a tenth of the step did not finish within the bench's time limit, so the last row comes from a run of the same deck in ngspice with VDDL held at 0.9157 V, the value the 5 ps run trimmed to, and both step limits; at 5 ps that run gave 0.0340 and 0.0668 LSB, as the signoff run did.
+Each row deck was run at its step limit and at a tenth of it (``--at stepdiv=N``), and with one period more of settling (``--at settle=N``), on the drawing of commit d1e44b8. The figures at the deck's own step and settle come from the CI run of that commit. The delay_row bench on SKY130 moved to T/200 (20 ps): at T/100 its row_power at ss_hot was 1.1 % above the run at a tenth of the step. SG13G2 keeps T/400 (5 ps), because its row_power sits within 1 % of the 0.78 mW line at ff_cold.
 
-.. list-table::
+.. list-table:: delay_row on SKY130, row_tap_error and row_duty_error in LSB, row_power in mW
    :header-rows: 1
 
-   * - Kit and step limit
-     - row_tap_error (LSB)
-     - row_duty_error (LSB)
-     - trimmed VDDL (V)
-   * - SKY130, 10 ps
-     - 0.0070
-     - 0.0071
-     - 1.3449
-   * - SKY130, 1 ps
+   * - Corner and run
+     - row_tap_error
+     - row_duty_error
+     - row_power
+   * - tt, 20 ps
+     - 0.0069
+     - 0.0049
+     - 0.6997
+   * - tt, 2 ps
      - 0.0066
-     - 0.0075
-     - 1.3446
-   * - SG13G2, 5 ps
-     - 0.0340
-     - 0.0668
-     - 0.9157
-   * - SG13G2, 0.5 ps
-     - 0.0341
-     - 0.0679
-     - 0.9157 (held)
+     - 0.0067
+     - 0.6980
+   * - tt, 20 ps, two periods of settling
+     - 0.0069
+     - 0.0048
+     - 0.6997
+   * - ss_hot, 20 ps
+     - 0.0316
+     - 0.0078
+     - 0.6645
+   * - ss_hot, 2 ps
+     - 0.0302
+     - 0.0080
+     - 0.6623
+   * - ss_hot, 20 ps, two periods of settling
+     - 0.0316
+     - 0.0077
+     - 0.6645
+
+On SG13G2 two periods of settling gave the same three figures as one to the last printed digit at tt (0.0328, 0.0681 LSB and 0.7613 mW) and at ff_cold (0.0431, 0.0953 LSB and 0.7802 mW), so the delay_row deck settles one period on both kits.
+
+.. list-table:: rail_skew (LSB) of the first two mismatch samples
+   :header-rows: 1
+
+   * - Kit and run
+     - Sample 1
+     - Sample 2
+   * - SKY130, T/100 (40 ps)
+     - 0.0756
+     - -0.4493
+   * - SKY130, T/1000
+     - 0.0701
+     - -0.4143
+   * - SKY130, T/100, one period of settling
+     - 0.0756
+     - -0.4492
+   * - SG13G2, T/100 (20 ps)
+     - -1.7884
+     - -0.1101
+   * - SG13G2, T/1000
+     - -1.7873
+     - -0.1177
+   * - SG13G2, T/100, one period of settling
+     - -1.7884
+     - -0.1101
+
+The row_mismatch deck therefore takes its edges in the first period and ends at 1.65 T, once b16_n has risen.
 
 Faults
 ------

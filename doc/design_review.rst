@@ -81,6 +81,9 @@ Findings
        each step. The two-core figure is tracked at each review: .ci/run on
        a fresh clone, pinned with ``taskset -c 0,1`` on 2026-12-20, took
        702 s, of which signoff took 680 s, with the delay line cells only.
+       With the first phase core and each bench's step limit chosen against
+       a run at a tenth of it, .ci/run on a fresh clone of d1e44b8 took
+       1087 s on eight cores and 3327 s pinned to two (Simulation cost).
    * - R5
      - Only b0_n and b16_p carry the detector's input, route and sampler
        clock, so the loop aligns b16_p with a loaded b0_n. This costs about

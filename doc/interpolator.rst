@@ -98,6 +98,96 @@ analysis/inl.py takes the 64 phases of both rails on one grid: nodes 0 to 31 of 
 
 Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh_po model lowers its body resistance with the voltage across it, and the operating point of the whole core settled on a solution volts beyond the rails, from which the transient could not start.
 
+Step limits and periods
+-----------------------
+
+Each deck was run at its step limit and at a tenth of it (``--at stepdiv=N``), and with one period more of settling (``--at settle=N``), on the drawing of commit d1e44b8. The figures at the deck's own step and settle come from the CI run of that commit. The interpolator deck runs at T/50 (80 ps on SKY130, 40 ps on SG13G2), because its ideal ramps put a time point at every corner of every edge, and the step limit hardly changes its cost. Its figures sit closest to their limits at sf, where enable_error is largest. The mismatch deck runs at T/100; at T/50 sample 2 of SKY130 moved by 0.052 LSB against a run at T/500. The core_power deck runs at T/100.
+
+.. list-table:: interp_error and enable_error (LSB)
+   :header-rows: 1
+
+   * - Kit, corner and run
+     - interp_error
+     - enable_error
+   * - SKY130, tt, T/50
+     - 0.0227
+     - 0.0044
+   * - SKY130, tt, T/500
+     - 0.0223
+     - 0.0045
+   * - SKY130, tt, T/50, one period of settling
+     - 0.0222
+     - 0.0044
+   * - SKY130, sf, T/50
+     - 0.0236
+     - 0.0083
+   * - SKY130, sf, T/500
+     - 0.0226
+     - 0.0081
+   * - SG13G2, tt, T/50
+     - 0.0225
+     - 0.0072
+   * - SG13G2, tt, T/500
+     - 0.0223
+     - 0.0074
+   * - SG13G2, tt, T/50, one period of settling
+     - 0.0228
+     - 0.0072
+   * - SG13G2, sf, T/50
+     - 0.0222
+     - 0.0071
+   * - SG13G2, sf, T/500
+     - 0.0220
+     - 0.0071
+
+.. list-table:: inl_max_lsb of the first two mismatch samples
+   :header-rows: 1
+
+   * - Kit and run
+     - Sample 1
+     - Sample 2
+   * - SKY130, T/100 (40 ps)
+     - 2.1038
+     - 1.8607
+   * - SKY130, T/1000
+     - 2.1364
+     - 1.8837
+   * - SKY130, T/100, one period of settling
+     - 2.1036
+     - 1.8606
+   * - SG13G2, T/100 (20 ps)
+     - 3.7775
+     - 3.1085
+   * - SG13G2, T/1000
+     - 3.8103
+     - 3.1422
+   * - SG13G2, T/100, one period of settling
+     - 3.7834
+     - 3.1125
+
+The mismatch deck therefore takes the edges of the first period after its start from zero and ends at 2 T, 1.75 T after the reference edge at T/4. The SG13G2 n rail's last nodes rise up to about 1.5 T after that edge (node 32 of sample 1 at 1.51 T), and a run that ended 1.4 T after it lost them.
+
+.. list-table:: core_power at tt (mW from VDD)
+   :header-rows: 1
+
+   * - Kit and run
+     - core_power_all_mw
+     - core_power_one_mw
+   * - SKY130, T/100 (40 ps)
+     - 1.1957
+     - 0.8704
+   * - SKY130, T/1000
+     - 1.1896
+     - 0.8653
+   * - SG13G2, T/100 (20 ps)
+     - 1.1071
+     - 0.9074
+   * - SG13G2, T/1000
+     - 1.1020
+     - 0.9027
+
+The two steps differ by 0.46 to 0.59 %. The core_power deck keeps one period of settling in each run, because the power of the first period after the start from zero holds the charge of every node.
+
 Results
 -------
 
@@ -159,6 +249,8 @@ inl_3sigma over 40 samples at tt, with each sample's largest INL over the 64 pha
      - 0.54
      - 2.21 / 4.50
      - 4.81
+
+The CI run of commit d1e44b8, at the step limits and periods above, gave 3.75 LSB on SKY130 (mean 2.36, sigma 0.47, samples from 1.63 to 3.49) and 4.77 LSB on SG13G2 (mean 3.15, sigma 0.54, samples from 2.18 to 4.46).
 
 Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signoff/study_KIT.toml core_nodes --corner tt --samples 2``, the first two samples, and ``--samples 0`` for the nominal run) probes each p rail node and its sharpened output. The sharpeners carry most of the error:
 

@@ -53,7 +53,8 @@ test bench_cost-sums "runs of a bench add up, in core-minutes" -body {
 
 test bench_cost-fault-runs "a fault's runs are a group of their own" -body {
     set folder [bench_cost_folder faults [concat $ordinary [list \
-        faults/interpolator_resistor_open/spec/interpolator/tt "cpu_time: 120 s"]]]
+        faults/interpolator_resistor_open/run/spec/interpolator/tt "cpu_time: 120 s" \
+        faults/interpolator_resistor_open "signoff's own log of the fault, not a bench run"]]]
     set output [bench_cost_run $folder]
     list [bench_cost_row $output interpolator_resistor_open/interpolator] [bench_cost_row $output total]
 } -result {{1 2.00} 5.00}
@@ -70,9 +71,13 @@ test bench_cost-two-lines "a run with two cpu_time lines fails" -body {
     bench_cost_run [bench_cost_folder twice [list spec/delay_row/tt "cpu_time: 3 s\ncpu_time: 4 s"]]
 } -returnCodes error -match glob -result {exit 1: *2 cpu_time lines*}
 
-test bench_cost-stray-log "a run.log outside spec/BENCH/RUN fails" -body {
+test bench_cost-stray-log "a run.log in a spec folder but not in spec/BENCH/RUN fails" -body {
     bench_cost_run [bench_cost_folder stray [concat $ordinary [list spec/delay_row "cpu_time: 3 s"]]]
 } -returnCodes error -match glob -result {exit 1: *not a run of a bench*}
+
+test bench_cost-other-folder "a bench run outside spec/ and faults/ fails" -body {
+    bench_cost_run [bench_cost_folder other [concat $ordinary [list study/spec/delay_row/tt "cpu_time: 3 s"]]]
+} -returnCodes error -match glob -result {exit 1: *outside spec/ and faults/*}
 
 test bench_cost-no-folder "a missing folder fails" -body {
     bench_cost_run [file join $bench_cost_scratch none]

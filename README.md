@@ -22,10 +22,10 @@ The Python tests and scripts run under `$PYTHON_EXE`, a Python with the klayout 
 | lib/ | the Magic Tcl library, one file a cell, with lib/kit/ for each kit's layers, rules, generators and default sizes |
 | schematic/sky130/, schematic/sg13g2/ | SPICE schematics, one a cell |
 | benches/ | ngspice testbenches, shared by both kits, with each kit's bench parameters in benches/kit/ |
-| analysis/ | the project's own measurement scripts (row power estimate, ring resistance, INL of the phase nodes) |
+| analysis/ | the project's own measurement scripts (row power estimate, ring resistance, INL of the phase nodes, the benches' processor time) |
 | checks/ | the layout structure check |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | Tcl and Python unit tests, with cases/ for the scripts that build test inputs and faults/ for the planted bugs |
-| doc/ | design notes and figures of the delay line (delay_line.rst) of the guard ring and structure check (guard_ring.rst) and of the interpolator and phase core (interpolator.rst), and the table of the design review (design_review.rst) |
+| doc/ | design notes and figures of the delay line (delay_line.rst), of the guard ring and structure check (guard_ring.rst), of the interpolator and phase core (interpolator.rst), of the benches' step limits and cost (cost.rst), and the table of the design review (design_review.rst) |
 
 A single cell is rebuilt with `make build/KIT/gds/CELL.gds` (or `make KIT-CELL`).
