@@ -1,4 +1,4 @@
-row_mismatch: difference between the two rails' row delays at the typical lock vddl
+row_mismatch: difference between the two rails' row delays, and the detector buffers' offset, at the typical lock vddl
 .csparam tref={tref}
 .csparam vlock={vlock}
 .param stepdiv=100
@@ -19,44 +19,44 @@ xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_
 + b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n
 + vddl vss delay_row
 
-xl0p b0_p vss interp_load
-xl0n b0_n vss interp_load
-xl1p b1_p vss interp_load
-xl1n b1_n vss interp_load
-xl2p b2_p vss interp_load
-xl2n b2_n vss interp_load
-xl3p b3_p vss interp_load
-xl3n b3_n vss interp_load
-xl4p b4_p vss interp_load
-xl4n b4_n vss interp_load
-xl5p b5_p vss interp_load
-xl5n b5_n vss interp_load
-xl6p b6_p vss interp_load
-xl6n b6_n vss interp_load
-xl7p b7_p vss interp_load
-xl7n b7_n vss interp_load
-xl8p b8_p vss interp_load
-xl8n b8_n vss interp_load
-xl9p b9_p vss interp_load
-xl9n b9_n vss interp_load
-xl10p b10_p vss interp_load
-xl10n b10_n vss interp_load
-xl11p b11_p vss interp_load
-xl11n b11_n vss interp_load
-xl12p b12_p vss interp_load
-xl12n b12_n vss interp_load
-xl13p b13_p vss interp_load
-xl13n b13_n vss interp_load
-xl14p b14_p vss interp_load
-xl14n b14_n vss interp_load
-xl15p b15_p vss interp_load
-xl15n b15_n vss interp_load
-xl16p b16_p vss interp_load
-xl16n b16_n vss interp_load
-xlinp bin_p vss interp_end_load
-xlinn bin_n vss interp_end_load
-xlendp bend_p vss interp_end_load
-xlendn bend_n vss interp_end_load
+xl0p b0_p vddl vss tree_load
+xl0n b0_n vddl vss tree_load
+xl1p b1_p vddl vss tree_load
+xl1n b1_n vddl vss tree_load
+xl2p b2_p vddl vss tree_load
+xl2n b2_n vddl vss tree_load
+xl3p b3_p vddl vss tree_load
+xl3n b3_n vddl vss tree_load
+xl4p b4_p vddl vss tree_load
+xl4n b4_n vddl vss tree_load
+xl5p b5_p vddl vss tree_load
+xl5n b5_n vddl vss tree_load
+xl6p b6_p vddl vss tree_load
+xl6n b6_n vddl vss tree_load
+xl7p b7_p vddl vss tree_load
+xl7n b7_n vddl vss tree_load
+xl8p b8_p vddl vss tree_load
+xl8n b8_n vddl vss tree_load
+xl9p b9_p vddl vss tree_load
+xl9n b9_n vddl vss tree_load
+xl10p b10_p vddl vss tree_load
+xl10n b10_n vddl vss tree_load
+xl11p b11_p vddl vss tree_load
+xl11n b11_n vddl vss tree_load
+xl12p b12_p vddl vss tree_load
+xl12n b12_n vddl vss tree_load
+xl13p b13_p vddl vss tree_load
+xl13n b13_n vddl vss tree_load
+xl14p b14_p vddl vss tree_load
+xl14n b14_n vddl vss tree_load
+xl15p b15_p vddl vss tree_load
+xl15n b15_n vddl vss tree_load
+xl16p b16_p vddl vss tree_load
+xl16n b16_n vddl vss tree_load
+xlinp bin_p vddl vss tree_load
+xlinn bin_n vddl vss tree_load
+xlendp bend_p vddl vss tree_load
+xlendn bend_n vddl vss tree_load
 cd0p d0_p vss {csharp}
 cd0n d0_n vss {csharp}
 cd9p d9_p vss {csharp}
@@ -80,8 +80,15 @@ meas tran n0 when v(b0_n)=$&half rise=$&edge
 meas tran n16 when v(b16_n)=$&half rise=1 td=$&n0
 let skew = ((p16 - p0) - (n16 - n0)) / lsb
 let ratio = (p16 - p0) / (tref / 2)
+
+* the loop locks d16_p to d0_n while the trees see b16_p and b0_n, so the detector
+* buffers' offset against the tap buffers moves where the taps sit
+meas tran d0n when v(d0_n)=$&half rise=$&edge
+meas tran d16p when v(d16_p)=$&half rise=1 td=$&p0
+let offset = ((d16p - p16) - (d0n - n0)) / lsb
 echo "rail_skew = $&skew"
 echo "row_delay_ratio = $&ratio"
+echo "detector_offset = $&offset"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

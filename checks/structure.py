@@ -7,7 +7,8 @@ import klayout.db as db
 BLOCKS = ("delay_row", "interpolator", "phase_core", "tap_mux", "phase_detector", "supply_dac", "row_regulator")
 
 DELAY_CELL = "delay_cell"
-BUFFER_PAIR = "buffer_pair"
+# the buffers under a cell, with the detector live or its input devices alone
+BUFFER_PAIRS = ("buffer_pair", "buffer_pair_live")
 CONVERTER = "level_converter"
 LEAD_CELL = "lead_cell"
 DELAY_OUTPUTS = ("out_p", "out_n")
@@ -199,7 +200,7 @@ def under(delay, buffer):
 def find_rows(cell):
     found = placements(cell)
     delays = [placement for placement in found if placement.name == DELAY_CELL]
-    buffers = [placement for placement in found if placement.name == BUFFER_PAIR]
+    buffers = [placement for placement in found if placement.name in BUFFER_PAIRS]
     fronts = [placement for placement in found if placement.name in (CONVERTER, LEAD_CELL)]
     if len(delays) < 2:
         return []

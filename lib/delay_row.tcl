@@ -28,7 +28,8 @@ proc dorlay::delay_row {name {given {}}} {
     lassign [dict get $cellsize drops] - x_n t_n - x_p t_p
     set spacing [expr {($x_p - $x_n) / 2.0}]
     set first [expr {$x_n - $spacing / 2.0 - [route gate_tap]}]
-    buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing]
+    buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing live 0]
+    buffer_pair buffer_pair_live [dict create width $pitch first $first pitch $spacing live 1]
     set y_buffer [expr {-[track_y 1]}]
     set buffer_height [frame height]
     set shape $cellshape
@@ -51,10 +52,13 @@ proc dorlay::delay_row {name {given {}}} {
     set names [list level_converter]
     place level_converter 0 0
     set x $start
+    set position 0
     foreach cellname $cells {
         lappend names $cellname
         place $cellname $x 0
-        place buffer_pair $x 0 1
+        set tap [expr {$position - $leads - 1}]
+        place [expr {$tap in {0 9 16} ? "buffer_pair_live" : "buffer_pair"}] $x 0 1
+        incr position
         foreach {ydrop xdrop} [list [track_y $t_n] $x_n [track_y $t_p] $x_p] {
             drop [expr {$x + $xdrop}] $ydrop $y_buffer
         }

@@ -10,8 +10,30 @@ proc dorlay::buffer_params {cell given extra} {
     return $p
 }
 
-# buffer inverters on one track; inputs is a list of input pin, column and output
-# pin, and every input pin joins its columns on the track
+# a column of input devices whose drains sit on their own rails, so that the gate loads
+# its input as an inverter's does while nothing switches
+proc dorlay::dummy_column {x wn ln wp lp {fingers 1}} {
+    set n [place_fet nfet $wn $ln $fingers $x [frame ndiff_top]]
+    set p [place_fet pfet $wp $lp $fingers $x [frame pdiff_bottom]]
+    set rail [frame rail]
+    set height [frame height]
+    foreach {device y} [list $n [expr {$rail / 2}] $p [expr {$height - $rail / 2}]] {
+        foreach column [dict get $device sources] {
+            source_strap $column $y
+        }
+
+        # the generator leaves the drain column on the contact layer alone
+        source_strap [dict get $device drain] $y contact
+    }
+    lassign [dict get $n gate] x1 ny1 x2 ny2
+    lassign [dict get $p gate] x1 py1 x2 py2
+    set half [expr {[route gate_w] / 2.0}]
+    rect [route gate] [expr {$x - $half}] $ny1 [expr {$x + $half}] $py2
+}
+
+# buffer inverters on one track; columns is a list of input pin, column and output pin,
+# an output pin "-" marking a column of input devices alone, and every input pin joins
+# its columns on the track
 proc dorlay::buffer_columns {p width columns} {
     dict with p {}
     set pad [expr {[route track_end] / 2.0}]
@@ -20,8 +42,12 @@ proc dorlay::buffer_columns {p width columns} {
     set half [expr {[route drain_w] / 2.0}]
     set taps {}
     foreach {input x output} $columns {
-        set drain [inverter $x $wn $ln $wp $lp $nf]
         dict lappend taps $input [gate_tap $x 1]
+        if {$output eq "-"} {
+            dummy_column $x $wn $ln $wp $lp $nf
+            continue
+        }
+        set drain [inverter $x $wn $ln $wp $lp $nf]
         pin $output [route drain] [expr {$drain - $half}] [expr {$y - $h}] [expr {$drain + $half}] [expr {$y + $h}]
     }
     rails $width
@@ -48,9 +74,10 @@ proc dorlay::tap_buffer {name {given {}}} {
 }
 
 # the tap buffer and the detector buffer of one cell, interleaved so that each rail's
-# input joins two neighbouring columns: tap in_n, detector in_n, tap in_p, detector in_p
+# input joins two neighbouring columns: tap in_n, detector in_n, tap in_p, detector in_p.
+# With live 0 the detector is its input devices alone.
 proc dorlay::buffer_pair {name {given {}}} {
-    set p [buffer_params buffer_pair $given {width {1.0 40.0} first {0.1 10.0} pitch {0.5 5.0}}]
+    set p [buffer_params buffer_pair $given {width {1.0 40.0} first {0.1 10.0} pitch {0.5 5.0} live {0 1 int}}]
     dict with p {}
     if {$pitch < [frame column_narrow] - 1e-6} {
         error "buffer_pair: parameter 'pitch' = $pitch is below the kit's column of [frame column_narrow]"
@@ -62,6 +89,7 @@ proc dorlay::buffer_pair {name {given {}}} {
     new_cell $name
     set xs [lmap i {0 1 2 3} {expr {$first + $i * $pitch}}]
     lassign $xs c1 c2 c3 c4
-    buffer_columns $p $width [list in_n $c1 b_p in_n $c2 d_p in_p $c3 b_n in_p $c4 d_n]
+    set detector [expr {$live ? {d_p d_n} : {- -}}]
+    buffer_columns $p $width [list in_n $c1 b_p in_n $c2 [lindex $detector 0] in_p $c3 b_n in_p $c4 [lindex $detector 1]]
     return $p
 }

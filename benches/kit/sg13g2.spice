@@ -5,3 +5,18 @@
 * step limit of the row bench, T/400, kept because row_power sits within 1 % of its line
 * at ff_cold
 .param row_stepdiv=400
+* the trees' first stage and its wiring, as for sky130
+.param tree_wn=0.3u tree_wp=0.3u tree_wire=1.5f
+.subckt tree_input tap vddl vss
+xmn x tap vss vss sg13_lv_nmos w={tree_wn} l=0.13u
+xmp m tap vddl vddl sg13_lv_pmos w={tree_wp} l=0.13u
+xme x vddl m vddl sg13_lv_pmos w={tree_wp} l=0.13u
+xmh x vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+* the detector buffer's input devices where no detector is read, as in the row
+.subckt buffer_dummy in_p in_n vddl vss
+xmna vss in_p vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpa vddl in_p vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmnb vss in_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpb vddl in_n vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends

@@ -8,3 +8,20 @@
 .param buffer_rise=332.5p buffer_fall=128.75p
 * step limit of the row bench, T/200
 .param row_stepdiv=200
+* the trees' first stage as a tap buffer output sees each of its two inputs: a gated
+* inverter held deselected (its enable pmos off on the drain side, its hold nmos on), and
+* the wiring from the buffer's drain to both inputs, taken until the trees are drawn
+.param tree_wn=0.42 tree_wp=0.42 tree_wire=1.5f
+.subckt tree_input tap vddl vss
+xmn x tap vss vss sky130_fd_pr__nfet_01v8 w={tree_wn} l=0.15
+xmp m tap vddl vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
+xme x vddl m vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
+xmh x vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+* the detector buffer's input devices where no detector is read, as in the row
+.subckt buffer_dummy in_p in_n vddl vss
+xmna vss in_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmpa vddl in_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmnb vss in_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends

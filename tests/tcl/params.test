@@ -53,7 +53,7 @@ set ranges {
         tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1}
         buffer_pair {
             wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1
-            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0 live 0 1
         }
         level_converter {wn 0.42 6.0 wp 0.42 6.0 latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
         lead_cell {latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
@@ -73,7 +73,7 @@ set ranges {
         tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2}
         buffer_pair {
             wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2
-            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0 live 0 1
         }
         level_converter {wn 0.15 8.0 wp 0.15 8.0 latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
         lead_cell {latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
@@ -86,14 +86,14 @@ set ranges {
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
 }
-set integers {nf nfl leads}
+set integers {nf nfl leads live}
 
 # parameters that name a choice rather than a number, tested apart
 set choices {interpolator order}
 
 # buffer_pair takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
-set placement {width 10 first 2 pitch 2}
+set placement {width 10 first 2 pitch 2 live 0}
 
 # kit figures that the cross-checks print: the minimum width, the narrow column, and
 # the tallest nmos and pmos fingers of the default delay cell and level converter
@@ -289,15 +289,15 @@ foreach kit {sky130 sg13g2} {
     } -returnCodes error -result "drawing test_cell"
 
     test $kit-buffer_pair-right "buffer columns past the right edge stop" -body {
-        dorlay::buffer_pair test_cell {width 5 first 1.5 pitch 1.5}
+        dorlay::buffer_pair test_cell {width 5 first 1.5 pitch 1.5 live 0}
     } -returnCodes error -result "buffer_pair: columns from 1.5 to 6.0 um do not fit a width of 5 um"
 
     test $kit-buffer_pair-left "a first buffer column within half a pitch of the left edge stops" -body {
-        dorlay::buffer_pair test_cell {width 10 first 0.7 pitch 1.5}
+        dorlay::buffer_pair test_cell {width 10 first 0.7 pitch 1.5 live 0}
     } -returnCodes error -result "buffer_pair: columns from 0.7 to 5.2 um do not fit a width of 10 um"
 
     test $kit-buffer_pair-fit "buffer columns half a pitch from both edges pass" -body {
-        dorlay::buffer_pair test_cell {width 6 first 0.75 pitch 1.5}
+        dorlay::buffer_pair test_cell {width 6 first 0.75 pitch 1.5 live 0}
     } -returnCodes error -result "drawing test_cell"
 
     # cell frames

@@ -225,9 +225,11 @@ def make_cases(kit, folder):
     rename_text(row, "bend_p", "b17_p")
     write(layout, folder, "dummy_load_renamed")
 
+    # the end dummy given a live detector, whose output carries a pin
     layout = load(source)
     row = layout.cell("delay_row")
     buffer = last(row, "buffer_pair")
+    buffer.cell_index = layout.cell("buffer_pair_live").cell_index()
     for index in layout.layer_indexes():
         for shape in buffer.cell.shapes(index).each():
             if shape.is_text() and shape.text.string == "d_p":
