@@ -27,7 +27,10 @@ Cells
      - one minimal inverter a rail (in_p to out_n, in_n to out_p), on VDDL
      - in_p, in_n, out_p, out_n, vddl, vss
    * - buffer_pair
-     - the tap buffer and the detector buffer of one cell, drawn as one piece of the row
+     - the tap buffer of one cell and the input devices of its detector buffer, whose drains sit on their own rails, drawn as one piece of the row
+     - in_p, in_n, b_p, b_n, vddl, vss
+   * - buffer_pair_live
+     - the tap buffer and the detector buffer of one cell, under t0, t9 and t16
      - in_p, in_n, b_p, b_n, d_p, d_n, vddl, vss
    * - delay_row
      - level converter, leading dummy, input cell, tapped cells t0 to t16 and an end dummy, with a buffer pair under every cell but the converter, in a p+ ring
@@ -90,7 +93,7 @@ The columns are a (in_p to out_n), b (in_n to out_p), c (latch, out_n to out_p),
 
 out_n therefore carries a jog and about two columns more track than out_p. A rail whose load differs from the other's turns each cell's difference between rise and fall delay into a row duty error, which adds up over the 16 cells. On the first drawing the two outputs differed by 1.0 fF (SKY130) and 1.2 fF (SG13G2) and the duty error reached 0.33 LSB at ff_cold and 0.19 LSB at fs. out_p now drops to its buffers from the far track, its track starts as far left as in_p allows, and it carries the gate of a small nmos whose diffusions sit on vss. This brought the duty error below 0.1 LSB at every corner on both kits. The trim width was chosen by extracted row runs at the corners (SG13G2 0.15 against none, which gave 0.124 LSB at fs).
 
-The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. Detector buffers sit on every cell output and those of t0, t9 and t16 have pins, so every tap sees the same load.
+The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. The detector buffers of t0, t9 and t16 are live and have pins. Under every other cell the detector's two columns hold the same devices with their drains on their own rails, so the node carries nearly the same gates and nothing switches. This saved 0.03 mW on SG13G2 at ff_cold against live detector buffers on every cell. In the extracted SG13G2 row the three read taps then come out up to 0.24 LSB early against the others, while the schematic row shows no such step, so row_tap_error is unmet there (see Results).
 
 Extracted wiring of each cell output (capacitance to every other net, from the netlist that signoff's pex check writes for the row, 2026-12-21):
 
@@ -121,7 +124,7 @@ The first drawing of the row carried 10.8 fF (SKY130) and 12.3 fF (SG13G2) on ev
 Benches
 -------
 
-Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) and the tap buffers' ramp times for the interpolator bench, and benches/interp_load.spice, the interpolator as one tap buffer sees it (the input cell's and the end dummy's buffers drive two resistors, every other tap buffer four). This load splits each odd node into two halves, so it leaves out the current between neighbouring taps through an odd node's pair, which the phase core's power holds (see Interpolator, sharpener and phase core). csharp is a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its node's wiring, rounded up to 2 fF and 1.5 fF. Each odd interpolator node is charged by two taps, so each tap carries half of it. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) the tap buffers' ramp times for the interpolator bench, and the trees' first stage as a tap buffer sees it, and benches/tree_load.spice, which puts two such inputs and 1.5 fF of wiring on a tap buffer output. The input is a gated inverter held deselected, its enable pmos off on the drain side of the input pmos and its hold nmos on, at the sizes planned for the trees (SKY130 0.42/0.42 um, SG13G2 0.3/0.3 um). The wiring is an estimate until the trees are drawn. Every tap buffer carries this load, bin and bend included, so every tap sees the same. The detector outputs carry csharp, a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its wiring, rounded up to 2 fF and 1.5 fF, which stands for the arbiter's input until the detector is drawn. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
 
 .. list-table::
    :header-rows: 1
@@ -130,14 +133,14 @@ Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configurati
      - Holds
      - Figures
    * - delay_cell
-     - three cells in a chain and a fourth as load, with a tap buffer and a detector buffer on each output and the interpolator load on each tap buffer rail
+     - three cells in a chain and a fourth as load, with a tap buffer and the detector's input devices on each output and the trees' load on each tap buffer rail
      - cell_delay_full (the later of rise and fall at VDDL = vdd - 0.01), cell delay at vdd - 0.01, 0.8 vdd and 0.65 vdd, and the rise and fall difference of one cell
    * - delay_row
-     - the row, driven by a VDD-swing reference, with the interpolator load on all 38 tap outputs (b0 to b16, bin and bend on both rails) and csharp on the six detector outputs
+     - the row, driven by a VDD-swing reference, with the trees' load on all 38 tap outputs (b0 to b16, bin and bend on both rails) and csharp on the six detector outputs
      - row_tap_error, row_duty_error, the trimmed VDDL, the first spacing and row_power_mw, VDD times the mean VDDL current over the last two periods
    * - row_mismatch
      - the row as in delay_row, at VDDL = vlock, with the kit's mismatch models
-     - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, and the row delay over T/2
+     - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, the row delay over T/2, and detector_offset, (t(d16_p) - t(b16_p)) - (t(d0_n) - t(b0_n)) in LSB, the detector buffers' offset against the tap buffers, because the loop locks d16_p to d0_n while the trees see b16_p and b0_n
 
 The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is within 0.02 LSB of T/2, measured on the second rising edge of b0_p and the next one of b16_p. The benches/trim_vddl.ctl control script holds the search, and the phase-core decks source it too. It prints no figure when the search has not converged in 12 steps, so the rows then fail. The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance takes minutes a transient, so delay_row and row_mismatch run with capacitance only. Their figures are differences between equal cells.
 
@@ -283,6 +286,105 @@ rail_skew on SKY130 at the lock VDDL (1.35 V, 40 samples, sigma): 0.41 LSB with 
      - 0.09
 
 rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77 with a latch of 0.48 / 0.48, and 0.43 with tap buffers of 0.3 / 0.3, which then drew 0.80 mW at ff_cold and gave 53.5 ps and a duty error of 0.12 LSB at fs. On SG13G2 the minimal tap buffers carry most of the spread, and the rail_skew row cannot be met together with row_power and cell_delay_full in this row. The next step the plan names for SG13G2's power, moving the interpolator behind the multiplexer, would free the tap buffers' load and leave room for larger buffers.
+
+Tap buffers with the trees' load
+--------------------------------
+
+Behind the multiplexer every tap buffer drives two inputs of the trees' first stage instead of four interpolator resistors, and the plan gave the tap and detector buffers two stages, a minimal input stage on the row node and the drive in a second stage, so that a small device's offset acts on the row's fast edge. The two-stage buffers were drawn as a second row of columns under the buffer row (the input row on the cells' vss rail, the drive row mirrored below it on a shared vddl rail), because six columns do not fit a cell's pitch on either kit. Each input stage's drain is carried on the drop layer from track 3 of the input row to track 3 of the drive row. Every attempt passed drc and lvs and was run with ``signoff sim CONFIG delay_cell delay_row row_mismatch`` on its own drawing. The last two-stage drawing is commit aa05c7d of the branch buffers, which was not merged. The single-stage rows are the drawing of commit efdfe6a with the benches above, and that of commit 561b7e4, which is on main.
+
+.. list-table:: SKY130 (cell_delay_full at ss_hot in ps, the other figures the worst over the corners, rail_skew and detector_offset as sigma over 40 samples in LSB)
+   :header-rows: 1
+
+   * - Row
+     - cell_delay_full
+     - row_tap_error
+     - row_power (mW)
+     - rail_skew
+     - detector_offset
+   * - two stages, input 0.42/0.42, drive 0.84/0.84, the drive columns crossed under each other's input
+     - 101.0
+     - 0.19
+     - 0.82 to 0.92
+     - not run
+     - not run
+   * - two stages, input 0.42/0.42, drive 0.42/0.42, each drive column under its input
+     - 101.1
+     - 0.080
+     - 0.75 to 0.85
+     - 0.70
+     - 0.50
+   * - two stages, input 0.84/0.84, drive 0.42/0.42, the unread detectors' lines and drive columns held at vss
+     - 113.1
+     - 0.046
+     - 0.88 to 0.97
+     - 0.45
+     - 0.26
+   * - two stages, input 0.42/0.42, drive 0.42/0.42, the unread detectors' lines alone held at vss
+     - 101.1
+     - 0.041
+     - 0.75 to 0.85
+     - 0.70
+     - 0.50
+   * - one stage 0.42/0.42, every detector buffer live
+     - 101.1
+     - 0.031
+     - 0.65 to 0.74
+     - 0.40
+     - 0.21
+   * - one stage 0.42/0.42, the unread detectors as input devices (the drawing on main)
+     - 100.5
+     - 0.069
+     - 0.62 to 0.70
+     - 0.39
+     - 0.21
+
+.. list-table:: SG13G2 (as for SKY130)
+   :header-rows: 1
+
+   * - Row
+     - cell_delay_full
+     - row_tap_error
+     - row_power (mW)
+     - rail_skew
+     - detector_offset
+   * - two stages, input 0.15/0.15, drive 0.3/0.3, the drive columns crossed under each other's input
+     - 51.6
+     - 0.82
+     - 0.85 to 0.90
+     - not run
+     - not run
+   * - two stages, input 0.15/0.15, drive 0.3/0.3, each drive column under its input
+     - 51.6
+     - 0.30
+     - 0.83 to 0.88
+     - 0.90
+     - 0.70
+   * - two stages, input 0.22/0.22, drive 0.3/0.3, the unread detectors' lines and drive columns held at vss
+     - 52.4
+     - 0.115
+     - 0.85 to 0.90
+     - 0.76
+     - 0.78
+   * - two stages, input 0.22/0.22, drive 0.3/0.3, the unread detectors' lines alone held at vss
+     - 52.4
+     - 0.133
+     - 0.85 to 0.90
+     - 0.89
+     - 0.72
+   * - one stage 0.15/0.15, every detector buffer live
+     - 51.7
+     - 0.089
+     - 0.75 to 0.79
+     - 0.73
+     - 0.47
+   * - one stage 0.15/0.15, the unread detectors as input devices (the drawing on main)
+     - 51.5
+     - 0.24
+     - 0.72 to 0.76
+     - 0.73
+     - 0.47
+
+The two-stage buffers lost on every figure. The line from an input stage's drain to the drive stage's gate carried 1.9 to 3.1 fF of extracted wiring on SG13G2, and an inner node switched about 3.7 fF in all on SKY130 (analysis/row_power.tcl on the extracted row), on a node that a minimal device drives, so the drive stage's offset acts on a slow edge. A pre-layout Monte Carlo of one SG13G2 tap buffer on a row node (30 samples at tt, two trees' inputs of 0.45 um and 2 fF of wiring, made while the attempts were drawn and not kept) gave 9.6 ps of sigma for two stages of 0.15/0.15 and 0.3/0.3 um, 4.7 ps of it in the input stage, against 10.2 ps for the single minimal stage into the old resistor load, so the second stage bought nothing even before layout. Where the drive columns crossed, the tap buffers' inner nodes coupled into the detectors' lines and the read taps came out late by up to 0.8 LSB. Unread detectors whose lines were held at vss overshot the other way. The rows on main therefore keep one minimal stage, and rail_skew stays unmet on both kits with its fourth attempt recorded. SG13G2 row_power is met with the unread detector buffers reduced to their input devices, at the cost of row_tap_error.
 
 Step limits and periods
 -----------------------

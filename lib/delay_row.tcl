@@ -1,7 +1,7 @@
 proc dorlay::delay_row {name {given {}}} {
     variable shape
     set p [params delay_row $given [kitget delay_row] [dict create \
-        leads {0 3 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
+        leads {0 3 int} guard_width {0.3 2.0} guard_space {0.5 5.0} unread {{live inputs} {} choice}]]
     dict with p {}
 
     # converter, leading dummies and cells share one frame, fitted to the tallest fingers
@@ -28,8 +28,11 @@ proc dorlay::delay_row {name {given {}}} {
     lassign [dict get $cellsize drops] - x_n t_n - x_p t_p
     set spacing [expr {($x_p - $x_n) / 2.0}]
     set first [expr {$x_n - $spacing / 2.0 - [route gate_tap]}]
-    buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing live 0]
+    # the detector buffers that no detector reads are live, or their input devices alone
     buffer_pair buffer_pair_live [dict create width $pitch first $first pitch $spacing live 1]
+    if {$unread eq "inputs"} {
+        buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing live 0]
+    }
     set y_buffer [expr {-[track_y 1]}]
     set buffer_height [frame height]
     set shape $cellshape
@@ -57,7 +60,7 @@ proc dorlay::delay_row {name {given {}}} {
         lappend names $cellname
         place $cellname $x 0
         set tap [expr {$position - $leads - 1}]
-        place [expr {$tap in {0 9 16} ? "buffer_pair_live" : "buffer_pair"}] $x 0 1
+        place [expr {$tap in {0 9 16} || $unread eq "live" ? "buffer_pair_live" : "buffer_pair"}] $x 0 1
         incr position
         foreach {ydrop xdrop} [list [track_y $t_n] $x_n [track_y $t_p] $x_p] {
             drop [expr {$x + $xdrop}] $ydrop $y_buffer

@@ -90,5 +90,7 @@ namespace eval dorlay {
     dict set kit interpolator {pitch 7.775 input_p 1.6 input_n 4.3 length 7.35 rwidth 0.5 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
     dict set kit sharpener {wn 0.15 wp 0.3 l 0.13 width 0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
-    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
+    # every detector buffer live: their input devices alone brought the three read taps up
+    # to 0.24 LSB early in the extracted row
+    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0 unread live}
 }

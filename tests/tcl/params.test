@@ -89,7 +89,7 @@ set ranges {
 set integers {nf nfl leads live}
 
 # parameters that name a choice rather than a number, tested apart
-set choices {interpolator order}
+set choices {interpolator order delay_row unread}
 
 # buffer_pair takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
@@ -269,6 +269,16 @@ foreach kit {sky130 sg13g2} {
         test $kit-interpolator-order-$order "the $order order passes the checks" -body {
             dorlay::interpolator test_cell [list order $order]
         } -returnCodes error -match regexp -result {^(?!interpolator: )}
+    }
+
+    test $kit-delay_row-unread "unread detector buffers that are neither live nor inputs stop" -body {
+        dorlay::delay_row test_cell {unread none}
+    } -returnCodes error -result "delay_row: parameter 'unread' = 'none' is none of live, inputs"
+
+    foreach unread {live inputs} {
+        test $kit-delay_row-unread-$unread "unread detector buffers as $unread pass the checks" -body {
+            dorlay::delay_row test_cell [list unread $unread]
+        } -returnCodes error -match regexp -result {^(?!delay_row: )}
     }
 
     test $kit-interpolator-inputs-close "inputs closer than 1 um stop" -body {

@@ -36,8 +36,8 @@ def load(source):
     return layout
 
 
-def last(cell, name):
-    found = [instance for instance in cell.each_inst() if instance.cell.name == name]
+def last(cell, *names):
+    found = [instance for instance in cell.each_inst() if instance.cell.name in names]
     return max(found, key=lambda instance: instance.trans.disp.x)
 
 
@@ -54,8 +54,12 @@ def rename_text(cell, old, new):
         raise SystemExit(f"{cell.name} has no text {old}")
 
 
+# the buffers under a cell, with its detector's input devices alone or with the detector live
+BUFFERS = ("buffer_pair", "buffer_pair_live")
+
+
 def drop_dummy(cell):
-    last(cell, "buffer_pair").delete()
+    last(cell, *BUFFERS).delete()
     last(cell, "delay_cell").delete()
 
 
@@ -108,7 +112,7 @@ def ring_box(box, margin):
 def add_tap_mux(layout, kit, x):
     """A listed block of its own: one buffer pair inside its own ring."""
     mux = layout.create_cell("tap_mux")
-    buffer = layout.cell("buffer_pair")
+    buffer = last(layout.cell("delay_row"), *BUFFERS).cell
     mux.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(0, 0)))
     draw_ring(layout, mux, ring_box(mux.dbbox(), 1.0), kit)
     return mux, db.DTrans(x, 0)
@@ -228,7 +232,7 @@ def make_cases(kit, folder):
     # the end dummy given a live detector, whose output carries a pin
     layout = load(source)
     row = layout.cell("delay_row")
-    buffer = last(row, "buffer_pair")
+    buffer = last(row, *BUFFERS)
     buffer.cell_index = layout.cell("buffer_pair_live").cell_index()
     for index in layout.layer_indexes():
         for shape in buffer.cell.shapes(index).each():
