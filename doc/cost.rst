@@ -101,7 +101,9 @@ Core-minutes of every bench in the CI run of commit d1e44b8 (``.ci/run`` on a fr
      - 47.49
      - about 130 + 250
 
-The primitives come to 9.7 core-minutes on SKY130 and 15.0 on SG13G2, and the faults' benches to 5.4 and 10.5. The SKY130 mismatch bench is over its line by 3.3 core-minutes in this run, while alone its 40 samples take about 20. The ring bench is a Python script on the drawn ring (about 0.5 s a corner) and signoff's drc, lvs and pex checks took 43 s (SKY130) and 64 s (SG13G2) of wall time in this run, so neither is in the table.
+The primitives come to 9.7 core-minutes on SKY130 and 15.0 on SG13G2, and the faults' benches to 5.4 and 10.5.
+
+The row benches then took the trees' load, two gated inputs on every tap buffer output in place of the interpolator's resistors, which roughly doubles their devices. In the CI run of commit dbdaa62 they cost: delay_row 6.04 (SKY130) and 14.48 (SG13G2), row_mismatch 7.51 and 7.94, the mis-sized cell fault's delay_row runs 3.51 and 13.86, so the primitives came to 14.8 and 23.8, the faults' benches to 7.8 and 19.1, and the whole to 60.2 and 72.5 core-minutes. The SKY130 row_mismatch bench is then over its line of 5 core-minutes. The SKY130 mismatch bench is over its line by 3.3 core-minutes in this run, while alone its 40 samples take about 20. The ring bench is a Python script on the drawn ring (about 0.5 s a corner) and signoff's drc, lvs and pex checks took 43 s (SKY130) and 64 s (SG13G2) of wall time in this run, so neither is in the table.
 
 CI time
 -------
@@ -121,5 +123,7 @@ CI time
      - 3327 s
      - 3274 s
      - 497 s / 682 s
+
+On commit dbdaa62, with the row benches' heavier load, .ci/run took 1881 s on eight cores (make check 1859 s, the faults checks 267 s and 843 s). Its two-core time was not measured.
 
 Both runs ended with SIGNOFF OPEN on both configurations. The two-core run was made while other simulations ran on the remaining six cores, which its pinning kept off its own two. Its spec checks took 2656 s (SKY130) and 2441 s (SG13G2), against 659 s and 602 s on eight cores.

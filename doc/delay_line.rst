@@ -26,12 +26,12 @@ Cells
    * - tap_buffer
      - one minimal inverter a rail (in_p to out_n, in_n to out_p), on VDDL
      - in_p, in_n, out_p, out_n, vddl, vss
-   * - buffer_pair
-     - the tap buffer of one cell and the input devices of its detector buffer, whose drains sit on their own rails, drawn as one piece of the row
-     - in_p, in_n, b_p, b_n, vddl, vss
    * - buffer_pair_live
-     - the tap buffer and the detector buffer of one cell, under t0, t9 and t16
+     - the tap buffer and the detector buffer of one cell, drawn as one piece of the row
      - in_p, in_n, b_p, b_n, d_p, d_n, vddl, vss
+   * - buffer_pair
+     - the tap buffer of one cell and the input devices of its detector buffer, whose drains sit on their own rails
+     - in_p, in_n, b_p, b_n, vddl, vss
    * - delay_row
      - level converter, leading dummy, input cell, tapped cells t0 to t16 and an end dummy, with a buffer pair under every cell but the converter, in a p+ ring
      - ref_p, ref_n, b0_p to b16_n, d0, d9 and d16 of both rails, vddl, vss
@@ -93,7 +93,7 @@ The columns are a (in_p to out_n), b (in_n to out_p), c (latch, out_n to out_p),
 
 out_n therefore carries a jog and about two columns more track than out_p. A rail whose load differs from the other's turns each cell's difference between rise and fall delay into a row duty error, which adds up over the 16 cells. On the first drawing the two outputs differed by 1.0 fF (SKY130) and 1.2 fF (SG13G2) and the duty error reached 0.33 LSB at ff_cold and 0.19 LSB at fs. out_p now drops to its buffers from the far track, its track starts as far left as in_p allows, and it carries the gate of a small nmos whose diffusions sit on vss. This brought the duty error below 0.1 LSB at every corner on both kits. The trim width was chosen by extracted row runs at the corners (SG13G2 0.15 against none, which gave 0.124 LSB at fs).
 
-The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. The detector buffers of t0, t9 and t16 are live and have pins. Under every other cell the detector's two columns hold the same devices with their drains on their own rails, so the node carries nearly the same gates and nothing switches. This saved 0.03 mW on SG13G2 at ff_cold against live detector buffers on every cell. In the extracted SG13G2 row the three read taps then come out up to 0.24 LSB early against the others, while the schematic row shows no such step, so row_tap_error is unmet there (see Results).
+The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. The detector buffers of t0, t9 and t16 are live and have pins. The row's parameter unread sets the others. With inputs, the kit default on SKY130, the detector's two columns hold the same devices with their drains on their own rails (cell buffer_pair), so the node carries nearly the same gates and nothing switches. With live, the kit default on SG13G2, every detector buffer is live (cell buffer_pair_live). Input devices alone saved 0.03 mW on SG13G2 at ff_cold, but in the extracted row the three read taps then came out up to 0.24 LSB early, while the schematic row showed no such step (Tap buffers with the trees' load). In the extracted row a read detector's outputs couple 0.07 to 0.13 fF into its node and its tap buffer's output, where an unread detector's columns present static metal instead. That is a likely cause, which no run has yet confirmed.
 
 Extracted wiring of each cell output (capacitance to every other net, from the netlist that signoff's pex check writes for the row, 2026-12-21):
 
@@ -147,7 +147,7 @@ The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is 
 Results
 -------
 
-Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff run on both configurations, layouts of commit fc54c8b) on the extracted layouts. Power is in mW from VDD.
+Figures of the CI run of commit dbdaa62 (``.ci/run`` on a fresh clone, signoff run on both configurations) on the extracted layouts, with every tap buffer carrying the trees' load. SKY130 draws the unread detector buffers as their input devices and SG13G2 keeps them live. Power is in mW from VDD.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -158,30 +158,30 @@ Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff ru
      - row_duty_error (LSB)
      - row_power (mW)
    * - tt
-     - 81.8
-     - 0.006
-     - 0.006
-     - 0.698
+     - 78.2
+     - 0.052
+     - 0.012
+     - 0.653
    * - ss_hot
-     - 104.9
-     - 0.031
-     - 0.008
-     - 0.663
+     - 100.5
+     - 0.069
+     - 0.014
+     - 0.620
    * - ff_cold
-     - 65.4
-     - 0.004
-     - 0.017
-     - 0.750
+     - 62.6
+     - 0.051
+     - 0.034
+     - 0.701
    * - sf
-     - 87.7
-     - 0.013
+     - 83.9
+     - 0.061
      - 0.031
-     - 0.738
+     - 0.690
    * - fs
-     - 77.1
-     - 0.016
-     - 0.006
-     - 0.682
+     - 73.8
+     - 0.052
+     - 0.021
+     - 0.638
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -192,36 +192,36 @@ Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff ru
      - row_duty_error (LSB)
      - row_power (mW)
    * - tt
-     - 34.1
-     - 0.033
-     - 0.068
-     - 0.761
-   * - ss_hot
-     - 53.1
-     - 0.089
-     - 0.031
-     - 0.743
-   * - ff_cold
-     - 21.8
-     - 0.043
-     - 0.095
-     - 0.780
-   * - sf
-     - 33.4
-     - 0.032
-     - 0.078
-     - 0.759
-   * - fs
-     - 37.1
-     - 0.036
-     - 0.046
+     - 33.2
+     - 0.030
+     - 0.050
      - 0.768
+   * - ss_hot
+     - 51.7
+     - 0.089
+     - 0.044
+     - 0.749
+   * - ff_cold
+     - 21.2
+     - 0.041
+     - 0.093
+     - 0.789
+   * - sf
+     - 32.7
+     - 0.031
+     - 0.060
+     - 0.766
+   * - fs
+     - 36.2
+     - 0.036
+     - 0.031
+     - 0.775
 
-The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. The input cell's and the end dummy's tap buffers carry their interpolator load since the phase core was built, which adds about 5 uW on SG13G2. SG13G2 meets every row but rail_skew and, by 0.2 uW at ff_cold, row_power, with 0.06 ps of margin on cell_delay_full at ss_hot. SKY130 meets the delay and uniformity rows and misses row_power by 0.17 mW at ff_cold.
+The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. Both kits meet the delay and uniformity rows. SKY130 misses row_power by 0.12 mW at ff_cold, and SG13G2 by 9 uW at ff_cold.
 
-rail_skew over 40 samples at tt, as mean less and plus three sigma, is -1.33 to 1.15 LSB on SKY130 and -2.17 to 2.00 LSB on SG13G2, against -1.0 to 1.0.
+Over 40 samples at tt, as mean less and plus three sigma, rail_skew is -1.25 to 1.09 LSB on SKY130 (sigma 0.39) and -2.27 to 2.11 LSB on SG13G2 (sigma 0.73), against -1.0 to 1.0. detector_offset has a sigma of 0.21 LSB on SKY130 and 0.47 LSB on SG13G2 (means 0.05 and 0.22 LSB). It matters because the loop locks d16_p to d0_n while the trees read b16_p and b0_n.
 
-The row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 37 --csharp F`` at the trimmed VDDL of the same run, where 37 counts the 34 inner tap outputs at two sharpener inputs each and the four end outputs at one and a half): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.567 mW against the bench's 0.698 mW on SKY130 (19 % lower) and 0.753 mW against 0.761 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.35 V on SKY130 that window is wider than at 0.92 V on SG13G2.
+On the row of commit fc54c8b, with the interpolator load, the row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 37 --csharp F`` at the trimmed VDDL of the same run, where 37 counts the 34 inner tap outputs at two sharpener inputs each and the four end outputs at one and a half): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.567 mW against the bench's 0.698 mW on SKY130 (19 % lower) and 0.753 mW against 0.761 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.35 V on SKY130 that window is wider than at 0.92 V on SG13G2.
 
 Sizing attempts
 ---------------
@@ -290,7 +290,7 @@ rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77
 Tap buffers with the trees' load
 --------------------------------
 
-Behind the multiplexer every tap buffer drives two inputs of the trees' first stage instead of four interpolator resistors, and the plan gave the tap and detector buffers two stages, a minimal input stage on the row node and the drive in a second stage, so that a small device's offset acts on the row's fast edge. The two-stage buffers were drawn as a second row of columns under the buffer row (the input row on the cells' vss rail, the drive row mirrored below it on a shared vddl rail), because six columns do not fit a cell's pitch on either kit. Each input stage's drain is carried on the drop layer from track 3 of the input row to track 3 of the drive row. Every attempt passed drc and lvs and was run with ``signoff sim CONFIG delay_cell delay_row row_mismatch`` on its own drawing. The last two-stage drawing is commit aa05c7d of the branch buffers, which was not merged. The single-stage rows are the drawing of commit efdfe6a with the benches above, and that of commit 561b7e4, which is on main.
+Behind the multiplexer every tap buffer drives two inputs of the trees' first stage instead of four interpolator resistors, and the plan gave the tap and detector buffers two stages, a minimal input stage on the row node and the drive in a second stage, so that a small device's offset acts on the row's fast edge. The two-stage buffers were drawn as a second row of columns under the buffer row (the input row on the cells' vss rail, the drive row mirrored below it on a shared vddl rail), because six columns do not fit a cell's pitch on either kit. Each input stage's drain is carried on the drop layer from track 3 of the input row to track 3 of the drive row. Every attempt passed drc and lvs and was run with ``signoff sim CONFIG delay_cell delay_row row_mismatch`` on its own drawing. The last two-stage drawing is commit aa05c7d of the branch buffers, which was not merged. The single-stage rows are the drawing of commit efdfe6a with the benches above (unread live) and that of commit 561b7e4 (unread inputs), both on main.
 
 .. list-table:: SKY130 (cell_delay_full at ss_hot in ps, the other figures the worst over the corners, rail_skew and detector_offset as sigma over 40 samples in LSB)
    :header-rows: 1
@@ -325,13 +325,13 @@ Behind the multiplexer every tap buffer drives two inputs of the trees' first st
      - 0.75 to 0.85
      - 0.70
      - 0.50
-   * - one stage 0.42/0.42, every detector buffer live
+   * - one stage 0.42/0.42, every detector buffer live (unread live)
      - 101.1
      - 0.031
      - 0.65 to 0.74
      - 0.40
      - 0.21
-   * - one stage 0.42/0.42, the unread detectors as input devices (the drawing on main)
+   * - one stage 0.42/0.42, the unread detectors as input devices (unread inputs, the drawing on main)
      - 100.5
      - 0.069
      - 0.62 to 0.70
@@ -371,20 +371,20 @@ Behind the multiplexer every tap buffer drives two inputs of the trees' first st
      - 0.85 to 0.90
      - 0.89
      - 0.72
-   * - one stage 0.15/0.15, every detector buffer live
+   * - one stage 0.15/0.15, every detector buffer live (unread live, the drawing on main)
      - 51.7
      - 0.089
      - 0.75 to 0.79
      - 0.73
      - 0.47
-   * - one stage 0.15/0.15, the unread detectors as input devices (the drawing on main)
+   * - one stage 0.15/0.15, the unread detectors as input devices (unread inputs)
      - 51.5
      - 0.24
      - 0.72 to 0.76
      - 0.73
      - 0.47
 
-The two-stage buffers lost on every figure. The line from an input stage's drain to the drive stage's gate carried 1.9 to 3.1 fF of extracted wiring on SG13G2, and an inner node switched about 3.7 fF in all on SKY130 (analysis/row_power.tcl on the extracted row), on a node that a minimal device drives, so the drive stage's offset acts on a slow edge. A pre-layout Monte Carlo of one SG13G2 tap buffer on a row node (30 samples at tt, two trees' inputs of 0.45 um and 2 fF of wiring, made while the attempts were drawn and not kept) gave 9.6 ps of sigma for two stages of 0.15/0.15 and 0.3/0.3 um, 4.7 ps of it in the input stage, against 10.2 ps for the single minimal stage into the old resistor load, so the second stage bought nothing even before layout. Where the drive columns crossed, the tap buffers' inner nodes coupled into the detectors' lines and the read taps came out late by up to 0.8 LSB. Unread detectors whose lines were held at vss overshot the other way. The rows on main therefore keep one minimal stage, and rail_skew stays unmet on both kits with its fourth attempt recorded. SG13G2 row_power is met with the unread detector buffers reduced to their input devices, at the cost of row_tap_error.
+The two-stage buffers lost on every figure. The line from an input stage's drain to the drive stage's gate carried 1.9 to 3.1 fF of extracted wiring on SG13G2, and an inner node switched about 3.7 fF in all on SKY130 (analysis/row_power.tcl on the extracted row), on a node that a minimal device drives, so the drive stage's offset acts on a slow edge. A pre-layout Monte Carlo of one SG13G2 tap buffer on a row node (30 samples at tt, two trees' inputs of 0.45 um and 2 fF of wiring, made while the attempts were drawn and not kept) gave 9.6 ps of sigma for two stages of 0.15/0.15 and 0.3/0.3 um, 4.7 ps of it in the input stage, against 10.2 ps for the single minimal stage into the old resistor load, so the second stage bought nothing even before layout. Where the drive columns crossed, the tap buffers' inner nodes coupled into the detectors' lines and the read taps came out late by up to 0.8 LSB. Unread detectors whose lines were held at vss overshot the other way. The rows on main therefore keep one minimal stage, and rail_skew stays unmet on both kits with its fourth attempt recorded. SG13G2 keeps every detector buffer live, because its input devices alone would have traded row_tap_error, and with it the catch of the mis-sized cell fault, for 0.03 mW. Its row_power is then unmet at ff_cold by 1.1 % with the trees' load.
 
 Step limits and periods
 -----------------------
