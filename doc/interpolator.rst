@@ -101,7 +101,7 @@ Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh
 Step limits and periods
 -----------------------
 
-Each deck was run at its step limit and at a tenth of it (``--at stepdiv=N``), and with one period more of settling (``--at settle=N``), on the drawing of commit d1e44b8. The figures at the deck's own step and settle come from the CI run of that commit. The interpolator deck runs at T/50 (80 ps on SKY130, 40 ps on SG13G2), because its ideal ramps put a time point at every corner of every edge, and the step limit hardly changes its cost. Its figures sit closest to their limits at sf, where enable_error is largest. The mismatch deck runs at T/100; at T/50 sample 2 of SKY130 moved by 0.052 LSB against a run at T/500. The core_power deck runs at T/100.
+Each deck was run at its step limit and at a tenth of it (``--at stepdiv=N``), and with one period more of settling (``--at settle=N``), on the drawing of commit d1e44b8. The figures at the deck's own step and settle come from the CI run of that commit. The interpolator deck runs at T/50 (80 ps on SKY130, 40 ps on SG13G2). Its ideal ramps put a time point at every corner of every edge, so the step limit matters less there than in the row benches (49 to 58 s of processor time a run at T/50 against 71 to 104 s at T/500). Its figures sit closest to their limits at sf, where enable_error is largest. The mismatch deck runs at T/100; at T/50 sample 2 of SKY130 moved by 0.052 LSB against a run at T/500. The core_power deck runs at T/100.
 
 .. list-table:: interp_error and enable_error (LSB)
    :header-rows: 1
