@@ -6,7 +6,7 @@ import sys
 RUNS = ("lo", "hi")
 NODES = 33
 PHASES = 64
-NAMES = [f"{rail}{k}" for rail in "pn" for k in range(NODES)] + ["d16p", "d0n"]
+NAMES = [f"{rail}{k}" for rail in "pn" for k in range(NODES)] + ["b16p", "b0n"]
 
 # The runs sit about 10 mV either side of the typical lock and the delay bends with VDDL,
 # so the straight line through them is trusted at most half their spacing beyond either run.
@@ -105,13 +105,13 @@ def find_lock(vddl, edges):
     low, high = vddl["lo"], vddl["hi"]
     if abs(high - low) < SAME_VDDL:
         raise InlError(f"both runs are at vddl = {low:g} V")
-    gap = {run: edges[run]["d16p"] - edges[run]["d0n"] for run in RUNS}
+    gap = {run: edges[run]["b16p"] - edges[run]["b0n"] for run in RUNS}
     if gap["lo"] == gap["hi"]:
-        raise InlError(f"d16p - d0n is {gap['lo']:g} s in both runs, so it has no crossing")
+        raise InlError(f"b16p - b0n is {gap['lo']:g} s in both runs, so it has no crossing")
     fraction = gap["lo"] / (gap["lo"] - gap["hi"])
     lock = low + fraction * (high - low)
     if not -REACH <= fraction <= 1 + REACH:
-        raise InlError(f"d16p - d0n crosses zero at vddl = {lock:.4f} V, more than {REACH:.0%} of the "
+        raise InlError(f"b16p - b0n crosses zero at vddl = {lock:.4f} V, more than {REACH:.0%} of the "
                        f"spacing beyond the runs at {low:g} and {high:g} V")
     return fraction, lock
 

@@ -10,18 +10,14 @@ vu unit 0 pulse(0 1 {tref/4} 50p 50p {tref/2-50p} {tref})
 bp ref_p 0 v = v(vddl) * v(unit)
 bn ref_n 0 v = v(vddl) * (1 - v(unit))
 
-* three cells, each output loaded by the next cell, a tap buffer and the detector buffer
-* of a tap that no detector reads
+* three cells, each output loaded by the next cell and a tap buffer with the trees' load
 x1 ref_p ref_n a_p a_n vddl vss delay_cell
 x2 a_p a_n b_p b_n vddl vss delay_cell
 x3 b_p b_n c_p c_n vddl vss delay_cell
 x4 c_p c_n d_p d_n vddl vss delay_cell
 xta a_p a_n ta_p ta_n vddl vss tap_buffer
-xda a_p a_n vddl vss detector_load
 xtb b_p b_n tb_p tb_n vddl vss tap_buffer
-xdb b_p b_n vddl vss detector_load
 xtc c_p c_n tc_p tc_n vddl vss tap_buffer
-xdc c_p c_n vddl vss detector_load
 
 xla ta_p vddl vss tree_load
 xlan ta_n vddl vss tree_load

@@ -17,7 +17,7 @@ vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
 
 xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
 + b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
-+ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n
++ b15_p b15_n b16_p b16_n bin_p bin_n bend_p bend_n
 + vddl vss delay_row
 
 xl0p b0_p vddl vss tree_load
@@ -58,12 +58,6 @@ xlinp bin_p vddl vss tree_load
 xlinn bin_n vddl vss tree_load
 xlendp bend_p vddl vss tree_load
 xlendn bend_n vddl vss tree_load
-cd0p d0_p vss {csharp}
-cd0n d0_n vss {csharp}
-cd9p d9_p vss {csharp}
-cd9n d9_n vss {csharp}
-cd16p d16_p vss {csharp}
-cd16n d16_n vss {csharp}
 
 .control
 let stop = (settle + 2) * tref

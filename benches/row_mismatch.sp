@@ -1,4 +1,4 @@
-row_mismatch: difference between the two rails' row delays, and the detector buffers' offset, at the typical lock vddl
+row_mismatch: difference between the two rails' row delays, every tap's edge and one tap buffer's delay, at the typical lock vddl
 .csparam tref={tref}
 .csparam vlock={vlock}
 .param stepdiv=100
@@ -16,7 +16,7 @@ vn ref_n 0 pulse({vdd} 0 {tref/4} 50p 50p {tref/2-50p} {tref})
 
 xrow ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p
 + b7_n b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n
-+ b15_p b15_n b16_p b16_n d0_p d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n
++ b15_p b15_n b16_p b16_n bin_p bin_n bend_p bend_n
 + vddl vss delay_row
 
 xl0p b0_p vddl vss tree_load
@@ -57,12 +57,6 @@ xlinp bin_p vddl vss tree_load
 xlinn bin_n vddl vss tree_load
 xlendp bend_p vddl vss tree_load
 xlendn bend_n vddl vss tree_load
-cd0p d0_p vss {csharp}
-cd0n d0_n vss {csharp}
-cd9p d9_p vss {csharp}
-cd9n d9_n vss {csharp}
-cd16p d16_p vss {csharp}
-cd16n d16_n vss {csharp}
 
 .control
 let stop = (settle + 1.65) * tref
@@ -80,15 +74,33 @@ meas tran n0 when v(b0_n)=$&half rise=$&edge
 meas tran n16 when v(b16_n)=$&half rise=1 td=$&n0
 let skew = ((p16 - p0) - (n16 - n0)) / lsb
 let ratio = (p16 - p0) / (tref / 2)
-
-* the loop locks d16_p to d0_n while the trees see b16_p and b0_n, so the detector
-* buffers' offset against the tap buffers moves where the taps sit
-meas tran d0n when v(d0_n)=$&half rise=$&edge
-meas tran d16p when v(d16_p)=$&half rise=1 td=$&p0
-let offset = ((d16p - p16) - (d0n - n0)) / lsb
 echo "rail_skew = $&skew"
 echo "row_delay_ratio = $&ratio"
-echo "detector_offset = $&offset"
+
+* every tap's rising edge from its rail's reference edge, for the fit of the cell and
+* tap buffer sigmas
+let origin = settle * tref + tref / 4
+let opposite = origin + tref / 2
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran rp when v(b{$k}_p)=$&half rise=1 td=$&origin
+  meas tran rn when v(b{$k}_n)=$&half rise=1 td=$&opposite
+  let ep = (rp - origin) / lsb
+  let en = (rn - opposite) / lsb
+  echo "tap_p$k = $&ep"
+  echo "tap_n$k = $&en"
+end
+
+* the middle tap buffers from their cell outputs: b8_p rises as t8_n falls
+meas tran p8 when v(b8_p)=$&half rise=1 td=$&origin
+meas tran n8 when v(b8_n)=$&half rise=1 td=$&opposite
+let before_p = p8 - tref / 2
+let before_n = n8 - tref / 2
+meas tran node_n8 when v(xrow.t8_n)=$&half fall=1 td=$&before_p
+meas tran node_p8 when v(xrow.t8_p)=$&half fall=1 td=$&before_n
+let buffer_p = (p8 - node_n8) / lsb
+let buffer_n = (n8 - node_p8) / lsb
+echo "tap_buffer_p = $&buffer_p"
+echo "tap_buffer_n = $&buffer_n"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -7,14 +7,13 @@ import klayout.db as db
 BLOCKS = ("delay_row", "interpolator", "phase_core", "tap_mux", "phase_detector", "supply_dac", "row_regulator")
 
 DELAY_CELL = "delay_cell"
-# the buffers under a cell, with the detector live or its input devices alone
-BUFFER_PAIRS = ("buffer_pair", "buffer_pair_live")
+# the tap buffer under each cell
+BUFFERS = ("row_buffer",)
 CONVERTER = "level_converter"
 LEAD_CELL = "lead_cell"
 DELAY_OUTPUTS = ("out_p", "out_n")
 BUFFER_INPUTS = ("in_p", "in_n")
-BUFFER_OUTPUTS = ("b_p", "b_n", "d_p", "d_n")
-TAP_OUTPUTS = ("b_p", "b_n")
+BUFFER_OUTPUTS = ("b_p", "b_n")
 # the end dummy's tap buffer may drive pins of this prefix: the interpolator's end node
 # loads it as every tap is loaded, and nothing else reads it
 DUMMY_LOAD = "bend_"
@@ -190,7 +189,7 @@ def placements(cell):
 
 
 def under(delay, buffer):
-    # the buffer pair lies below the cell in the cell's own frame, however the cell is turned
+    # the tap buffer lies below the cell in the cell's own frame, however the cell is turned
     local = buffer.box.transformed(delay.trans.inverted())
     frame = delay.frame
     middle = local.center()
@@ -200,7 +199,7 @@ def under(delay, buffer):
 def find_rows(cell):
     found = placements(cell)
     delays = [placement for placement in found if placement.name == DELAY_CELL]
-    buffers = [placement for placement in found if placement.name in BUFFER_PAIRS]
+    buffers = [placement for placement in found if placement.name in BUFFERS]
     fronts = [placement for placement in found if placement.name in (CONVERTER, LEAD_CELL)]
     if len(delays) < 2:
         return []
@@ -273,7 +272,7 @@ def check_end(row, end, neighbour, dbu):
     if step != abs(row.pitch):
         reasons.append(f"stands {um(step, dbu)} um from its neighbour, off the row's pitch of {um(abs(row.pitch), dbu)} um")
     if end.buffer is None:
-        reasons.append("has no buffer pair under it")
+        reasons.append("has no tap buffer under it")
         return reasons, False
     if end.subcircuit is None or end.buffer.subcircuit is None:
         reasons.append("is connected to nothing")
@@ -302,7 +301,7 @@ def check_end(row, end, neighbour, dbu):
         net, known = net_at(end.buffer.subcircuit, output)
         if known and net is not None and is_pin(net):
             name = net.name or net.expanded_name()
-            if output in TAP_OUTPUTS and name.startswith(DUMMY_LOAD):
+            if name.startswith(DUMMY_LOAD):
                 continue
             pins.append(name)
 
@@ -314,7 +313,7 @@ def check_end(row, end, neighbour, dbu):
         more = f" and {len(named) - 3} more" if len(named) > 3 else ""
         reasons.append(f"also feeds {', '.join(named[:3])}{more}")
     if not fed:
-        reasons.append("does not feed its own buffer pair")
+        reasons.append("does not feed its own tap buffer")
     return reasons, bool(pins)
 
 

@@ -1,7 +1,7 @@
 proc dorlay::delay_row {name {given {}}} {
     variable shape
     set p [params delay_row $given [kitget delay_row] [dict create \
-        leads {0 3 int} guard_width {0.3 2.0} guard_space {0.5 5.0} unread {{live inputs} {} choice}]]
+        leads {0 3 int} guard_width {0.3 2.0} guard_space {0.5 5.0}]]
     dict with p {}
 
     # converter, leading dummies and cells share one frame, fitted to the tallest fingers
@@ -23,16 +23,12 @@ proc dorlay::delay_row {name {given {}}} {
     }
     set cellshape $shape
 
-    # the buffer pair under each cell, its columns spaced so that each output of the
-    # cell drops straight onto the middle of the track that joins its two buffers
+    # the tap buffer under each cell, each gate tap straight under the cell output that
+    # drives it
     lassign [dict get $cellsize drops] - x_n t_n - x_p t_p
-    set spacing [expr {($x_p - $x_n) / 2.0}]
-    set first [expr {$x_n - $spacing / 2.0 - [route gate_tap]}]
-    # the detector buffers that no detector reads are live, or their input devices alone
-    buffer_pair buffer_pair_live [dict create width $pitch first $first pitch $spacing live 1]
-    if {$unread eq "inputs"} {
-        buffer_pair buffer_pair [dict create width $pitch first $first pitch $spacing live 0]
-    }
+    set first [expr {$x_n - [route gate_tap]}]
+    set spacing [expr {$x_p - $x_n}]
+    row_buffer row_buffer [dict create width $pitch first $first pitch $spacing]
     set y_buffer [expr {-[track_y 1]}]
     set buffer_height [frame height]
     set shape $cellshape
@@ -55,13 +51,10 @@ proc dorlay::delay_row {name {given {}}} {
     set names [list level_converter]
     place level_converter 0 0
     set x $start
-    set position 0
     foreach cellname $cells {
         lappend names $cellname
         place $cellname $x 0
-        set tap [expr {$position - $leads - 1}]
-        place [expr {$tap in {0 9 16} || $unread eq "live" ? "buffer_pair_live" : "buffer_pair"}] $x 0 1
-        incr position
+        place row_buffer $x 0 1
         foreach {ydrop xdrop} [list [track_y $t_n] $x_n [track_y $t_p] $x_p] {
             drop [expr {$x + $xdrop}] $ydrop $y_buffer
         }
@@ -100,11 +93,7 @@ proc dorlay::delay_row {name {given {}}} {
     for {set tap -1} {$tap <= 17} {incr tap} {
         set x [expr {$start + ($leads + 1 + $tap) * $pitch + $first}]
         set b [expr {$tap < 0 ? "bin" : $tap > 16 ? "bend" : "b$tap"}]
-        set outputs [list ${b}_p $x ${b}_n [expr {$x + 2 * $spacing}]]
-        if {$tap in {0 9 16}} {
-            lappend outputs d${tap}_p [expr {$x + $spacing}] d${tap}_n [expr {$x + 3 * $spacing}]
-        }
-        foreach {pin xc} $outputs {
+        foreach {pin xc} [list ${b}_p $x ${b}_n [expr {$x + $spacing}]] {
             set xd [drain_x $xc]
             pin $pin [route drain] [expr {$xd - $half}] [expr {$y - $h}] [expr {$xd + $half}] [expr {$y + $h}]
         }
@@ -117,7 +106,7 @@ proc dorlay::delay_row {name {given {}}} {
     dict set p pitch $pitch
     dict set p first_cell [expr {$start + $leads * $pitch}]
     dict set p tap_p [drain_x $first]
-    dict set p tap_n [drain_x [expr {$first + 2 * $spacing}]]
+    dict set p tap_n [drain_x [expr {$first + $spacing}]]
     dict set p tap_y $y_buffer
     dict set p ring [list [expr {$bx1 - $guard_width}] [expr {$by1 - $guard_width}] \
         [expr {$bx2 + $guard_width}] [expr {$by2 + $guard_width}]]

@@ -91,9 +91,9 @@ proc dorlay::phase_core {name {given {}}} {
     rect $strap [expr {$sx - $bar}] [expr {$y_link - $bar}] [expr {$tx + $bar}] [expr {$y_link + $bar}]
     rect $strap [expr {$tx - $bar}] $ty [expr {$tx + $bar}] [expr {$y_link + $bar}]
 
-    # pins: the row's reference and detector taps, the interpolator's outputs and enables
+    # pins: the row's reference, the taps that the benches lock on (b0, b9, b16), the interpolator's outputs and enables
     dict for {pin entry} $row_pins {
-        if {[regexp {^(ref_[pn]|d[0-9]+_[pn])$} $pin]} {
+        if {[regexp {^(ref_[pn]|b(0|9|16)_[pn])$} $pin]} {
             lassign $entry layer x1 y1 x2 y2
             pin $pin $layer $x1 $y1 $x2 $y2
         }

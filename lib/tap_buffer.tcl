@@ -73,23 +73,20 @@ proc dorlay::tap_buffer {name {given {}}} {
     return $p
 }
 
-# the tap buffer and the detector buffer of one cell, interleaved so that each rail's
-# input joins two neighbouring columns: tap in_n, detector in_n, tap in_p, detector in_p.
-# With live 0 the detector is its input devices alone.
-proc dorlay::buffer_pair {name {given {}}} {
-    set p [buffer_params buffer_pair $given {width {1.0 40.0} first {0.1 10.0} pitch {0.5 5.0} live {0 1 int}}]
+# the tap buffer of one cell as the row places it: the in_n column at first and the in_p
+# column pitch to its right, so that each cell output drops straight onto its own gate
+proc dorlay::row_buffer {name {given {}}} {
+    set p [buffer_params row_buffer $given {width {1.0 40.0} first {0.1 10.0} pitch {0.5 10.0}}]
     dict with p {}
     if {$pitch < [frame column_narrow] - 1e-6} {
-        error "buffer_pair: parameter 'pitch' = $pitch is below the kit's column of [frame column_narrow]"
+        error "row_buffer: parameter 'pitch' = $pitch is below the kit's column of [frame column_narrow]"
     }
-    set last [expr {$first + 3 * $pitch}]
-    if {$first < $pitch / 2.0 - 1e-6 || $last > $width - $pitch / 2.0 + 1e-6} {
-        error "buffer_pair: columns from $first to $last um do not fit a width of $width um"
+    set last [expr {$first + $pitch}]
+    set margin [expr {[frame column_narrow] / 2.0}]
+    if {$first < $margin - 1e-6 || $last > $width - $margin + 1e-6} {
+        error "row_buffer: columns from $first to $last um do not fit a width of $width um"
     }
     new_cell $name
-    set xs [lmap i {0 1 2 3} {expr {$first + $i * $pitch}}]
-    lassign $xs c1 c2 c3 c4
-    set detector [expr {$live ? {d_p d_n} : {- -}}]
-    buffer_columns $p $width [list in_n $c1 b_p in_n $c2 [lindex $detector 0] in_p $c3 b_n in_p $c4 [lindex $detector 1]]
+    buffer_columns $p $width [list in_n $first b_p in_p $last b_n]
     return $p
 }

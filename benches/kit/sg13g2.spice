@@ -13,10 +13,3 @@ xmp m tap vddl vddl sg13_lv_pmos w={tree_wp} l=0.13u
 xme x vddl m vddl sg13_lv_pmos w={tree_wp} l=0.13u
 xmh x vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
-* the detector buffer where no detector reads it: live, as in the row
-.subckt detector_load in_p in_n vddl vss
-xmna out_n in_p vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmpa out_n in_p vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmnb out_p in_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmpb out_p in_n vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-.ends

@@ -18,10 +18,3 @@ xmp m tap vddl vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
 xme x vddl m vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
 xmh x vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
-* the detector buffer where no detector reads it: its input devices alone, as in the row
-.subckt detector_load in_p in_n vddl vss
-xmna vss in_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpa vddl in_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmnb vss in_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-.ends

@@ -91,7 +91,5 @@ namespace eval dorlay {
     dict set kit sharpener {wn 0.15 wp 0.3 l 0.13 width 0}
     dict set kit phase_detector {input_wn 0.6 input_wp 0.6 input_l 0.13}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
-    # every detector buffer live: their input devices alone brought the three read taps up
-    # to 0.24 LSB early in the extracted row
-    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0 unread live}
+    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

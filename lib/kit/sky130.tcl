@@ -89,5 +89,5 @@ namespace eval dorlay {
     dict set kit sharpener {wn 0.42 wp 0.84 l 0.15 width 0}
     dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.15}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
-    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0 unread inputs}
+    dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

@@ -1,9 +1,8 @@
 * matched delay row: level converter, leading dummy, input cell, taps t0 to t16 and an end dummy,
-* each cell output with one tap buffer and one detector buffer, read at t0, t9 and t16
-* and elsewhere only its input devices; out_p of each cell drives in_p of the next
+* each cell output with one tap buffer; out_p of each cell drives in_p of the next
 .subckt delay_row ref_p ref_n b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
-+ b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n b15_p b15_n b16_p b16_n d0_p
-+ d0_n d9_p d9_n d16_p d16_n bin_p bin_n bend_p bend_n vddl vss
++ b8_p b8_n b9_p b9_n b10_p b10_n b11_p b11_n b12_p b12_n b13_p b13_n b14_p b14_n b15_p b15_n b16_p b16_n
++ bin_p bin_n bend_p bend_n vddl vss
 xconv ref_p ref_n conv_p conv_n vddl vss level_converter
 xlead conv_p conv_n lead_p lead_n vddl vss lead_cell
 xin lead_p lead_n in_p in_n vddl vss delay_cell
@@ -26,52 +25,23 @@ xt15 t14_p t14_n t15_p t15_n vddl vss delay_cell
 xt16 t15_p t15_n t16_p t16_n vddl vss delay_cell
 xend t16_p t16_n end_p end_n vddl vss delay_cell
 xblead lead_p lead_n blead_p blead_n vddl vss tap_buffer
-xdlead lead_p lead_n vddl vss buffer_dummy
 xbin in_p in_n bin_p bin_n vddl vss tap_buffer
-xdin in_p in_n vddl vss buffer_dummy
 xbt0 t0_p t0_n b0_p b0_n vddl vss tap_buffer
-xdt0 t0_p t0_n d0_p d0_n vddl vss tap_buffer
 xbt1 t1_p t1_n b1_p b1_n vddl vss tap_buffer
-xdt1 t1_p t1_n vddl vss buffer_dummy
 xbt2 t2_p t2_n b2_p b2_n vddl vss tap_buffer
-xdt2 t2_p t2_n vddl vss buffer_dummy
 xbt3 t3_p t3_n b3_p b3_n vddl vss tap_buffer
-xdt3 t3_p t3_n vddl vss buffer_dummy
 xbt4 t4_p t4_n b4_p b4_n vddl vss tap_buffer
-xdt4 t4_p t4_n vddl vss buffer_dummy
 xbt5 t5_p t5_n b5_p b5_n vddl vss tap_buffer
-xdt5 t5_p t5_n vddl vss buffer_dummy
 xbt6 t6_p t6_n b6_p b6_n vddl vss tap_buffer
-xdt6 t6_p t6_n vddl vss buffer_dummy
 xbt7 t7_p t7_n b7_p b7_n vddl vss tap_buffer
-xdt7 t7_p t7_n vddl vss buffer_dummy
 xbt8 t8_p t8_n b8_p b8_n vddl vss tap_buffer
-xdt8 t8_p t8_n vddl vss buffer_dummy
 xbt9 t9_p t9_n b9_p b9_n vddl vss tap_buffer
-xdt9 t9_p t9_n d9_p d9_n vddl vss tap_buffer
 xbt10 t10_p t10_n b10_p b10_n vddl vss tap_buffer
-xdt10 t10_p t10_n vddl vss buffer_dummy
 xbt11 t11_p t11_n b11_p b11_n vddl vss tap_buffer
-xdt11 t11_p t11_n vddl vss buffer_dummy
 xbt12 t12_p t12_n b12_p b12_n vddl vss tap_buffer
-xdt12 t12_p t12_n vddl vss buffer_dummy
 xbt13 t13_p t13_n b13_p b13_n vddl vss tap_buffer
-xdt13 t13_p t13_n vddl vss buffer_dummy
 xbt14 t14_p t14_n b14_p b14_n vddl vss tap_buffer
-xdt14 t14_p t14_n vddl vss buffer_dummy
 xbt15 t15_p t15_n b15_p b15_n vddl vss tap_buffer
-xdt15 t15_p t15_n vddl vss buffer_dummy
 xbt16 t16_p t16_n b16_p b16_n vddl vss tap_buffer
-xdt16 t16_p t16_n d16_p d16_n vddl vss tap_buffer
 xbend end_p end_n bend_p bend_n vddl vss tap_buffer
-xdend end_p end_n vddl vss buffer_dummy
-.ends
-
-* the detector buffer's input devices where no detector is read: drains on their own
-* rails, so the node sees the input's gates and nothing switches
-.subckt buffer_dummy in_p in_n vddl vss
-xmna vss in_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpa vddl in_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmnb vss in_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -148,7 +148,7 @@ class Inl(unittest.TestCase):
             return 0.5 + 100 * (vddl - lock) if phase == 7 else 0.0
 
         lines = make_logs.log_lines(lock=lock, error=drift)
-        gaps = [edge_time(lines, run, "d16p") - edge_time(lines, run, "d0n") for run in ("lo", "hi")]
+        gaps = [edge_time(lines, run, "b16p") - edge_time(lines, run, "b0n") for run in ("lo", "hi")]
         self.assertGreater(gaps[0], 0)
         self.assertLess(gaps[1], 0)
         self.assertGreater(abs(edge_time(lines, "lo", "p7") - edge_time(lines, "hi", "p7")), LSB)
@@ -232,7 +232,7 @@ class Inl(unittest.TestCase):
         self.refused(replace(make_logs.log_lines(), "vddl hi", None), "no vddl line for run hi")
 
     def test_missing_edge(self):
-        for run, name in (("hi", "p17"), ("lo", "n0"), ("lo", "p32"), ("hi", "d0n"), ("lo", "d16p")):
+        for run, name in (("hi", "p17"), ("lo", "n0"), ("lo", "p32"), ("hi", "b0n"), ("lo", "b16p")):
             with self.subTest(name=name):
                 self.refused(replace(make_logs.log_lines(), f"edge {run} {name}", None), f"lacks 1 edges: {name}")
 
@@ -249,7 +249,7 @@ class Inl(unittest.TestCase):
     def test_not_a_number(self):
         lines = make_logs.log_lines()
         for start, new in (("edge lo p4", "edge lo p4 1.2e-9x"), ("edge hi n9", "edge hi n9 nan"),
-                           ("edge lo d0n", "edge lo d0n inf"), ("vddl hi", "vddl hi 1.41V"),
+                           ("edge lo b0n", "edge lo b0n inf"), ("vddl hi", "vddl hi 1.41V"),
                            ("period", "period 4ns")):
             with self.subTest(line=new):
                 self.refused(replace(lines, start, new), f"'{new.split()[-1]}' is not a finite number")
@@ -270,8 +270,8 @@ class Inl(unittest.TestCase):
 
     def test_lock_gap_equal_in_both_runs(self):
         lines = make_logs.log_lines()
-        gap = edge_time(lines, "lo", "d16p") - edge_time(lines, "lo", "d0n")
-        lines = replace(lines, "edge hi d16p", f"edge hi d16p {edge_time(lines, 'hi', 'd0n') + gap!r}")
+        gap = edge_time(lines, "lo", "b16p") - edge_time(lines, "lo", "b0n")
+        lines = replace(lines, "edge hi b16p", f"edge hi b16p {edge_time(lines, 'hi', 'b0n') + gap!r}")
         self.refused(lines, "has no crossing")
 
     def test_edge_of_another_period(self):

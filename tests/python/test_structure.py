@@ -75,10 +75,10 @@ class StructureTest(unittest.TestCase):
                 self.assertCaught(kit, "dummy_load_renamed", "delay_row", "ends in t17", "drives pins (b17_p)",
                                   "not in a dummy")
 
-    def test_dummy_load_pin_on_detector_output(self):
+    def test_pin_on_dummy_output(self):
         for kit in KITS:
             with self.subTest(kit=kit):
-                self.assertCaught(kit, "dummy_detector_pin", "delay_row", "ends in t17", "drives pins (bend_d)",
+                self.assertCaught(kit, "dummy_output_pin", "delay_row", "ends in t17", "drives pins (end_p)",
                                   "not in a dummy")
 
     def test_row_without_ring(self):

@@ -51,9 +51,9 @@ set ranges {
             lln 0.15 2.0 llp 0.15 2.0 nf 1 1 nfl 1 1 wtrim 0 6.0 frame_n 0 6.0 frame_p 0 6.0
         }
         tap_buffer {wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1}
-        buffer_pair {
+        row_buffer {
             wn 0.42 6.0 wp 0.42 6.0 ln 0.15 1.0 lp 0.15 1.0 nf 1 1
-            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0 live 0 1
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 10.0
         }
         level_converter {wn 0.42 6.0 wp 0.42 6.0 latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
         lead_cell {latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
@@ -71,9 +71,9 @@ set ranges {
             lln 0.13 2.0 llp 0.13 2.0 nf 1 2 nfl 1 2 wtrim 0 8.0 frame_n 0 8.0 frame_p 0 8.0
         }
         tap_buffer {wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2}
-        buffer_pair {
+        row_buffer {
             wn 0.15 8.0 wp 0.15 8.0 ln 0.13 1.0 lp 0.13 1.0 nf 1 2
-            width 1.0 40.0 first 0.1 10.0 pitch 0.5 5.0 live 0 1
+            width 1.0 40.0 first 0.1 10.0 pitch 0.5 10.0
         }
         level_converter {wn 0.15 8.0 wp 0.15 8.0 latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
         lead_cell {latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
@@ -86,14 +86,14 @@ set ranges {
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
 }
-set integers {nf nfl leads live}
+set integers {nf nfl leads}
 
 # parameters that name a choice rather than a number, tested apart
-set choices {interpolator order delay_row unread}
+set choices {interpolator order}
 
-# buffer_pair takes its devices from the kit's tap buffer, and its place in the
+# row_buffer takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
-set placement {width 10 first 2 pitch 2 live 0}
+set placement {width 10 first 2 pitch 2}
 
 # kit figures that the cross-checks print: the minimum width, the narrow column, and
 # the tallest nmos and pmos fingers of the default delay cell and level converter
@@ -107,7 +107,7 @@ foreach kit {sky130 sg13g2} {
 
     # ranges, numbers and keys
     dict for {cell table} [dict get $ranges $kit] {
-        set base [expr {$cell eq "buffer_pair" ? $placement : {}}]
+        set base [expr {$cell eq "row_buffer" ? $placement : {}}]
         foreach {key low high} $table {
             set step [expr {$key in $integers ? 1 : 0.01}]
             foreach {end value} [list low [format %.4g [expr {$low - $step}]] high [format %.4g [expr {$high + $step}]]] {
@@ -136,7 +136,7 @@ foreach kit {sky130 sg13g2} {
             dorlay::$cell test_cell {wn}
         } -returnCodes error -result "$cell: parameters must be a dict of key and value pairs"
 
-        if {$cell ne "buffer_pair"} {
+        if {$cell ne "row_buffer"} {
             foreach key $keys {
                 test $kit-$cell-$key-missing "$cell stops on $key with no kit default" -setup {
                     dict unset ::dorlay::kit $cell $key
@@ -150,9 +150,9 @@ foreach kit {sky130 sg13g2} {
     }
 
     foreach key {width first pitch} {
-        test $kit-buffer_pair-$key-missing "buffer_pair stops when $key is not given" -body {
-            dorlay::buffer_pair test_cell [dict remove $placement $key]
-        } -returnCodes error -result "buffer_pair: parameter '$key' is missing and the kit gives no default"
+        test $kit-row_buffer-$key-missing "row_buffer stops when $key is not given" -body {
+            dorlay::row_buffer test_cell [dict remove $placement $key]
+        } -returnCodes error -result "row_buffer: parameter '$key' is missing and the kit gives no default"
     }
 
     test $kit-delay_row-table "a kit with no delay_row table names the entry" -setup {
@@ -271,16 +271,6 @@ foreach kit {sky130 sg13g2} {
         } -returnCodes error -match regexp -result {^(?!interpolator: )}
     }
 
-    test $kit-delay_row-unread "unread detector buffers that are neither live nor inputs stop" -body {
-        dorlay::delay_row test_cell {unread none}
-    } -returnCodes error -result "delay_row: parameter 'unread' = 'none' is none of live, inputs"
-
-    foreach unread {live inputs} {
-        test $kit-delay_row-unread-$unread "unread detector buffers as $unread pass the checks" -body {
-            dorlay::delay_row test_cell [list unread $unread]
-        } -returnCodes error -match regexp -result {^(?!delay_row: )}
-    }
-
     test $kit-interpolator-inputs-close "inputs closer than 1 um stop" -body {
         dorlay::interpolator test_cell [list input_p 2.0 input_n 2.99]
     } -returnCodes error -result "interpolator: parameters 'input_p' and 'input_n' must be at least 1 um apart"
@@ -289,25 +279,26 @@ foreach kit {sky130 sg13g2} {
         dorlay::interpolator test_cell [list input_p 3.0 input_n 2.0]
     } -returnCodes error -match regexp -result {^(?!interpolator: )}
 
-    # buffer pair cross-checks
-    test $kit-buffer_pair-pitch "buffer columns closer than the kit's narrow column stop" -body {
-        dorlay::buffer_pair test_cell [dict merge $placement [list pitch $narrow_pitch]]
-    } -returnCodes error -result "buffer_pair: parameter 'pitch' = $narrow_pitch is below the kit's column of $column_narrow"
+    # row buffer cross-checks
+    test $kit-row_buffer-pitch "buffer columns closer than the kit's narrow column stop" -body {
+        dorlay::row_buffer test_cell [dict merge $placement [list pitch $narrow_pitch]]
+    } -returnCodes error -result "row_buffer: parameter 'pitch' = $narrow_pitch is below the kit's column of $column_narrow"
 
-    test $kit-buffer_pair-pitch-equal "buffer columns at the narrow column pass" -body {
-        dorlay::buffer_pair test_cell [dict merge $placement [list pitch $column_narrow]]
+    test $kit-row_buffer-pitch-equal "buffer columns at the narrow column pass" -body {
+        dorlay::row_buffer test_cell [dict merge $placement [list pitch $column_narrow]]
     } -returnCodes error -result "drawing test_cell"
 
-    test $kit-buffer_pair-right "buffer columns past the right edge stop" -body {
-        dorlay::buffer_pair test_cell {width 5 first 1.5 pitch 1.5 live 0}
-    } -returnCodes error -result "buffer_pair: columns from 1.5 to 6.0 um do not fit a width of 5 um"
+    test $kit-row_buffer-right "buffer columns past the right edge stop" -body {
+        dorlay::row_buffer test_cell {width 5 first 2.0 pitch 2.5}
+    } -returnCodes error -result "row_buffer: columns from 2.0 to 4.5 um do not fit a width of 5 um"
 
-    test $kit-buffer_pair-left "a first buffer column within half a pitch of the left edge stops" -body {
-        dorlay::buffer_pair test_cell {width 10 first 0.7 pitch 1.5 live 0}
-    } -returnCodes error -result "buffer_pair: columns from 0.7 to 5.2 um do not fit a width of 10 um"
+    test $kit-row_buffer-left "a first buffer column within half a column of the left edge stops" -body {
+        dorlay::row_buffer test_cell {width 10 first 0.5 pitch 1.5}
+    } -returnCodes error -result "row_buffer: columns from 0.5 to 2.0 um do not fit a width of 10 um"
 
-    test $kit-buffer_pair-fit "buffer columns half a pitch from both edges pass" -body {
-        dorlay::buffer_pair test_cell {width 6 first 0.75 pitch 1.5 live 0}
+    test $kit-row_buffer-fit "buffer columns half a column from both edges pass" -body {
+        dorlay::row_buffer test_cell [list width [expr {3 * $column_narrow}] first [expr {$column_narrow / 2.0}] \
+            pitch [expr {2 * $column_narrow}]]
     } -returnCodes error -result "drawing test_cell"
 
     # cell frames

@@ -6,7 +6,7 @@ LOCK = 1.40
 # node spacing grows by this fraction for every volt that VDDL is below the lock
 SLOPE = 5.0
 
-# p0 after the third rising reference edge, and the detectors after the nodes they follow
+# p0 after the third rising reference edge, and the lock taps after the nodes they follow
 START = 2 * PERIOD + 0.9e-9
 DETECTOR = 0.12e-9
 
@@ -28,7 +28,7 @@ def run_edges(vddl, lock=LOCK, error=no_error):
     """Edge times of one run, with error(phase, vddl) in LSB added to each phase.
 
     The nodes of both rails are spaced as the row delay at this VDDL gives, and the
-    detector gap d16p - d0n follows the ideal row, zero at lock.
+    lock gap b16p - b0n follows the ideal row, zero at lock.
     """
     spacing = LSB * (1 + SLOPE * (lock - vddl))
     edges = {}
@@ -38,8 +38,8 @@ def run_edges(vddl, lock=LOCK, error=no_error):
             if k < 32:
                 phase = k if rail == "p" else 32 + k
                 edges[f"{rail}{k}"] += error(phase, vddl) * LSB
-    edges["d0n"] = START + PERIOD / 2 + DETECTOR
-    edges["d16p"] = edges["d0n"] + 32 * (spacing - LSB)
+    edges["b0n"] = START + PERIOD / 2 + DETECTOR
+    edges["b16p"] = edges["b0n"] + 32 * (spacing - LSB)
     return edges
 
 

@@ -54,8 +54,8 @@ def rename_text(cell, old, new):
         raise SystemExit(f"{cell.name} has no text {old}")
 
 
-# the buffers under a cell, with its detector's input devices alone or with the detector live
-BUFFERS = ("buffer_pair", "buffer_pair_live")
+# the tap buffer under each cell
+BUFFERS = ("row_buffer",)
 
 
 def drop_dummy(cell):
@@ -110,7 +110,7 @@ def ring_box(box, margin):
 
 
 def add_tap_mux(layout, kit, x):
-    """A listed block of its own: one buffer pair inside its own ring."""
+    """A listed block of its own: one tap buffer inside its own ring."""
     mux = layout.create_cell("tap_mux")
     buffer = last(layout.cell("delay_row"), *BUFFERS).cell
     mux.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(0, 0)))
@@ -222,25 +222,23 @@ def make_cases(kit, folder):
             copy_into(both, good if which == "good" else bad, db.Trans(0, place * step))
         write(layout, folder, f"one_cell_{order}")
 
-    # the end dummy's tap buffer output under a tap's name, and a dummy load pin on its
-    # detector buffer output
+    # the end dummy's tap buffer output under a tap's name
     layout = load(source)
     row = layout.cell("delay_row")
     rename_text(row, "bend_p", "b17_p")
     write(layout, folder, "dummy_load_renamed")
 
-    # the end dummy given a live detector, whose output carries a pin
+    # a pin on the end dummy's own output
     layout = load(source)
     row = layout.cell("delay_row")
-    buffer = last(row, *BUFFERS)
-    buffer.cell_index = layout.cell("buffer_pair_live").cell_index()
+    end = last(row, "delay_cell")
     for index in layout.layer_indexes():
-        for shape in buffer.cell.shapes(index).each():
-            if shape.is_text() and shape.text.string == "d_p":
-                text = shape.text.transformed(buffer.trans)
-                text.string = "bend_d"
+        for shape in end.cell.shapes(index).each():
+            if shape.is_text() and shape.text.string == "out_p":
+                text = shape.text.transformed(end.trans)
+                text.string = "end_p"
                 row.shapes(index).insert(text)
-    write(layout, folder, "dummy_detector_pin")
+    write(layout, folder, "dummy_output_pin")
 
     # unreadable inputs
     (folder / "garbled.gds").write_bytes(source.read_bytes()[:3000])
