@@ -84,7 +84,8 @@ rtl: models
 	python3 checks/misses.py signoff/pending rtl build/rtl/results.txt build/cosim/results.txt
 
 # both configurations side by side, each offered every core, so that neither's last long
-# runs leave cores idle; their outputs are printed one after the other once both end
+# runs leave cores idle; their outputs are printed one after the other once both end, and
+# then the cell and tap buffer sigmas fitted to each row's 40 samples
 signoff: layouts
 	@mkdir -p build
 	@rm -f $(foreach kit,$(KITS),build/signoff_$(kit).txt build/signoff_$(kit).status)
@@ -96,6 +97,10 @@ signoff: layouts
 	for kit in $(KITS); do \
 		cat build/signoff_$$kit.txt; \
 		test "$$(cat build/signoff_$$kit.status 2>/dev/null)" = 0 || { echo "signoff: $$kit did not pass"; status=1; }; \
+	done; \
+	for kit in $(KITS); do \
+		echo "tap fit, $$kit:"; \
+		tclsh analysis/tap_fit.tcl build/signoff/dorlay_$$kit || status=1; \
 	done; \
 	exit $$status
 

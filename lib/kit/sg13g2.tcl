@@ -83,7 +83,9 @@ namespace eval dorlay {
 
     # default sizes in um; w is the total over all fingers
     dict set kit delay_cell {wn 2.4 wp 4.6 ln 0.13 lp 0.13 wln 0.24 wlp 0.24 lln 0.13 llp 0.13 nf 2 nfl 1 wtrim 0.15 frame_n 0 frame_p 0}
-    dict set kit tap_buffer {wn 0.15 wp 0.15 ln 0.13 lp 0.13 nf 1}
+    # tap buffers wider than the minimum for their mismatch: a sigma of 0.08 LSB against
+    # 0.38 with 0.15/0.15 um, on the node load that the detector buffers left
+    dict set kit tap_buffer {wn 0.45 wp 0.7 ln 0.13 lp 0.13 nf 1}
     dict set kit level_converter {wn 2.4 wp 3.7 latch 0.3 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
     dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
