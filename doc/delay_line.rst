@@ -24,17 +24,14 @@ Cells
      - the leading dummy, a delay cell whose latch is half its switching pair
      - as delay_cell
    * - tap_buffer
-     - one minimal inverter a rail (in_p to out_n, in_n to out_p), on VDDL
+     - one inverter a rail (in_p to out_n, in_n to out_p), on VDDL
      - in_p, in_n, out_p, out_n, vddl, vss
-   * - buffer_pair_live
-     - the tap buffer and the detector buffer of one cell, drawn as one piece of the row
-     - in_p, in_n, b_p, b_n, d_p, d_n, vddl, vss
-   * - buffer_pair
-     - the tap buffer of one cell and the input devices of its detector buffer, whose drains sit on their own rails
+   * - row_buffer
+     - the tap buffer of one cell as the row places it, each input column under the cell output that drives it
      - in_p, in_n, b_p, b_n, vddl, vss
    * - delay_row
-     - level converter, leading dummy, input cell, tapped cells t0 to t16 and an end dummy, with a buffer pair under every cell but the converter, in a p+ ring
-     - ref_p, ref_n, b0_p to b16_n, d0, d9 and d16 of both rails, vddl, vss
+     - level converter, leading dummy, input cell, tapped cells t0 to t16 and an end dummy, with a tap buffer under every cell but the converter, in a p+ ring
+     - ref_p, ref_n, b0_p to b16_n, bin and bend of both rails, vddl, vss
 
 The reference swings to VDD while the row runs on VDDL. A plain inverter pair as converter would have its nmos overdriven by VDD - VDDL, so its output falls faster than it rises by an amount that changes from corner to corner (from nearly nothing at ss_hot, where VDD is close to VDDL, to tens of picoseconds at ff_cold). The skew that the converter hands to the two rails then decays only slowly along the row, because the latch is weak, and shows as an alternation of the tap spacings. The converter therefore stacks each input nmos on an nmos whose gate is held at VDDL, which limits the pull-down to about a cell's own drive at every corner. The leading dummy, with a latch of half its switching pair, pulls the rest of the skew out before the input cell. Pre-layout runs of the converter, the leading dummies and 17 cells at a fixed VDDL at five corners, made while the row was sized and not kept, found this pair within 0.07 LSB of tap error on SG13G2. A plain converter with a third of the switching nmos and one leading dummy gave 0.50 LSB at ss_hot, one with half of it 0.23 LSB, and two leading dummies brought the plain converter to 0.07 LSB at the cost of one more cell's power.
 
@@ -66,7 +63,7 @@ Sizes are given in um. A width is the total over all fingers.
      - 1.2 / 2.3
    * - tap_buffer
      - 0.42 / 0.42
-     - 0.15 / 0.15
+     - 0.45 / 0.7
 
 Layout
 ------
@@ -93,9 +90,9 @@ The columns are a (in_p to out_n), b (in_n to out_p), c (latch, out_n to out_p),
 
 out_n therefore carries a jog and about two columns more track than out_p. A rail whose load differs from the other's turns each cell's difference between rise and fall delay into a row duty error, which adds up over the 16 cells. On the first drawing the two outputs differed by 1.0 fF (SKY130) and 1.2 fF (SG13G2) and the duty error reached 0.33 LSB at ff_cold and 0.19 LSB at fs. out_p now drops to its buffers from the far track, its track starts as far left as in_p allows, and it carries the gate of a small nmos whose diffusions sit on vss. This brought the duty error below 0.1 LSB at every corner on both kits. The trim width was chosen by extracted row runs at the corners (SG13G2 0.15 against none, which gave 0.124 LSB at fs).
 
-The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the buffer pair holds four minimal inverters in the order tap in_n, detector in_n, tap in_p, detector in_p, so each rail's input joins two neighbouring columns on one track and the two inputs are drawn alike. Each cell output drops straight onto the middle of its buffers' track: out_n between the switching columns, out_p between the latch columns. The detector buffers of t0, t9 and t16 are live and have pins. The row's parameter unread sets the others. With inputs, the kit default on SKY130, the detector's two columns hold the same devices with their drains on their own rails (cell buffer_pair), so the node carries nearly the same gates and nothing switches. With live, the kit default on SG13G2, every detector buffer is live (cell buffer_pair_live). Input devices alone saved 0.03 mW on SG13G2 at ff_cold, but in the extracted row the three read taps then came out up to 0.24 LSB early, while the schematic row showed no such step (Tap buffers with the trees' load). In the extracted row a read detector's outputs couple 0.07 to 0.13 fF into its node and its tap buffer's output, where an unread detector's columns present static metal instead. That is a likely cause, which no run has yet confirmed.
+The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the row_buffer holds the cell's tap buffer as two inverter columns, in_n under out_n and in_p under out_p, so each cell output drops straight onto its own buffer's gate and the two inputs are drawn alike. Every cell output, the leading dummy, the input cell and the end dummy included, carries exactly one tap buffer and nothing else, so every tap sees the same load. The row has no detector buffers, because the phase detector reads the trees in the lock mode (Tap buffers without detector buffers).
 
-Extracted wiring of each cell output (capacitance to every other net, from the netlist that signoff's pex check writes for the row, 2026-12-21):
+Extracted wiring of each cell output (capacitance to every other net, summed from the netlist that signoff's pex check writes for the row of commit 4d2c1e0, ``signoff run CONFIG --only drc,lvs,pex``):
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +101,27 @@ Extracted wiring of each cell output (capacitance to every other net, from the n
      - SKY130 (fF)
      - SG13G2 (fF)
    * - t_k_p, every tap
-     - 6.03
-     - 7.31
+     - 5.41
+     - 6.61
    * - t_k_n, every tap
-     - 6.33
-     - 7.74
+     - 5.76
+     - 7.12
    * - in, lead (p / n)
-     - 6.03 / 6.33, 6.21 / 6.51
-     - 7.31 / 7.74, 7.90 / 8.34
+     - 5.41 / 5.76, 5.59 / 5.94
+     - 6.61 / 7.12, 7.20 / 7.73
    * - end dummy (p / n)
-     - 5.32 / 5.19
-     - 6.12 / 5.88
+     - 4.71 / 4.62
+     - 5.42 / 5.27
    * - tap buffer output b_k
-     - 0.59
-     - 0.72 to 0.75
+     - 0.48 to 0.49
+     - 0.61
 
-The first drawing of the row carried 10.8 fF (SKY130) and 12.3 fF (SG13G2) on every cell output. About a quarter of what remains couples to each supply, mostly as area capacitance of the straps over the substrate and the well, and 1.6 to 1.7 fF couples out_p to out_n, most of it through the latch columns, whose gate and drain straps run side by side across the tracks.
+The row with detector buffers carried 6.03 / 6.33 fF (SKY130) and 7.31 / 7.74 fF (SG13G2) on each tap, and the first drawing of the row 10.8 fF and 12.3 fF. About a quarter of what remains couples to each supply, mostly as area capacitance of the straps over the substrate and the well, and 1.6 to 1.7 fF couples out_p to out_n, most of it through the latch columns, whose gate and drain straps run side by side across the tracks.
 
 Benches
 -------
 
-Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) the tap buffers' ramp times for the interpolator bench, and the trees' first stage as a tap buffer sees it, and benches/tree_load.spice, which puts two such inputs and 1.5 fF of wiring on a tap buffer output. The input is a gated inverter held deselected, its enable pmos off on the drain side of the input pmos and its hold nmos on, at the sizes planned for the trees (SKY130 0.42/0.42 um, SG13G2 0.3/0.3 um). The wiring is an estimate until the trees are drawn. Every tap buffer carries this load, bin and bend included, so every tap sees the same. The detector outputs carry csharp, a minimal inverter's input, 1.47 fF on SKY130 and 0.86 fF on SG13G2 by the charge it draws at tt, plus its wiring, rounded up to 2 fF and 1.5 fF, which stands for the arbiter's input until the detector is drawn. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) the tap buffers' ramp times for the interpolator bench, and the trees' first stage as a tap buffer sees it, and benches/tree_load.spice, which puts two such inputs and 1.5 fF of wiring on a tap buffer output. The input is a gated inverter held deselected, its enable pmos off on the drain side of the input pmos and its hold nmos on, at the sizes planned for the trees (SKY130 0.42/0.42 um, SG13G2 0.3/0.3 um). The wiring is an estimate until the trees are drawn. Every tap buffer carries this load, bin and bend included, so every tap sees the same. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +130,21 @@ Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configurati
      - Holds
      - Figures
    * - delay_cell
-     - three cells in a chain and a fourth as load, with a tap buffer and the detector's input devices on each output and the trees' load on each tap buffer rail
+     - three cells in a chain and a fourth as load, with a tap buffer on each output and the trees' load on each tap buffer rail
      - cell_delay_full (the later of rise and fall at VDDL = vdd - 0.01), cell delay at vdd - 0.01, 0.8 vdd and 0.65 vdd, and the rise and fall difference of one cell
    * - delay_row
-     - the row, driven by a VDD-swing reference, with the trees' load on all 38 tap outputs (b0 to b16, bin and bend on both rails) and csharp on the six detector outputs
+     - the row, driven by a VDD-swing reference, with the trees' load on all 38 tap outputs (b0 to b16, bin and bend on both rails)
      - row_tap_error, row_duty_error, the trimmed VDDL, the first spacing and row_power_mw, VDD times the mean VDDL current over the last two periods
    * - row_mismatch
      - the row as in delay_row, at VDDL = vlock, with the kit's mismatch models
-     - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, the row delay over T/2, and detector_offset, (t(d16_p) - t(b16_p)) - (t(d0_n) - t(b0_n)) in LSB, the detector buffers' offset against the tap buffers, because the loop locks d16_p to d0_n while the trees see b16_p and b0_n
+     - rail_skew, the p rail's row delay t(b16_p) - t(b0_p) less the n rail's, in LSB, the row delay over T/2, every tap's rising edge from its rail's reference edge (tap_p0 to tap_n16, in LSB), and the delay of the middle tap buffers from their cell outputs (tap_buffer_p, b8_p from t8_n, and tap_buffer_n), whose sigma over 40 samples is the row tap_buffer_sigma
 
 The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is within 0.02 LSB of T/2, measured on the second rising edge of b0_p and the next one of b16_p. The benches/trim_vddl.ctl control script holds the search, and the phase-core decks source it too. It prints no figure when the search has not converged in 12 steps, so the rows then fail. The delay_cell bench runs on netlists with wire resistance. The row's netlist with wire resistance takes minutes a transient, so delay_row and row_mismatch run with capacitance only. Their figures are differences between equal cells.
 
 Results
 -------
 
-Figures of the CI run of commit dbdaa62 (``.ci/run`` on a fresh clone, signoff run on both configurations) on the extracted layouts, with every tap buffer carrying the trees' load. SKY130 draws the unread detector buffers as their input devices and SG13G2 keeps them live. Power is in mW from VDD.
+Figures of the row without detector buffers, with every tap buffer carrying the trees' load, from ``signoff sim signoff/dorlay_KIT.toml delay_cell delay_row row_mismatch`` on the drawing of commit c5143fa (SG13G2 tap buffers 0.45/0.7 um). Power is in mW from VDD.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -157,31 +154,37 @@ Figures of the CI run of commit dbdaa62 (``.ci/run`` on a fresh clone, signoff r
      - row_tap_error (LSB)
      - row_duty_error (LSB)
      - row_power (mW)
+     - trimmed VDDL (V)
    * - tt
-     - 78.2
-     - 0.052
-     - 0.012
-     - 0.653
+     - 74.1
+     - 0.005
+     - 0.003
+     - 0.573
+     - 1.300
    * - ss_hot
-     - 100.5
-     - 0.069
-     - 0.014
-     - 0.620
+     - 95.3
+     - 0.032
+     - 0.006
+     - 0.541
+     - 1.335
    * - ff_cold
-     - 62.6
-     - 0.051
-     - 0.034
-     - 0.701
+     - 59.1
+     - 0.006
+     - 0.012
+     - 0.620
+     - 1.273
    * - sf
-     - 83.9
-     - 0.061
-     - 0.031
-     - 0.690
+     - 79.5
+     - 0.010
+     - 0.014
+     - 0.609
+     - 1.350
    * - fs
-     - 73.8
-     - 0.052
-     - 0.021
-     - 0.638
+     - 69.9
+     - 0.020
+     - 0.012
+     - 0.560
+     - 1.281
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -191,35 +194,67 @@ Figures of the CI run of commit dbdaa62 (``.ci/run`` on a fresh clone, signoff r
      - row_tap_error (LSB)
      - row_duty_error (LSB)
      - row_power (mW)
+     - trimmed VDDL (V)
    * - tt
-     - 33.2
-     - 0.030
-     - 0.050
-     - 0.768
+     - 33.7
+     - 0.040
+     - 0.042
+     - 0.746
+     - 0.913
    * - ss_hot
-     - 51.7
-     - 0.089
-     - 0.044
-     - 0.749
-   * - ff_cold
-     - 21.2
+     - 52.4
+     - 0.085
      - 0.041
-     - 0.093
-     - 0.789
+     - 0.725
+     - 0.993
+   * - ff_cold
+     - 21.5
+     - 0.049
+     - 0.070
+     - 0.768
+     - 0.843
    * - sf
-     - 32.7
-     - 0.031
-     - 0.060
-     - 0.766
+     - 33.2
+     - 0.045
+     - 0.045
+     - 0.745
+     - 0.912
    * - fs
-     - 36.2
+     - 36.7
      - 0.036
-     - 0.031
-     - 0.775
+     - 0.033
+     - 0.753
+     - 0.920
 
-The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. Both kits meet the delay and uniformity rows. SKY130 misses row_power by 0.12 mW at ff_cold, and SG13G2 by 9 uW at ff_cold.
+The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row, with 0.7 ps of margin on cell_delay_full at ss_hot and 12 uW on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power at sf (0.609 mW) and ff_cold (0.620 mW).
 
-Over 40 samples at tt, as mean less and plus three sigma, rail_skew is -1.25 to 1.09 LSB on SKY130 (sigma 0.39) and -2.27 to 2.11 LSB on SG13G2 (sigma 0.73), against -1.0 to 1.0. detector_offset has a sigma of 0.21 LSB on SKY130 and 0.47 LSB on SG13G2 (means 0.05 and 0.22 LSB). It matters because the loop locks d16_p to d0_n while the trees read b16_p and b0_n.
+Over 40 samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (LSB)
+     - SKY130
+     - SG13G2
+   * - rail_skew, mean less and plus three sigma (limit -1.0 to 1.0)
+     - -1.11 to 1.09 (sigma 0.37)
+     - -0.90 to 0.85 (sigma 0.29)
+   * - tap_buffer_sigma, sigma of b8_p's buffer delay (limit 0.26)
+     - 0.119
+     - 0.081
+   * - sigma of b8_n's buffer delay
+     - 0.119
+     - 0.065
+   * - tap buffer sigma fitted to all 34 taps (analysis/tap_fit.tcl)
+     - 0.140
+     - 0.102
+   * - cell sigma fitted to all 34 taps
+     - 0.042
+     - 0.036
+
+The fit (``tclsh analysis/tap_fit.tcl RUN_FOLDER``) takes every sample's tap edges from its own t0. Over the samples their variance at tap k is k times a cell's variance plus twice a buffer's, because the cells' delays add along the row and a buffer's does not, so a straight line through the 16 variances (both rails pooled) gives both sigmas. Its tests hold it to a synthetic table built with known sigmas (exact to 1e-6), to tables with only cell or only buffer spread (which catch the two terms swapped), and to a 600-sample Monte Carlo row (within 8 %). On the drawn rows the fitted buffer sigma is 1.2 to 1.4 times the one measured directly from the cell output to the buffer output, because the fit's intercept also holds what varies at each tap without adding along the row, such as the tap node's own edge. The direct figure binds the tap_buffer_sigma row, and the fit is printed by ``make check`` after signoff as a second estimate.
+
+With the detector buffers gone, the row_mismatch bench's detector_offset figure has left too. The phase detector now reads the trees, and its own offset is a row of the phase_detector bench.
 
 On the row of commit fc54c8b, with the interpolator load, the row power was compared at tt with a hand calculation from the extracted netlist (``tclsh analysis/row_power.tcl NETLIST KIT VDD VDDL FREQ --interp 37 --csharp F`` at the trimmed VDDL of the same run, where 37 counts the 34 inner tap outputs at two sharpener inputs each and the four end outputs at one and a half): the switched capacitance of every signal net, wiring plus gate and junction capacitance from constants measured by analysis/cap_constants.tcl, times VDD, VDDL and f. It gives 0.567 mW against the bench's 0.698 mW on SKY130 (19 % lower) and 0.753 mW against 0.761 mW on SG13G2 (1 % lower), both within the 25 % that catches a factor of two or a wrong supply. The rest on SKY130 is current that flows while the latch fights the switching inverters and while both devices of an inverter conduct, which a charge count cannot hold; at 1.35 V on SKY130 that window is wider than at 0.92 V on SG13G2.
 
@@ -290,7 +325,7 @@ rail_skew on SG13G2 at tt (40 samples, sigma): 0.74 LSB with the drawn row, 0.77
 Tap buffers with the trees' load
 --------------------------------
 
-Behind the multiplexer every tap buffer drives two inputs of the trees' first stage instead of four interpolator resistors, and the plan gave the tap and detector buffers two stages, a minimal input stage on the row node and the drive in a second stage, so that a small device's offset acts on the row's fast edge. The two-stage buffers were drawn as a second row of columns under the buffer row (the input row on the cells' vss rail, the drive row mirrored below it on a shared vddl rail), because six columns do not fit a cell's pitch on either kit. Each input stage's drain is carried on the drop layer from track 3 of the input row to track 3 of the drive row. Every attempt passed drc and lvs and was run with ``signoff sim CONFIG delay_cell delay_row row_mismatch`` on its own drawing. The last two-stage drawing is commit aa05c7d of the branch buffers, which was not merged. The single-stage rows are the drawing of commit efdfe6a with the benches above (unread live) and that of commit 561b7e4 (unread inputs), both on main.
+Behind the multiplexer every tap buffer drives two inputs of the trees' first stage instead of four interpolator resistors, and the plan gave the tap and detector buffers two stages, a minimal input stage on the row node and the drive in a second stage, so that a small device's offset acts on the row's fast edge. The two-stage buffers were drawn as a second row of columns under the buffer row (the input row on the cells' vss rail, the drive row mirrored below it on a shared vddl rail), because six columns do not fit a cell's pitch on either kit. Each input stage's drain is carried on the drop layer from track 3 of the input row to track 3 of the drive row. Every attempt passed drc and lvs and was run with ``signoff sim CONFIG delay_cell delay_row row_mismatch`` on its own drawing. The last two-stage drawing is commit aa05c7d of the branch buffers, which was not merged. The single-stage rows are the drawing of commit efdfe6a (unread live) and that of commit 561b7e4 (unread inputs).
 
 .. list-table:: SKY130 (cell_delay_full at ss_hot in ps, the other figures the worst over the corners, rail_skew and detector_offset as sigma over 40 samples in LSB)
    :header-rows: 1
@@ -331,7 +366,7 @@ Behind the multiplexer every tap buffer drives two inputs of the trees' first st
      - 0.65 to 0.74
      - 0.40
      - 0.21
-   * - one stage 0.42/0.42, the unread detectors as input devices (unread inputs, the drawing on main)
+   * - one stage 0.42/0.42, the unread detectors as input devices (unread inputs)
      - 100.5
      - 0.069
      - 0.62 to 0.70
@@ -371,7 +406,7 @@ Behind the multiplexer every tap buffer drives two inputs of the trees' first st
      - 0.85 to 0.90
      - 0.89
      - 0.72
-   * - one stage 0.15/0.15, every detector buffer live (unread live, the drawing on main)
+   * - one stage 0.15/0.15, every detector buffer live (unread live)
      - 51.7
      - 0.089
      - 0.75 to 0.79
@@ -384,7 +419,67 @@ Behind the multiplexer every tap buffer drives two inputs of the trees' first st
      - 0.73
      - 0.47
 
-The two-stage buffers lost on every figure. The line from an input stage's drain to the drive stage's gate carried 1.9 to 3.1 fF of extracted wiring on SG13G2, and an inner node switched about 3.7 fF in all on SKY130 (analysis/row_power.tcl on the extracted row), on a node that a minimal device drives, so the drive stage's offset acts on a slow edge. A pre-layout Monte Carlo of one SG13G2 tap buffer on a row node (30 samples at tt, two trees' inputs of 0.45 um and 2 fF of wiring, made while the attempts were drawn and not kept) gave 9.6 ps of sigma for two stages of 0.15/0.15 and 0.3/0.3 um, 4.7 ps of it in the input stage, against 10.2 ps for the single minimal stage into the old resistor load, so the second stage bought nothing even before layout. Where the drive columns crossed, the tap buffers' inner nodes coupled into the detectors' lines and the read taps came out late by up to 0.8 LSB. Unread detectors whose lines were held at vss overshot the other way. The rows on main therefore keep one minimal stage, and rail_skew stays unmet on both kits with its fourth attempt recorded. SG13G2 keeps every detector buffer live, because its input devices alone would have traded row_tap_error, and with it the catch of the mis-sized cell fault, for 0.03 mW. Its row_power is then unmet at ff_cold by 1.1 % with the trees' load.
+The two-stage buffers lost on every figure. The line from an input stage's drain to the drive stage's gate carried 1.9 to 3.1 fF of extracted wiring on SG13G2, and an inner node switched about 3.7 fF in all on SKY130 (analysis/row_power.tcl on the extracted row), on a node that a minimal device drives, so the drive stage's offset acts on a slow edge. A pre-layout Monte Carlo of one SG13G2 tap buffer on a row node (30 samples at tt, two trees' inputs of 0.45 um and 2 fF of wiring, made while the attempts were drawn and not kept) gave 9.6 ps of sigma for two stages of 0.15/0.15 and 0.3/0.3 um, 4.7 ps of it in the input stage, against 10.2 ps for the single minimal stage into the old resistor load, so the second stage bought nothing even before layout. Where the drive columns crossed, the tap buffers' inner nodes coupled into the detectors' lines and the read taps came out late by up to 0.8 LSB. Unread detectors whose lines were held at vss overshot the other way. The rows therefore kept one stage, and rail_skew stayed unmet on both kits with its fourth attempt recorded. SG13G2 kept every detector buffer live, because its input devices alone would have traded row_tap_error, and with it the catch of the mis-sized cell fault, for 0.03 mW, and its row_power was then unmet at ff_cold by 1.1 % with the trees' load. Both rows changed again when the detector buffers left the row (Tap buffers without detector buffers).
+
+Tap buffers without detector buffers
+------------------------------------
+
+The plan's lock through the trees (the phase detector reads the trees' last-but-one stage outputs in the lock mode) took the detector buffers out of the row on both kits, together with their pins, their schematic instances and the benches' loads on them. Each cell output then carries its own tap buffer alone, and the node capacitance that the detector buffers took went to the SG13G2 tap buffers, which the 40-sample fit of the row with detector buffers had shown to carry almost all of that row's spread (0.33 to 0.42 LSB a buffer). The plan asks for at most 0.26 LSB a buffer, which the tap_buffer_sigma row holds on both kits. The trees' first stage and its wiring stay as the load of every tap buffer (benches/tree_load.spice), so the trees are drawn against the load sized here.
+
+Each SG13G2 attempt was drawn, passed drc and lvs, and was run with ``signoff sim signoff/dorlay_sg13g2.toml delay_cell delay_row row_mismatch`` on a copy of the project holding its sizes (the drawing of commit ba0b95e, with the kit's tap_buffer entry and the tap_buffer schematic changed). cell_delay_full is at ss_hot, row_power at ff_cold, rail_skew as mean less and plus three sigma over 40 samples, and tap_buffer_sigma as the sigma of b8_p's buffer delay.
+
+.. list-table:: SG13G2 tap buffers on the row without detector buffers
+   :header-rows: 1
+
+   * - Tap buffer nmos / pmos (um)
+     - cell_delay_full (ps)
+     - row_duty_error, worst (LSB)
+     - row_power (mW)
+     - rail_skew (LSB)
+     - tap_buffer_sigma (LSB)
+   * - 0.15 / 0.15
+     - 50.6
+     - 0.103 (ff_cold)
+     - 0.713
+     - -2.37 to 2.06
+     - 0.382
+   * - 0.3 / 0.45
+     - 51.5
+     - 0.088 (ff_cold)
+     - 0.741
+     - -1.09 to 0.90
+     - 0.113
+   * - 0.45 / 0.7 (the drawing on main)
+     - 52.4
+     - 0.070 (ff_cold)
+     - 0.768
+     - -0.90 to 0.85
+     - 0.081
+
+A buffer's delay spread fell much faster than the square root of its area, because a wider buffer also drives the trees' inputs faster: the mean delay of b8_p's buffer from its cell output fell from 4.72 LSB (147 ps) to 2.46 LSB (77 ps). The minimal buffer also left row_duty_error at 0.103 LSB at ff_cold, because without the detector buffers the two rails' loads no longer matched the trim gate on out_p, and a stronger pmos brought it back. The widest of the three meets every row of the row on SG13G2, so the SG13G2 row keeps it.
+
+On SKY130 the row without detector buffers met tap_buffer_sigma with the 0.42/0.42 um buffers. One more attempt was run for rail_skew, in the same way.
+
+.. list-table:: SKY130 tap buffers on the row without detector buffers
+   :header-rows: 1
+
+   * - Tap buffer nmos / pmos (um)
+     - cell_delay_full (ps)
+     - row_power over the corners (mW)
+     - rail_skew (LSB)
+     - tap_buffer_sigma (LSB)
+   * - 0.42 / 0.42 (the drawing on main)
+     - 95.3
+     - 0.541 to 0.620
+     - -1.11 to 1.09
+     - 0.119
+   * - 0.6 / 0.84
+     - 99.5
+     - 0.585 to 0.662
+     - -0.86 to 0.96
+     - 0.049
+
+The wider buffers meet rail_skew and miss row_power at every corner, while the drawn ones miss row_power at sf and ff_cold only. SKY130 keeps the 0.42/0.42 um buffers, because the composed INL of the phase core takes the same tap errors directly and is the figure that binds, while the row's power has nowhere else to go. Both rows stay unmet on SKY130, each with its fifth attempt recorded.
 
 Step limits and periods
 -----------------------

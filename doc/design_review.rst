@@ -94,11 +94,13 @@ Findings
      - A detector buffer on every cell output (live at t0, t8 and t16),
        matched detector routes, live dummy resistors so that each tap buffer
        drives four resistors, and node 32 as the measured endpoint.
-     - Partly. delay_row carries a detector buffer on every cell output. The
-       dummy resistors and node 32 are open with the interpolator. With the
-       extracted detector attached, each b_k must lie within 0.05 LSB of the
-       line from b0_p to b16_p, and the lock bench's endpoint error at tt must
-       be at most 0.25 LSB.
+     - Superseded by the lock through the trees (Q1 to Q5). The row has no
+       detector buffers, and every cell output, the dummies included,
+       carries exactly one tap buffer with the trees' load, so every tap sees
+       the same load. The phase detector reads the trees' last-but-one stage
+       outputs in the lock mode, with the same input or its dummy on every
+       such output. The lock bench's endpoint error at tt must be at most
+       0.25 LSB.
    * - R6
      - A VDD-swing reference driving a single input cell leaves the two rails
        skewed, and the latches take out only half a stage of it. The spacing

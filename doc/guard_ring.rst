@@ -83,7 +83,7 @@ Structure check
 
 checks/structure.py is the project's rule deck for what DRC and LVS do not see. It reads a GDS with KLayout and requires two things.
 
-Every delay row ends in a dummy at the active pitch. A row is a cell that holds delay_cell instances in a line with a buffer_pair under each. The near end is accepted by name (level_converter, then lead_cell instances, then the input cell). The far end is recognised by its connections, extracted with KLayout's LayoutToNetlist from the kit's contact, metal and via layers and their labels: it must sit one pitch from its neighbour, its outputs must reach only its own buffer pair, and neither they nor the buffer pair's outputs may be a pin of the row, except that the buffer pair's outputs may be pins named bend_ (bend_p and bend_n), which carry the dummy's load into the interpolator. With the end dummy removed, the last tapped cell's outputs also reach only its own buffers, but those drive the row's b16 pins, so the row fails.
+Every delay row ends in a dummy at the active pitch. A row is a cell that holds delay_cell instances in a line with a row_buffer (the cell's tap buffer) under each. The near end is accepted by name (level_converter, then lead_cell instances, then the input cell). The far end is recognised by its connections, extracted with KLayout's LayoutToNetlist from the kit's contact, metal and via layers and their labels: it must sit one pitch from its neighbour, its outputs must reach only its own tap buffer, and neither they nor the tap buffer's outputs may be a pin of the row, except that the tap buffer's outputs may be pins named bend_ (bend_p and bend_n), which carry the dummy's load into the trees. With the end dummy removed, the last tapped cell's outputs also reach only its own buffer, but that drives the row's b16 pins, so the row fails.
 
 Every listed analog sub-block (delay_row, interpolator, phase_core, tap_mux, phase_detector, supply_dac, row_regulator) has an innermost closed ring of its own. A ring is a band of tap diffusion under metal1 that merges into a shape with a hole, with every part within 2 um of a stacked tap contact and a label on its metal1. A ring serves the one outermost block it encloses and no other, so a ring removed inside an outer ring is still caught.
 

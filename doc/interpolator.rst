@@ -91,10 +91,10 @@ Benches
      - the phase core with every sharpener enabled and the kit's mismatch models, run at VDDL = vlock - 10 mV and vlock + 10 mV
      - every node's rising edge for analysis/inl.py, which prints inl_max_lsb
    * - core_power
-     - the phase core, VDDL trimmed until d16_p rises with d0_n
+     - the phase core, VDDL trimmed until b16_p rises with b0_n (the row's tap buffers, since the row has no detector buffers)
      - VDD times the mean VDDL current over the last two periods, with every sharpener enabled (core_power_all_mw) and with only node 15 of the p rail enabled (core_power_one_mw)
 
-analysis/inl.py takes the 64 phases of both rails on one grid: nodes 0 to 31 of the p rail are phases 0 to 31 and those of the n rail, half a period later, 32 to 63. It finds the VDDL at which d16_p meets d0_n by a straight line through the two runs, interpolates every edge to it, removes the mean offset from the ideal T/64 grid and prints the largest remaining offset in LSB. No separate fit per rail is made, so the difference between the rails' row delays stays in the figure. It refuses a log with a missing or repeated edge, an edge that is not a finite number, runs at one VDDL, a lock more than half the runs' spacing outside them, or edges out of order by more than an LSB.
+analysis/inl.py takes the 64 phases of both rails on one grid: nodes 0 to 31 of the p rail are phases 0 to 31 and those of the n rail, half a period later, 32 to 63. It finds the VDDL at which b16_p meets b0_n by a straight line through the two runs, interpolates every edge to it, removes the mean offset from the ideal T/64 grid and prints the largest remaining offset in LSB. No separate fit per rail is made, so the difference between the rails' row delays stays in the figure. It refuses a log with a missing or repeated edge, an edge that is not a finite number, runs at one VDDL, a lock more than half the runs' spacing outside them, or edges out of order by more than an LSB.
 
 Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh_po model lowers its body resistance with the voltage across it, and the operating point of the whole core settled on a solution volts beyond the rails, from which the transient could not start.
 
