@@ -92,7 +92,7 @@ out_n therefore carries a jog and about two columns more track than out_p. A rai
 
 The row places the cells at their pitch with the buffer row mirrored below them, sharing the vss rail. Under each cell the row_buffer holds the cell's tap buffer as two inverter columns, in_n under out_n and in_p under out_p, so each cell output drops straight onto its own buffer's gate and the two inputs are drawn alike. Every cell output, the leading dummy, the input cell and the end dummy included, carries exactly one tap buffer and nothing else, so every tap sees the same load. The row has no detector buffers, because the phase detector reads the trees in the lock mode (Tap buffers without detector buffers).
 
-Extracted wiring of each cell output (capacitance to every other net, summed from the netlist that signoff's pex check writes for the row of commit 4d2c1e0, ``signoff run CONFIG --only drc,lvs,pex``):
+Extracted wiring of each cell output (capacitance to every other net, summed from the netlist that signoff's pex check writes for the row of commit c5143fa, ``signoff run CONFIG --only drc,lvs,pex``):
 
 .. list-table::
    :header-rows: 1
