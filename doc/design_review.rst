@@ -252,8 +252,8 @@ findings that bear on the row were built with the compact row.
      - The first drawn rows drew 1.19 mW (SKY130) and 1.22 mW (SG13G2) from
        VDD at tt, each over the block's 1 mW, and the frame held a cell 1.5
        times wider so that the mis-sized fault fitted.
-     - Built. SG13G2 meets its row line, SKY130 misses it (0.742 mW at
-       ff_cold against 0.58 mW) and is listed.
+     - Built. SG13G2 meets its row line (0.768 mW at ff_cold), SKY130
+       misses it (0.620 mW at ff_cold against 0.58 mW) and is listed.
      - The frame is fitted to the drawn devices, the fault is a cell of two
        thirds of the width, and row_power binds at five corners.
    * - S2
@@ -270,6 +270,148 @@ findings that bear on the row were built with the compact row.
        row_power counts both.
    * - S6
      - The random rail difference of the row was not budgeted.
-     - Built, unmet on both kits and listed: three sigma about 1.2 LSB on
-       SKY130 and 2.1 LSB on SG13G2.
+     - Built. Met on SG13G2 (-0.90 to 0.85 LSB) once its tap buffers were
+       sized for matching, unmet on SKY130 (-1.11 to 1.09 LSB) and listed.
      - rail_skew is a 40-sample row of the row_mismatch bench.
+
+Review of the phase selection revision
+--------------------------------------
+
+The first phase core missed the 3-sigma INL row by far and left almost no power
+for the rest of the block, so the plan moved the interpolator behind two gated
+multiplexer trees on each rail and set a cost for every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Coverage
+   * - P1
+     - The extracted 33-node phase core gave 3.81 LSB (SKY130) and 4.81 LSB
+       (SG13G2) of 3-sigma INL against 1.5, because each minimal sharpener's
+       340 ps delay from its slow node varied by 35 to 53 ps, and drew 0.87
+       and 0.90 mW at tt.
+     - high
+     - The interpolator sits behind two gated trees on each rail, with one
+       node and one sharpener a rail.
+     - Open, built with the trees and the rebuilt phase core: inl_3sigma and
+       inl_3sigma_core on the composed mismatch bench, tree_power and
+       row_power.
+   * - P2
+     - CI took 113 minutes on eight cores against 60.
+     - high
+     - A cost in core-minutes for every bench, the largest step that agrees
+       with a tenth of it, runs that belong together in one ngspice run, both
+       configurations side by side.
+     - Built: the cost section (Simulation cost) and .ci/run's step times.
+   * - P3
+     - A step of one code across the half-period boundary wraps both rails'
+       codes, and tree B moves from b16 to b0, which are complementary at
+       lock, so the rule that a tree changes only while both taps are low
+       never fires.
+     - high
+     - The boundary is sequenced through the swap, and a rail's trees also
+       change while its output drives no pin or is held low.
+     - Open, built with the swap stage and the code retiming: steps of one
+       code at 31/32 and 63/0 on the tap_mux bench.
+   * - P4
+     - Two trees a rail switch about nine stages a period, 0.085 mW on
+       SG13G2 at ff_cold against the 0.04 mW line.
+     - high
+     - Gated 4:1 stages preferred and the trees line restated from the stage
+       count (0.06 mW on SG13G2).
+     - tree_power at five corners on the tap_mux bench.
+   * - P5
+     - SG13G2 rail_skew was set by the minimal tap buffers (sigma 0.74 LSB).
+     - high
+     - Two-stage buffers were tried and lost on every figure. The row then
+       lost its detector buffers and the SG13G2 tap buffers took their node
+       load (Q-rows below).
+     - Built: tap_buffer_sigma and rail_skew on the row_mismatch bench, with
+       cell_delay_full and row_power on the same SG13G2 row.
+   * - P6
+     - The composed Monte Carlo's two test settings put both of a tap's tree
+       inputs in one state, while an odd code has one of each, and b16 on
+       leaf 16 of a 32-leaf tree B would not be reached by the all-last
+       setting.
+     - medium
+     - An input presents the same load selected or not (select_error), and
+       b16 sits on tree B's last leaf.
+     - select_error on the tap_mux bench; the composed figure against
+       stepped codes on two samples a kit.
+   * - P7
+     - inl_3sigma gates the phase core's figure alone, while the datasheet
+       states the output's figure as that plus the output chains' and the
+       detector's rows.
+     - medium
+     - The project's own row inl_3sigma_core holds the phase core's figure at
+       1.3 LSB.
+     - Open, on the composed mismatch bench.
+
+Review of the lock through the trees
+------------------------------------
+
+The two-stage buffers lost, and the detector buffers' offset against the tap
+buffers had a sigma of 0.21 LSB (SKY130) and 0.47 LSB (SG13G2), so the plan
+removed the detector buffers from the row and let the phase detector read the
+trees in a lock mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Coverage
+   * - Q1
+     - An arbiter on the trees' slow last-stage outputs needs 12 to 30 fF
+       inputs on SG13G2 for its offset row, which the power table cannot
+       carry on four nodes.
+     - high
+     - The arbiter and the guard's sampler read the last-but-one stage
+       outputs, and every such output carries the same detector input or its
+       dummy.
+     - detector_offset_3sigma on the phase_detector bench; tree_power with
+       the detector loads.
+   * - Q2
+     - In the lock mode tree A's b9 lifts the interpolator node and so tree
+       B's last-stage output, and b16 arrives about 0.19 LSB early, which both
+       half-period steps take as DNL.
+     - high
+     - The detector reads before the last stage, which the node cannot
+       reach.
+     - Open: the lock-mode path against code 31's at tt, with the
+       interpolator on the tap_mux bench, and dnl on the block's lock bench.
+   * - Q3
+     - Tree B's paths pass one stage more than tree A's, so even and odd
+       codes interpolate edges a stage delay apart, and the interpolator
+       bench with ramps T/32 apart cannot see it.
+     - medium
+     - A stage of tree A is sized to match the two trees' path delays within
+       0.1 tap spacing at tt, and the interpolator bench places its ramps at
+       the measured difference too.
+     - The A and B path difference on the tap_mux bench; interp_error at
+       both separations (open, with the new interpolator).
+   * - Q4
+     - With the guard's data and clock on paths of different depth the guard
+       trips above T once their difference passes one cell delay, which
+       leaves a false lock point.
+     - medium
+     - The guard samples rail p's tree A last-but-one output on rail n's, so
+       both pass the same stages.
+     - The phase_detector bench's guard cases; the block's cold lock from the
+       lowest code at every corner (open).
+   * - Q5
+     - The SKY130 block was stated to close at about 0.82 mW, which is the
+       best corner's row plus the rest.
+     - low
+     - Restated as about 0.9 mW at ff_cold.
+     - active_power on the block's lock bench (open). The row without
+       detector buffers now draws 0.620 mW at ff_cold on SKY130.
+
