@@ -228,7 +228,7 @@ Figures of the row without detector buffers, with every tap buffer carrying the 
 
 The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row, with 0.7 ps of margin on cell_delay_full at ss_hot and 12 uW on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power at sf (0.609 mW) and ff_cold (0.620 mW).
 
-Over 40 samples at tt:
+The row_mismatch bench runs at the kit's typical lock VDDL (vlock in benches/kit: 1.30 V on SKY130, the row's trimmed VDDL at tt without detector buffers, and 0.91 V on SG13G2). Over 40 samples at tt:
 
 .. list-table::
    :header-rows: 1
@@ -237,20 +237,23 @@ Over 40 samples at tt:
      - SKY130
      - SG13G2
    * - rail_skew, mean less and plus three sigma (limit -1.0 to 1.0)
-     - -1.11 to 1.09 (sigma 0.37)
+     - -1.32 to 1.32 (sigma 0.44)
      - -0.90 to 0.85 (sigma 0.29)
    * - tap_buffer_sigma, sigma of b8_p's buffer delay (limit 0.26)
-     - 0.119
+     - 0.137
      - 0.081
    * - sigma of b8_n's buffer delay
-     - 0.119
+     - 0.142
      - 0.065
    * - tap buffer sigma fitted to all 34 taps (analysis/tap_fit.tcl)
-     - 0.140
+     - 0.168
      - 0.102
    * - cell sigma fitted to all 34 taps
-     - 0.042
+     - 0.051
      - 0.036
+   * - row delay over T/2 at vlock, mean
+     - 1.007
+     - 1.018
 
 The fit (``tclsh analysis/tap_fit.tcl RUN_FOLDER``) takes every sample's tap edges from its own t0. Over the samples their variance at tap k is k times a cell's variance plus twice a buffer's, because the cells' delays add along the row and a buffer's does not, so a straight line through the 16 variances (both rails pooled) gives both sigmas. Its tests hold it to a synthetic table built with known sigmas (exact to 1e-6), to tables with only cell or only buffer spread (which catch the two terms swapped), and to a 600-sample Monte Carlo row (within 8 %). On the drawn rows the fitted buffer sigma is 1.2 to 1.4 times the one measured directly from the cell output to the buffer output, because the fit's intercept also holds what varies at each tap without adding along the row, such as the tap node's own edge. The direct figure binds the tap_buffer_sigma row, and the fit is printed by ``make check`` after signoff as a second estimate.
 
@@ -471,15 +474,15 @@ On SKY130 the row without detector buffers met tap_buffer_sigma with the 0.42/0.
    * - 0.42 / 0.42 (the drawing on main)
      - 95.3
      - 0.541 to 0.620
-     - -1.11 to 1.09
-     - 0.119
+     - -1.32 to 1.32
+     - 0.137
    * - 0.6 / 0.84
      - 99.5
      - 0.585 to 0.662
-     - -0.86 to 0.96
-     - 0.049
+     - -1.01 to 1.14
+     - 0.055
 
-The wider buffers meet rail_skew and miss row_power at every corner, while the drawn ones miss row_power at sf and ff_cold only. SKY130 keeps the 0.42/0.42 um buffers, because the composed INL of the phase core takes the same tap errors directly and is the figure that binds, while the row's power has nowhere else to go. Both rows stay unmet on SKY130, each with its fifth attempt recorded.
+Both rail_skew figures are at 1.30 V. At 1.35 V, where the row is 0.91 T/2 long, the two sizes gave -1.11 to 1.09 and -0.86 to 0.96 LSB, so the row's spread grows with its delay. The wider buffers still miss rail_skew and miss row_power at every corner, while the drawn ones miss row_power at sf and ff_cold only. SKY130 keeps the 0.42/0.42 um buffers, because the composed INL of the phase core takes the same tap errors directly and is the figure that binds. Both rows stay unmet on SKY130, each with its fifth attempt recorded.
 
 Step limits and periods
 -----------------------

@@ -271,7 +271,7 @@ findings that bear on the row were built with the compact row.
    * - S6
      - The random rail difference of the row was not budgeted.
      - Built. Met on SG13G2 (-0.90 to 0.85 LSB) once its tap buffers were
-       sized for matching, unmet on SKY130 (-1.11 to 1.09 LSB) and listed.
+       sized for matching, unmet on SKY130 (-1.32 to 1.32 LSB) and listed.
      - rail_skew is a 40-sample row of the row_mismatch bench.
 
 Review of the phase selection revision
