@@ -144,7 +144,7 @@ The delay_row deck trims VDDL with a secant search from vlock until t16 - t0 is 
 Results
 -------
 
-Figures of the row without detector buffers, with every tap buffer carrying the trees' load, from ``signoff sim signoff/dorlay_KIT.toml delay_cell delay_row row_mismatch`` on the drawing of commit c5143fa (SG13G2 tap buffers 0.45/0.7 um). Power is in mW from VDD.
+Figures of the row without detector buffers, with every tap buffer carrying the trees' load, from ``signoff sim signoff/dorlay_KIT.toml delay_cell delay_row row_mismatch`` on the drawing of commit c5143fa (SG13G2 tap buffers 0.45/0.7 um), and on SKY130 the row_mismatch figures of commit fb67fb2, which moved vlock to 1.30 V. Power is in mW from VDD.
 
 .. list-table:: SKY130
    :header-rows: 1
