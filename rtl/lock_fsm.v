@@ -73,6 +73,7 @@ module lock_fsm #(
     reg          kept;
     reg          local_up;
     reg          same_way;
+    reg          agreed;
     reg          pd_meta;
     reg          pd_sync;
 
@@ -123,7 +124,6 @@ module lock_fsm #(
     // lock needs QUIET_TRIALS such trials in a row to reject a noisy detector
     wire       firm = clean && unanimous && !slow && !slow_seen_high &&
                       (early_run_now >= FIRM_RUN[2:0]);
-    wire [3:0] unclean_next = clean ? unclean : unclean + 4'd1;
 
     // table look-up
     wire [9:0] search_step = STEP_TABLE[10 * index +: 10];
@@ -171,10 +171,24 @@ module lock_fsm #(
                     !previous_slow && (earlier_up == previous_up) && (earlier_up != up) &&
                     (earlier_up ? (code_wide == earlier_wide + 12'd2)
                                 : (code_wide + 12'd2 == earlier_wide));
-    wire flip = (calm >= QUIET_TRIALS[3:0] - 4'd1) && (pair || straddle);
 
-    // the walk steps over a code that is not firm, towards the far side of it
-    wire walk_up = (firm || !previous_valid) ? up : previous_up;
+    // an end code in the metastable band has no code beyond it to straddle, so it
+    // locks beside a firm neighbour that points at it, in either order
+    wire at_end = (code_wide == 12'd0) || (code_wide == TOP);
+    wire previous_at_end = (previous_wide == 12'd0) || (previous_wide == TOP);
+    wire end_pair = previous_valid && adjacent &&
+                    ((previous_firm && !firm && at_end && (timer == 6'd1) && !slow && !slow_seen_high) ||
+                     (!previous_firm && firm && previous_at_end && (previous_up != up)));
+    wire flip = (calm >= QUIET_TRIALS[3:0] - 4'd1) && (pair || straddle || end_pair);
+
+    // the search repeats its trials at an end code that its steps cannot leave, and a
+    // code in the metastable band there would give up the attempt on its own
+    wire [3:0] unclean_next = (clean || (mode == SEARCH && at_end)) ? unclean : unclean + 4'd1;
+
+    // the walk steps over a code that is not firm, towards the far side of it,
+    // and turns back from an end code that is not firm
+    wire walk_up = (at_end && !firm) ? (code_wide == 12'd0) :
+                   (firm || !previous_valid) ? up : previous_up;
     wire [N-1:0] walk_next = moved(code_wide, 10'd1, walk_up);
 
     // a one-code step from a settled trial leaves vddl on the far side of the
@@ -187,8 +201,16 @@ module lock_fsm #(
                 (early_run_now < FIRM_RUN[2:0]);
 
     wire deciding = (mode != LOCKED) && (mode != PAUSE) && (((timer == 6'd1) && !late) || turned);
-    wire at_limit = (up && code_wide == TOP) || (!up && code_wide == 12'd0) ||
-                    (walk == WALK_LIMIT[3:0]);
+
+    // kept code and neighbour on the same side of the lock point
+    wire agree = (mode == RELOCK) && previous_valid && (up == previous_up) && firm;
+
+    // a code in the metastable band can look firm by chance, so an end code must
+    // point out of the range firmly twice in a row before the attempt is given up
+    wire at_range = (walk_up && code_wide == TOP) || (!walk_up && code_wide == 12'd0);
+    wire repeated = previous_valid && previous_firm && firm && (previous_code == code) &&
+                    (previous_up == up);
+    wire at_limit = (at_range && repeated) || (walk == WALK_LIMIT[3:0]);
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -202,6 +224,7 @@ module lock_fsm #(
             kept <= 1'b0;
             local_up <= 1'b0;
             same_way <= 1'b0;
+            agreed <= 1'b0;
             pd_meta <= 1'b0;
             pd_sync <= 1'b0;
             early_first <= 1'b0;
@@ -265,6 +288,7 @@ module lock_fsm #(
                 earlier_valid <= 1'b0;
                 walk <= 4'd0;
                 unclean <= 4'd0;
+                agreed <= 1'b0;
                 if (kept) begin
                     // this edge is the first of the wait
                     mode <= RELOCK;
@@ -287,8 +311,7 @@ module lock_fsm #(
 
                 // restart: a noisy attempt, the end of the code range or a long walk
                 if (unclean_next > UNCLEAN_LIMIT[3:0] ||
-                    ((mode == CHECK || mode == RELOCK) && !flip &&
-                     !(mode == RELOCK && previous_valid && up == previous_up && firm) && at_limit)) begin
+                    ((mode == CHECK || mode == RELOCK) && !flip && !agree && at_limit)) begin
                     mode <= SEARCH;
                     index <= 4'd0;
                     code <= MID[N-1:0];
@@ -327,8 +350,8 @@ module lock_fsm #(
                                 locked <= 1'b1;
                                 kept <= 1'b1;
                                 mode <= LOCKED;
-                            end else if (mode == RELOCK && previous_valid && up == previous_up && firm) begin
-                                // kept code and its neighbour agree, so look further out
+                            end else if (agree && agreed) begin
+                                // three codes agree, so look further out
                                 mode <= LOCAL;
                                 index <= 4'd0;
                                 local_up <= previous_up;
@@ -336,8 +359,11 @@ module lock_fsm #(
                                 code <= window_next;
                                 timer <= {2'b00, LOCAL_WAIT[3:0]} + 6'd2;
                             end else begin
-                                // walk on
-                                mode <= (mode == RELOCK && !previous_valid) ? RELOCK : CHECK;
+                                // walk on. A neighbour that agrees with the kept code may have
+                                // decided before vddl settled, so the relock checks one more
+                                // code before it starts the local search
+                                mode <= (mode == RELOCK && (!previous_valid || agree)) ? RELOCK : CHECK;
+                                agreed <= agreed || agree;
                                 earlier_code <= previous_code;
                                 earlier_up <= previous_up;
                                 earlier_firm <= previous_firm;
