@@ -3,7 +3,7 @@
 module tb_sweep;
 
     parameter N = 10;
-    localparam integer WATCHDOG = 2000000;
+    localparam integer WATCHDOG = 4000000;
     localparam [8*16-1:0] BENCH = "tb_sweep";
     localparam integer SPACING = 1 << (N - 3);
 
@@ -17,129 +17,239 @@ module tb_sweep;
     localparam integer FALLBACK_TABLE = 135;
     localparam integer LIMIT = 200;
 
+    // groups of lock points
+    localparam integer SWEEP = 0;
+    localparam integer NEAR = 1;
+
     `include "bench.vh"
 
     integer centre;
     integer shift;
+    integer side;
+    integer hundredths;
+    integer ideal;
     integer answer;
     integer cold;
     integer relock;
     integer fallback;
-    integer points = 0;
-    integer skipped = 0;
-    integer off_answer = 0;
-    integer over_limit = 0;
-    integer cold_over = 0;
-    integer relock_over = 0;
-    integer fallback_over = 0;
-    integer cold_worst = 0;
-    integer relock_worst = 0;
-    integer fallback_worst = 0;
-    real    cold_sum = 0.0;
-    real    relock_sum = 0.0;
-    real    fallback_sum = 0.0;
+    integer points [0:1];
+    integer skipped [0:1];
+    integer off_answer [0:1];
+    integer over_limit [0:1];
+    integer cold_over [0:1];
+    integer relock_over [0:1];
+    integer fallback_over [0:1];
+    integer cold_over_table [0:1];
+    integer relock_over_table [0:1];
+    integer fallback_over_table [0:1];
+    integer cold_worst [0:1];
+    integer relock_worst [0:1];
+    integer fallback_worst [0:1];
+    real    cold_sum [0:1];
+    real    relock_sum [0:1];
+    real    fallback_sum [0:1];
     real    point;
+    real    threshold;
+    integer first_answer;
     real    jump;
     reg [8*96-1:0] text;
 
     task point_fails;
         input [8*32-1:0] what;
         begin
-            $display("point n%0d lock_point %0.3f answer %0d code %0d cold %0d relock %0d fallback %0d: %0s",
-                     N, point, answer, code, cold, relock, fallback, what);
+            $display("point n%0d lock_point %0.3f threshold %0.3f offset %0.4f band %0.4f answer %0d code %0d cold %0d relock %0d fallback %0d: %0s",
+                     N, point, point - 2.0 * row.offset / row.slope, row.offset, row.band, first_answer, code,
+                     cold, relock, fallback, what);
+        end
+    endtask
+
+    task clear_group;
+        input integer group;
+        begin
+            points[group] = 0;
+            skipped[group] = 0;
+            off_answer[group] = 0;
+            over_limit[group] = 0;
+            cold_over[group] = 0;
+            relock_over[group] = 0;
+            fallback_over[group] = 0;
+            cold_over_table[group] = 0;
+            relock_over_table[group] = 0;
+            fallback_over_table[group] = 0;
+            cold_worst[group] = 0;
+            relock_worst[group] = 0;
+            fallback_worst[group] = 0;
+            cold_sum[group] = 0.0;
+            relock_sum[group] = 0.0;
+            fallback_sum[group] = 0.0;
+        end
+    endtask
+
+    // cold lock, relock after 30 cycles of pd, and a relock after the lock point has
+    // moved by the whole codes in jump, beyond the window of the local search
+    task run_point;
+        input integer group;
+        begin
+            row.lock_point = point;
+            answer = row.settled_answer(0);
+            first_answer = answer;
+            if (answer < 0 || answer > TOP - 1) begin
+                skipped[group] = skipped[group] + 1;
+            end else begin
+                points[group] = points[group] + 1;
+
+                cold_start(400, cold);
+                if (!near_answer(answer)) begin
+                    off_answer[group] = off_answer[group] + 1;
+                    point_fails("cold lock off the answer");
+                end
+
+                power_down(30);
+                release_pd(400, relock);
+                if (!near_answer(answer)) begin
+                    off_answer[group] = off_answer[group] + 1;
+                    point_fails("relock off the answer");
+                end
+
+                power_down(30);
+                row.lock_point = point + jump;
+                answer = row.settled_answer(0);
+                release_pd(400, fallback);
+                if (!near_answer(answer)) begin
+                    off_answer[group] = off_answer[group] + 1;
+                    point_fails("fallback off the answer");
+                end
+
+                if (!within(cold, LIMIT) || !within(relock, LIMIT) || !within(fallback, LIMIT)) begin
+                    over_limit[group] = over_limit[group] + 1;
+                    point_fails("over the limit");
+                end
+                if (!within(cold, COLD_BUDGET))
+                    cold_over[group] = cold_over[group] + 1;
+                if (!within(relock, RELOCK_BUDGET))
+                    relock_over[group] = relock_over[group] + 1;
+                if (!within(fallback, FALLBACK_BUDGET))
+                    fallback_over[group] = fallback_over[group] + 1;
+                if (!within(cold, COLD_TABLE)) begin
+                    cold_over_table[group] = cold_over_table[group] + 1;
+                    point_fails("cold lock over the table");
+                end
+                if (!within(relock, RELOCK_TABLE)) begin
+                    relock_over_table[group] = relock_over_table[group] + 1;
+                    point_fails("relock over the table");
+                end
+                if (!within(fallback, FALLBACK_TABLE)) begin
+                    fallback_over_table[group] = fallback_over_table[group] + 1;
+                    point_fails("fallback over the table");
+                end
+
+                cold_worst[group] = worse(cold_worst[group], cold);
+                relock_worst[group] = worse(relock_worst[group], relock);
+                fallback_worst[group] = worse(fallback_worst[group], fallback);
+                cold_sum[group] = cold_sum[group] + cold;
+                relock_sum[group] = relock_sum[group] + relock;
+                fallback_sum[group] = fallback_sum[group] + fallback;
+            end
+        end
+    endtask
+
+    // with the sweep's detector and with an ideal one
+    task near_points;
+        input integer base;
+        begin
+            for (ideal = 0; ideal < 2; ideal = ideal + 1) begin
+                for (side = -1; side <= 1; side = side + 2) begin
+                    for (hundredths = 1; hundredths <= 6; hundredths = hundredths + 1) begin
+                        row_defaults;
+                        threshold = base + side * 0.01 * hundredths;
+                        row.slope = (2.4 / (threshold + 1.0) < 0.0047) ? 2.4 / (threshold + 1.0) : 0.0047;
+                        if (ideal) begin
+                            row.offset = 0.0;
+                            row.band = 0.0;
+                        end else begin
+                            row.offset = (hundredths % 2) ? 0.0016 : -0.0016;
+                        end
+                        point = threshold + 2.0 * row.offset / row.slope;
+                        jump = (threshold < MID) ? 20 + base % 7 + hundredths : -20 - base % 7 - hundredths;
+                        run_point(NEAR);
+                    end
+                end
+            end
+        end
+    endtask
+
+    task group_stat;
+        input integer group;
+        input [8*8-1:0] what;
+        begin
+            $display("stat n%0d %0s points %0d skipped %0d cold worst %0d mean %0.1f relock worst %0d mean %0.1f fallback worst %0d mean %0.1f",
+                     N, what, points[group], skipped[group], cold_worst[group], cold_sum[group] / points[group],
+                     relock_worst[group], relock_sum[group] / points[group],
+                     fallback_worst[group], fallback_sum[group] / points[group]);
+            $display("stat n%0d %0s over cold %0d %0d relock %0d %0d fallback %0d %0d (review's and table's budgets)",
+                     N, what, cold_over[group], cold_over_table[group], relock_over[group],
+                     relock_over_table[group], fallback_over[group], fallback_over_table[group]);
         end
     endtask
 
     initial begin
+        clear_group(SWEEP);
+        clear_group(NEAR);
+
+        // fraction and detector offset vary from point to point
         row.seed = 11;
         for (centre = 0; centre <= (1 << N); centre = centre + SPACING) begin
             for (shift = -50; shift <= 50; shift = shift + 1) begin
                 row_defaults;
-
-                // fraction and detector offset vary from point to point
                 point = centre + shift + 0.1 + 0.2 * ((shift + 50) % 5);
                 row.slope = (2.4 / (point + 1.0) < 0.0047) ? 2.4 / (point + 1.0) : 0.0047;
                 row.offset = (shift % 2) ? 0.0016 : -0.0016;
-                row.lock_point = point;
-                answer = row.settled_answer(0);
-
-                if (answer < 0 || answer > TOP - 1) begin
-                    skipped = skipped + 1;
-                end else begin
-                    points = points + 1;
-
-                    cold_start(400, cold);
-                    if (!near_answer(answer)) begin
-                        off_answer = off_answer + 1;
-                        point_fails("cold lock off the answer");
-                    end
-
-                    power_down(30);
-                    release_pd(400, relock);
-                    if (!near_answer(answer)) begin
-                        off_answer = off_answer + 1;
-                        point_fails("relock off the answer");
-                    end
-
-                    // beyond the window, towards the middle of the range
-                    power_down(30);
-                    jump = (point < MID) ? 20.0 + (shift + 50) % 7 : -20.0 - (shift + 50) % 7;
-                    row.lock_point = point + jump;
-                    answer = row.settled_answer(0);
-                    release_pd(400, fallback);
-                    if (!near_answer(answer)) begin
-                        off_answer = off_answer + 1;
-                        point_fails("fallback off the answer");
-                    end
-
-                    if (!within(cold, LIMIT) || !within(relock, LIMIT) || !within(fallback, LIMIT)) begin
-                        over_limit = over_limit + 1;
-                        point_fails("over the limit");
-                    end
-                    if (!within(cold, COLD_BUDGET)) begin
-                        cold_over = cold_over + 1;
-                        point_fails("cold lock over budget");
-                    end
-                    if (!within(relock, RELOCK_BUDGET)) begin
-                        relock_over = relock_over + 1;
-                        point_fails("relock over budget");
-                    end
-                    if (!within(fallback, FALLBACK_BUDGET)) begin
-                        fallback_over = fallback_over + 1;
-                        point_fails("fallback over budget");
-                    end
-
-                    cold_worst = worse(cold_worst, cold);
-                    relock_worst = worse(relock_worst, relock);
-                    fallback_worst = worse(fallback_worst, fallback);
-                    cold_sum = cold_sum + cold;
-                    relock_sum = relock_sum + relock;
-                    fallback_sum = fallback_sum + fallback;
-                end
+                jump = (point < MID) ? 20.0 + (shift + 50) % 7 : -20.0 - (shift + 50) % 7;
+                run_point(SWEEP);
             end
         end
 
-        $display("stat n%0d points %0d skipped %0d cold worst %0d mean %0.1f relock worst %0d mean %0.1f fallback worst %0d mean %0.1f",
-                 N, points, skipped, cold_worst, cold_sum / points, relock_worst, relock_sum / points,
-                 fallback_worst, fallback_sum / points);
+        // settled threshold 0.01 to 0.06 code above or below a code, where a decision
+        // turns late, and around both end codes
+        row.seed = 13;
+        for (centre = 0; centre <= (1 << N); centre = centre + SPACING)
+            for (shift = -49; shift <= 49; shift = shift + 7)
+                near_points(centre + shift);
+        near_points(0);
+        near_points(TOP);
 
-        $sformat(text, "%0d points, %0d off by more than one code", points, off_answer);
-        report("sweep_final_code", points > 0 && off_answer == 0, text);
-        $sformat(text, "%0d points over %0d cycles", over_limit, LIMIT);
-        report("sweep_limit_200", points > 0 && over_limit == 0 && within(cold_worst, LIMIT) &&
-               within(relock_worst, LIMIT) && within(fallback_worst, LIMIT), text);
-        $sformat(text, "worst %0d, %0d points over %0d", cold_worst, cold_over, COLD_BUDGET);
-        report("sweep_cold_budget", points > 0 && cold_over == 0, text);
-        $sformat(text, "worst %0d, %0d points over %0d", relock_worst, relock_over, RELOCK_BUDGET);
-        report("sweep_relock_budget", points > 0 && relock_over == 0, text);
-        $sformat(text, "worst %0d, %0d points over %0d", fallback_worst, fallback_over, FALLBACK_BUDGET);
-        report("sweep_fallback_budget", points > 0 && fallback_over == 0, text);
-        $sformat(text, "worst %0d against %0d", cold_worst, COLD_TABLE);
-        report("sweep_cold_table_95", points > 0 && within(cold_worst, COLD_TABLE), text);
-        $sformat(text, "worst %0d against %0d", relock_worst, RELOCK_TABLE);
-        report("sweep_relock_table_40", points > 0 && within(relock_worst, RELOCK_TABLE), text);
-        $sformat(text, "worst %0d against %0d", fallback_worst, FALLBACK_TABLE);
-        report("sweep_fallback_table_135", points > 0 && within(fallback_worst, FALLBACK_TABLE), text);
+        group_stat(SWEEP, "sweep");
+        group_stat(NEAR, "near");
+
+        $sformat(text, "%0d points, %0d off by more than one code", points[SWEEP], off_answer[SWEEP]);
+        report("sweep_final_code", points[SWEEP] > 0 && off_answer[SWEEP] == 0, text);
+        $sformat(text, "%0d points over %0d cycles", over_limit[SWEEP], LIMIT);
+        report("sweep_limit_200", points[SWEEP] > 0 && over_limit[SWEEP] == 0 && within(cold_worst[SWEEP], LIMIT) &&
+               within(relock_worst[SWEEP], LIMIT) && within(fallback_worst[SWEEP], LIMIT), text);
+        $sformat(text, "worst %0d, %0d points over %0d", cold_worst[SWEEP], cold_over[SWEEP], COLD_BUDGET);
+        report("sweep_cold_budget", points[SWEEP] > 0 && cold_over[SWEEP] == 0, text);
+        $sformat(text, "worst %0d, %0d points over %0d", relock_worst[SWEEP], relock_over[SWEEP], RELOCK_BUDGET);
+        report("sweep_relock_budget", points[SWEEP] > 0 && relock_over[SWEEP] == 0, text);
+        $sformat(text, "worst %0d, %0d points over %0d", fallback_worst[SWEEP], fallback_over[SWEEP], FALLBACK_BUDGET);
+        report("sweep_fallback_budget", points[SWEEP] > 0 && fallback_over[SWEEP] == 0, text);
+        $sformat(text, "worst %0d against %0d", cold_worst[SWEEP], COLD_TABLE);
+        report("sweep_cold_table_95", points[SWEEP] > 0 && within(cold_worst[SWEEP], COLD_TABLE), text);
+        $sformat(text, "worst %0d against %0d", relock_worst[SWEEP], RELOCK_TABLE);
+        report("sweep_relock_table_40", points[SWEEP] > 0 && within(relock_worst[SWEEP], RELOCK_TABLE), text);
+        $sformat(text, "worst %0d against %0d", fallback_worst[SWEEP], FALLBACK_TABLE);
+        report("sweep_fallback_table_135", points[SWEEP] > 0 && within(fallback_worst[SWEEP], FALLBACK_TABLE), text);
+
+        $sformat(text, "%0d points, %0d off by more than one code", points[NEAR], off_answer[NEAR]);
+        report("near_final_code", points[NEAR] > 0 && off_answer[NEAR] == 0, text);
+        $sformat(text, "%0d points over %0d cycles", over_limit[NEAR], LIMIT);
+        report("near_limit_200", points[NEAR] > 0 && over_limit[NEAR] == 0 && within(cold_worst[NEAR], LIMIT) &&
+               within(relock_worst[NEAR], LIMIT) && within(fallback_worst[NEAR], LIMIT), text);
+        $sformat(text, "worst %0d, %0d of %0d points over %0d", cold_worst[NEAR], cold_over_table[NEAR], points[NEAR], COLD_TABLE);
+        report("near_cold_table_95", points[NEAR] > 0 && cold_over_table[NEAR] == 0, text);
+        $sformat(text, "worst %0d, %0d of %0d points over %0d", relock_worst[NEAR], relock_over_table[NEAR], points[NEAR], RELOCK_TABLE);
+        report("near_relock_table_40", points[NEAR] > 0 && relock_over_table[NEAR] == 0, text);
+        $sformat(text, "worst %0d, %0d of %0d points over %0d", fallback_worst[NEAR], fallback_over_table[NEAR], points[NEAR], FALLBACK_TABLE);
+        report("near_fallback_table_135", points[NEAR] > 0 && fallback_over_table[NEAR] == 0, text);
 
         $display("DONE tb_sweep n%0d failures %0d", N, failures);
         $finish;
