@@ -42,9 +42,12 @@ lock_cases="cold_lock frozen_after_lock threshold_0p95 threshold_0p95_code_held
     stuck_slow_high random_every_cycle random_runs_1_to_3 pd_mid_search reset_during_pd
     preload_in_pd preload_in_pd_beyond_window"
 sweep_cases="sweep_final_code sweep_limit_200 sweep_cold_budget sweep_relock_budget
-    sweep_fallback_budget sweep_cold_table_95 sweep_relock_table_40 sweep_fallback_table_135"
+    sweep_fallback_budget sweep_cold_table_95 sweep_relock_table_40 sweep_fallback_table_135
+    near_final_code near_limit_200 near_cold_table_95 near_relock_table_40 near_fallback_table_135"
 interrupt_cases="interrupted_search_pd1 interrupted_search_pd2 interrupted_search_pd5
-    interrupted_search_pd12 interrupted_fallback_search_pd5"
+    interrupted_search_pd12 interrupted_fallback_search_pd5 interrupted_near_search_pd1
+    interrupted_near_search_pd2 interrupted_near_search_pd5 interrupted_near_search_pd12
+    interrupted_near_fallback_search_pd5"
 meter_cases="meter_count_60 meter_budget_60_at_60 meter_count_61 meter_budget_60_at_61
     meter_limit_200_at_200 meter_limit_200_at_201 meter_count_1 meter_no_lock
     meter_unknown_lock meter_worse_ascending meter_worse_descending
@@ -87,8 +90,11 @@ bench() {
 }
 
 bench tb_meter "" "$meter_cases" ""
-for n in 10 8; do
-    bench tb_lock $n "$lock_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
+# tb_lock picks its slopes for 10 and 8 bits only
+for n in 10 9 8; do
+    if [ "$n" != 9 ]; then
+        bench tb_lock $n "$lock_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
+    fi
     bench tb_sweep $n "$sweep_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
     bench tb_interrupt $n "$interrupt_cases" "n${n}_" $here/row_model.v rtl/lock_fsm.v
 done
