@@ -210,12 +210,11 @@ module tb_sweep;
         end
 
         // settled threshold 0.01 to 0.06 code above or below a code, where a decision
-        // turns late, and around both end codes
+        // turns late; the grid holds code 0 but not the top code
         row.seed = 13;
         for (centre = 0; centre <= (1 << N); centre = centre + SPACING)
             for (shift = -49; shift <= 49; shift = shift + 7)
                 near_points(centre + shift);
-        near_points(0);
         near_points(TOP);
 
         group_stat(SWEEP, "sweep");
