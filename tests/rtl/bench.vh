@@ -41,7 +41,7 @@ end
 task report;
     input [8*64-1:0] name;
     input ok;
-    input [8*96-1:0] detail;
+    input [8*160-1:0] detail;
     begin
         if (ok)
             $display("PASS n%0d_%0s %0s", N, name, detail);

@@ -43,7 +43,7 @@ module tb_interrupt;
     reg     middle;
     reg     kept;
     reg [8*64-1:0] name;
-    reg [8*96-1:0] text;
+    reg [8*160-1:0] text;
 
     // lock points: both ends of the sweep's range, a quarter and three quarters of the
     // range, beside the middle code and on it
