@@ -17,9 +17,11 @@ module tb_sweep;
     localparam integer FALLBACK_TABLE = 135;
     localparam integer LIMIT = 200;
 
-    // groups of lock points
+    // groups of lock points; NEAR holds both near-code groups
     localparam integer SWEEP = 0;
-    localparam integer NEAR = 1;
+    localparam integer NEAR_DETECTOR = 1;
+    localparam integer NEAR_IDEAL = 2;
+    localparam integer NEAR = 3;
 
     `include "bench.vh"
 
@@ -32,22 +34,22 @@ module tb_sweep;
     integer cold;
     integer relock;
     integer fallback;
-    integer points [0:1];
-    integer skipped [0:1];
-    integer off_answer [0:1];
-    integer over_limit [0:1];
-    integer cold_over [0:1];
-    integer relock_over [0:1];
-    integer fallback_over [0:1];
-    integer cold_over_table [0:1];
-    integer relock_over_table [0:1];
-    integer fallback_over_table [0:1];
-    integer cold_worst [0:1];
-    integer relock_worst [0:1];
-    integer fallback_worst [0:1];
-    real    cold_sum [0:1];
-    real    relock_sum [0:1];
-    real    fallback_sum [0:1];
+    integer points [0:3];
+    integer skipped [0:3];
+    integer off_answer [0:3];
+    integer over_limit [0:3];
+    integer cold_over [0:3];
+    integer relock_over [0:3];
+    integer fallback_over [0:3];
+    integer cold_over_table [0:3];
+    integer relock_over_table [0:3];
+    integer fallback_over_table [0:3];
+    integer cold_worst [0:3];
+    integer relock_worst [0:3];
+    integer fallback_worst [0:3];
+    real    cold_sum [0:3];
+    real    relock_sum [0:3];
+    real    fallback_sum [0:3];
     real    point;
     real    threshold;
     integer first_answer;
@@ -171,16 +173,40 @@ module tb_sweep;
                         end
                         point = threshold + 2.0 * row.offset / row.slope;
                         jump = (threshold < MID) ? 20 + base % 7 + hundredths : -20 - base % 7 - hundredths;
-                        run_point(NEAR);
+                        run_point(ideal ? NEAR_IDEAL : NEAR_DETECTOR);
                     end
                 end
             end
         end
     endtask
 
+    task merge_groups;
+        input integer first;
+        input integer second;
+        input integer into;
+        begin
+            points[into] = points[first] + points[second];
+            skipped[into] = skipped[first] + skipped[second];
+            off_answer[into] = off_answer[first] + off_answer[second];
+            over_limit[into] = over_limit[first] + over_limit[second];
+            cold_over[into] = cold_over[first] + cold_over[second];
+            relock_over[into] = relock_over[first] + relock_over[second];
+            fallback_over[into] = fallback_over[first] + fallback_over[second];
+            cold_over_table[into] = cold_over_table[first] + cold_over_table[second];
+            relock_over_table[into] = relock_over_table[first] + relock_over_table[second];
+            fallback_over_table[into] = fallback_over_table[first] + fallback_over_table[second];
+            cold_worst[into] = worse(cold_worst[first], cold_worst[second]);
+            relock_worst[into] = worse(relock_worst[first], relock_worst[second]);
+            fallback_worst[into] = worse(fallback_worst[first], fallback_worst[second]);
+            cold_sum[into] = cold_sum[first] + cold_sum[second];
+            relock_sum[into] = relock_sum[first] + relock_sum[second];
+            fallback_sum[into] = fallback_sum[first] + fallback_sum[second];
+        end
+    endtask
+
     task group_stat;
         input integer group;
-        input [8*8-1:0] what;
+        input [8*16-1:0] what;
         begin
             $display("stat n%0d %0s points %0d skipped %0d cold worst %0d mean %0.1f relock worst %0d mean %0.1f fallback worst %0d mean %0.1f",
                      N, what, points[group], skipped[group], cold_worst[group], cold_sum[group] / points[group],
@@ -194,7 +220,8 @@ module tb_sweep;
 
     initial begin
         clear_group(SWEEP);
-        clear_group(NEAR);
+        clear_group(NEAR_DETECTOR);
+        clear_group(NEAR_IDEAL);
 
         // fraction and detector offset vary from point to point
         row.seed = 11;
@@ -217,8 +244,10 @@ module tb_sweep;
                 near_points(centre + shift);
         near_points(TOP);
 
+        merge_groups(NEAR_DETECTOR, NEAR_IDEAL, NEAR);
         group_stat(SWEEP, "sweep");
-        group_stat(NEAR, "near");
+        group_stat(NEAR_DETECTOR, "near");
+        group_stat(NEAR_IDEAL, "near ideal");
 
         $sformat(text, "%0d points, %0d off by more than one code", points[SWEEP], off_answer[SWEEP]);
         report("sweep_final_code", points[SWEEP] > 0 && off_answer[SWEEP] == 0, text);
