@@ -202,7 +202,7 @@ module lock_fsm #(
 
     wire deciding = (mode != LOCKED) && (mode != PAUSE) && (((timer == 6'd1) && !late) || turned);
 
-    // kept code and neighbour on the same side of the lock point
+    // two codes of a relock on the same side of the lock point
     wire agree = (mode == RELOCK) && previous_valid && (up == previous_up) && firm;
 
     // a code in the metastable band can look firm by chance, so an end code must
