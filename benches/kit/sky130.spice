@@ -1,11 +1,9 @@
-* sky130 values shared by the benches: the sharpener input that each interpolator
-* node carries (a minimal inverter's gate and its node wiring), one drawn interpolator
-* resistor with its heads at tt (res_xhigh_po, 0.35 by 3.43 um), and the typical vddl
-* at lock
-.param csharp=2f rinterp=25.1k vlock=1.30
-* full ramp times of a tap buffer's rising and falling edges on the extracted row at tt
-* (10 to 90 % in 266 ps and 103 ps)
-.param buffer_rise=332.5p buffer_fall=128.75p
+* sky130 values shared by the benches: the typical vddl at lock
+.param vlock=1.30
+* the trees' last-stage output ramp, 10 to 90 %, about 2.5 tap spacings, and the swap
+* stage input on the interpolator's output; both stand for the drawn trees and swap
+* stage until their extracted outputs are measured
+.param tree_ramp=300p interp_load=3f
 * step limit of the row bench, T/200
 .param row_stepdiv=200
 * the trees' first stage as a tap buffer output sees each of its two inputs: a gated

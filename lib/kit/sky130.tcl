@@ -84,9 +84,7 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.42 wp 0.42 ln 0.15 lp 0.15 nf 1}
     dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
-    dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
-    dict set kit interpolator {pitch 6.65 input_p 1.205 input_n 3.605 length 3.43 rwidth 0.35 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
-    dict set kit sharpener {wn 0.42 wp 0.84 l 0.15 width 0}
+    dict set kit interpolator {length 2.0 rwidth 0.35 resistor_pitch 1.66 input_wn 2.0 input_wp 0.84 output_wn 0.42 output_wp 0.84 l 0.15 guard_width 0.41 guard_space 1.0}
     dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.15}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}

@@ -7,7 +7,7 @@ proc load_library {kit} {
     namespace delete ::dorlay
     source $::root/lib/kit/$kit.tcl
     source $::root/lib/dorlay.tcl
-    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core} {
+    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row interpolator} {
         source $::root/lib/$file.tcl
     }
 
@@ -58,12 +58,10 @@ set ranges {
         level_converter {wn 0.42 6.0 wp 0.42 6.0 latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
         lead_cell {latch 0.1 1.0 frame_n 0 6.0 frame_p 0 6.0}
         delay_row {leads 0 3 guard_width 0.3 2.0 guard_space 0.5 5.0}
-        sharpener {wn 0.42 6.0 wp 0.42 6.0 l 0.15 1.0 width 0 40.0}
         interpolator {
-            pitch 3.0 20.0 input_p 0.0 20.0 input_n 0.0 20.0 length 0.5 20.0 rwidth 0.3 2.0
-            guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
+            length 0.5 20.0 rwidth 0.3 2.0 resistor_pitch 1.0 10.0 input_wn 0.42 6.0 input_wp 0.42 6.0
+            output_wn 0.42 6.0 output_wp 0.42 6.0 l 0.15 1.0 guard_width 0.3 2.0 guard_space 0.5 5.0
         }
-        phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
     sg13g2 {
         delay_cell {
@@ -78,18 +76,16 @@ set ranges {
         level_converter {wn 0.15 8.0 wp 0.15 8.0 latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
         lead_cell {latch 0.1 1.0 frame_n 0 8.0 frame_p 0 8.0}
         delay_row {leads 0 3 guard_width 0.3 2.0 guard_space 0.5 5.0}
-        sharpener {wn 0.15 8.0 wp 0.15 8.0 l 0.13 1.0 width 0 40.0}
         interpolator {
-            pitch 3.0 20.0 input_p 0.0 20.0 input_n 0.0 20.0 length 0.5 20.0 rwidth 0.3 2.0
-            guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
+            length 0.5 20.0 rwidth 0.3 2.0 resistor_pitch 1.0 10.0 input_wn 0.15 8.0 input_wp 0.15 8.0
+            output_wn 0.15 8.0 output_wp 0.15 8.0 l 0.13 1.0 guard_width 0.3 2.0 guard_space 0.5 5.0
         }
-        phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
     }
 }
 set integers {nf nfl leads}
 
 # parameters that name a choice rather than a number, tested apart
-set choices {interpolator order}
+set choices {}
 
 # row_buffer takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
@@ -226,58 +222,30 @@ foreach kit {sky130 sg13g2} {
         dorlay::lead_cell test_cell {frame_n 1.0}
     } -returnCodes error -result "delay_cell: an nmos finger of $cell_n um does not fit the frame's 1.0 um (frame_n)"
 
-    # sharpener and interpolator cross-checks
-    set natural [expr {$column_narrow / 2.0 + $column_narrow + $column_narrow + $column_narrow / 2.0}]
-    set narrow [format %.4g [expr {$natural - 0.01}]]
-    test $kit-sharpener-width "a sharpener narrower than its columns stops" -body {
-        dorlay::sharpener test_cell [list width $narrow]
-    } -returnCodes error -result "sharpener: parameter 'width' = $narrow is below the $natural um its columns take"
-
-    test $kit-sharpener-width-equal "a sharpener exactly as wide as its columns passes" -body {
-        dorlay::sharpener test_cell [list width $natural]
-    } -returnCodes error -result "drawing test_cell"
-
-    set pitch [dict get $::dorlay::kit interpolator pitch]
-    set low [expr {$pitch / 8.0}]
-    set high [expr {7 * $pitch / 8.0}]
-    foreach {key value} [list input_p [expr {$low - 0.01}] input_n [expr {$high + 0.01}]] {
-        set other [expr {$key eq "input_p" ? "input_n" : "input_p"}]
-        test $kit-interpolator-$key-bar "an interpolator $key off the tap bar stops" -body {
-            dorlay::interpolator test_cell [list $key $value $other [expr {$pitch / 2.0}]]
-        } -returnCodes error -result "interpolator: parameter '$key' = $value must lie on the tap bar, from $low to $high"
-    }
-
-    # a check that passes lets the proc go on to the kit's resistor generator, which
-    # needs Magic
-    test $kit-interpolator-input-ends "inputs at both ends of the tap bar pass the checks" -body {
-        dorlay::interpolator test_cell [list input_p $low input_n $high]
-    } -returnCodes error -match regexp -result {^(?!interpolator: )}
-
-    test $kit-interpolator-order "an interpolator order that is no known order stops" -body {
-        dorlay::interpolator test_cell {order spiral}
-    } -returnCodes error -result "interpolator: parameter 'order' = 'spiral' is none of centroid, interleaved"
-
-    test $kit-interpolator-order-missing "interpolator stops on order with no kit default" -setup {
-        dict unset ::dorlay::kit interpolator order
+    # interpolator cross-checks, on a resistor 0.8 um wide in place of the kit's generator,
+    # which needs Magic
+    set gap [dict get $::dorlay::kit route res_gap]
+    set fits [format %.4g [expr {0.8 + $gap}]]
+    set close [format %.4g [expr {$fits - 0.01}]]
+    test $kit-interpolator-resistor_pitch "resistors closer than the kit's gap stop" -setup {
+        proc ::dorlay::res_cell {width length} {
+            dict create name resistor top 1.0 bottom -1.0 left -0.4 right 0.4 height 2.0
+        }
     } -body {
-        dorlay::interpolator test_cell {}
+        dorlay::interpolator test_cell [list resistor_pitch $close]
     } -cleanup {
         load_library $kit
-    } -returnCodes error -result "interpolator: parameter 'order' is missing and the kit gives no default"
+    } -returnCodes error -result "interpolator: parameter 'resistor_pitch' = $close leaves less than $gap um between resistors 0.800 um wide"
 
-    foreach order {centroid interleaved} {
-        test $kit-interpolator-order-$order "the $order order passes the checks" -body {
-            dorlay::interpolator test_cell [list order $order]
-        } -returnCodes error -match regexp -result {^(?!interpolator: )}
-    }
-
-    test $kit-interpolator-inputs-close "inputs closer than 1 um stop" -body {
-        dorlay::interpolator test_cell [list input_p 2.0 input_n 2.99]
-    } -returnCodes error -result "interpolator: parameters 'input_p' and 'input_n' must be at least 1 um apart"
-
-    test $kit-interpolator-inputs-apart "inputs exactly 1 um apart pass the checks" -body {
-        dorlay::interpolator test_cell [list input_p 3.0 input_n 2.0]
-    } -returnCodes error -match regexp -result {^(?!interpolator: )}
+    test $kit-interpolator-resistor_pitch-equal "resistors exactly the kit's gap apart pass" -setup {
+        proc ::dorlay::res_cell {width length} {
+            dict create name resistor top 1.0 bottom -1.0 left -0.4 right 0.4 height 2.0
+        }
+    } -body {
+        dorlay::interpolator test_cell [list resistor_pitch $fits]
+    } -cleanup {
+        load_library $kit
+    } -returnCodes error -result "drawing test_cell"
 
     # row buffer cross-checks
     test $kit-row_buffer-pitch "buffer columns closer than the kit's narrow column stop" -body {
