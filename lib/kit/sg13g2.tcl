@@ -88,7 +88,7 @@ namespace eval dorlay {
     dict set kit tap_buffer {wn 0.45 wp 0.7 ln 0.13 lp 0.13 nf 1}
     dict set kit level_converter {wn 2.4 wp 3.7 latch 0.3 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
-    dict set kit interpolator {length 1.5 rwidth 0.5 resistor_pitch 1.94 input_wn 2.0 input_wp 0.5 output_wn 0.15 output_wp 0.3 l 0.13 guard_width 0.41 guard_space 1.0}
+    dict set kit interpolator {length 1.5 rwidth 0.5 resistor_pitch 1.94 input_wn 2.0 input_wp 0.3 output_wn 0.15 output_wp 0.3 l 0.13 guard_width 0.41 guard_space 1.0}
     dict set kit phase_detector {input_wn 0.6 input_wp 0.6 input_l 0.13}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
