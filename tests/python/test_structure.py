@@ -97,6 +97,12 @@ class StructureTest(unittest.TestCase):
                 self.assertCaught(kit, "no_ring_in_block", "phase_core", "delay_row at (0.00, 0.00)", "no closed tap ring",
                                   "is the ring of phase_core")
 
+    def test_interpolator_ring_removed_inside_block_ring(self):
+        for kit in KITS:
+            with self.subTest(kit=kit):
+                self.assertCaught(kit, "no_interpolator_ring_in_block", "phase_core", "interpolator at (", "no closed tap ring",
+                                  "is the ring of phase_core")
+
     def test_ring_removed_inside_shared_ring(self):
         for kit in KITS:
             with self.subTest(kit=kit):

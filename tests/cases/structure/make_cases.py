@@ -22,8 +22,8 @@ RINGS = {
 ROW_SPACING = 30.0
 
 
-def build_row(kit):
-    target = f"build/{kit}/gds/delay_row.gds"
+def build(kit, cell):
+    target = f"build/{kit}/gds/{cell}.gds"
     done = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"make {target} failed:\n{done.stdout}{done.stderr}")
@@ -118,6 +118,16 @@ def add_tap_mux(layout, kit, x):
     return mux, db.DTrans(x, 0)
 
 
+def add_interpolator(layout, kit, x, ring=True):
+    """The drawn interpolator, its ring kept or removed, as a cell of this layout."""
+    drawn = load(build(kit, "interpolator"))
+    cell = layout.create_cell("interpolator")
+    cell.copy_tree(drawn.cell("interpolator"))
+    if not ring:
+        drop_ring(cell)
+    return cell, db.DTrans(x, 0)
+
+
 def copy_into(target, source, trans):
     for index in source.layout().layer_indexes():
         for shape in source.shapes(index).each():
@@ -137,7 +147,7 @@ def write(layout, folder, name):
 def make_cases(kit, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    source = build_row(kit)
+    source = build(kit, "delay_row")
 
     layout = load(source)
     write(layout, folder, "row")
@@ -187,15 +197,17 @@ def make_cases(kit, folder):
     draw_ring(layout, chip, ring_box(chip.dbbox(), 2.0), kit)
     write(layout, folder, "no_ring_beside_block")
 
-    # every block with its own ring, one inside the other
-    layout = load(source)
-    row = layout.cell("delay_row")
-    core = layout.create_cell("phase_core")
-    core.insert(db.DCellInstArray(row.cell_index(), db.DTrans(0, 0)))
-    mux, where = add_tap_mux(layout, kit, row.dbbox().right + 5.0)
-    core.insert(db.DCellInstArray(mux.cell_index(), where))
-    draw_ring(layout, core, ring_box(core.dbbox(), 2.0), kit)
-    write(layout, folder, "nested_rings")
+    # the row and the interpolator, each with its own ring, inside the ring of the block
+    # that holds them, and the same with the interpolator's ring removed
+    for name, ring in (("nested_rings", True), ("no_interpolator_ring_in_block", False)):
+        layout = load(source)
+        row = layout.cell("delay_row")
+        core = layout.create_cell("phase_core")
+        core.insert(db.DCellInstArray(row.cell_index(), db.DTrans(0, 0)))
+        interpolator, where = add_interpolator(layout, kit, row.dbbox().right + 5.0, ring)
+        core.insert(db.DCellInstArray(interpolator.cell_index(), where))
+        draw_ring(layout, core, ring_box(core.dbbox(), 2.0), kit)
+        write(layout, folder, name)
 
     # two rows in one layout, as two cells and as one cell, the bad one first and last
     for order, rows in (("good_first", ("good", "bad")), ("bad_first", ("bad", "good"))):
