@@ -59,7 +59,7 @@ let stop = first + tref
 let step = tref / stepdiv
 let lsb = tref / 64
 let half = vlock / 2
-save all xfirst0.node
+save all xfirst0.node xsecond0.node xodd0.node xfirst1.node xsecond1.node xodd1.node
 tran 1p $&stop 0 $&step
 
 * odd code against the mean of the two even codes, at both separations
@@ -76,14 +76,20 @@ foreach set 0 1
   echo "interp_skew_ps = $&skew_ps"
   echo "interp_shift_lsb = $&shift"
   echo "interp_error_lsb = $&error"
+
+  * the same at the node, ahead of the sharpener
+  meas tran node_first{$set} when v(xfirst{$set}.node)=$&half rise=1
+  meas tran node_second{$set} when v(xsecond{$set}.node)=$&half rise=1
+  meas tran node_odd{$set} when v(xodd{$set}.node)=$&half rise=1
+  let node_shift = (node_odd{$set} - (node_first{$set} + node_second{$set}) / 2) / lsb
+  echo "node_shift_lsb = $&node_shift"
 end
 
 * delay of the first even code, from its inputs' crossing and from the node's
 meas tran input_a when v(a_first0)=$&half rise=1
 meas tran input_b when v(b_first0)=$&half rise=1
-meas tran node_first when v(xfirst0.node)=$&half rise=1
 let delay = (even_first0 - (input_a + input_b) / 2) * 1e12
-let sharpener = (even_first0 - node_first) * 1e12
+let sharpener = (even_first0 - node_first0) * 1e12
 echo "interp_delay_ps = $&delay"
 echo "sharpener_delay_ps = $&sharpener"
 
