@@ -8,7 +8,7 @@ Each bench deck ends with ``shell sh $ROOT/benches/cpu_time.sh``, which prints t
 Step limits and periods
 -----------------------
 
-Each deck sets its step limit as T over the parameter stepdiv and runs settle periods before the one it measures. The step is the largest whose figures agree with a run at a tenth of it, within 0.05 LSB for timing figures and 1 % for power, at tt and at the corner where the bench is nearest its limit. The comparisons are recorded with each bench (Delay cell, tap buffer and matched row, Step limits and periods; Interpolator, sharpener and phase core, Step limits and periods).
+Each deck sets its step limit as T over the parameter stepdiv and runs settle periods before the one it measures. The step is the largest whose figures agree with a run at a tenth of it, within 0.05 LSB for timing figures and 1 % for power, at tt and at the corner where the bench is nearest its limit. The comparisons are recorded with each bench (Delay cell, tap buffer and matched row, Step limits and periods; Interpolator, Step limit and periods).
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +30,9 @@ Each deck sets its step limit as T over the parameter stepdiv and runs settle pe
      - 1 of 1.65
      - the first edges, since the row starts from its operating point
    * - interpolator
-     - T/50, 80 ps / 40 ps
-     - 2 of 1.5
-     - the first edges, since ideal ramps drive the nodes
-   * - mismatch
-     - T/100, 40 ps / 20 ps
-     - 2 of 2
-     - the first edges after the start from zero
-   * - core_power
-     - T/100, 40 ps / 20 ps
-     - 4 to 5 of 3.25 (the trim and the one-sharpener run)
-     - one period of settling, because the first period's power holds the charging of every node from zero
+     - T/200, 20 ps / 10 ps
+     - 1 of 1.06
+     - none, since ideal ramps drive the inputs from the low state and the first edges are measured
 
 Measured cost
 -------------
@@ -104,6 +96,8 @@ Core-minutes of every bench in the CI run of commit d1e44b8 (``.ci/run`` on a fr
 The primitives come to 9.7 core-minutes on SKY130 and 15.0 on SG13G2, and the faults' benches to 5.4 and 10.5.
 
 The row benches then took the trees' load, two gated inputs on every tap buffer output in place of the interpolator's resistors, which roughly doubles their devices. In the CI run of commit dbdaa62 they cost: delay_row 6.04 (SKY130) and 14.48 (SG13G2), row_mismatch 7.51 and 7.94, the mis-sized cell fault's delay_row runs 3.51 and 13.86, so the primitives came to 14.8 and 23.8, the faults' benches to 7.8 and 19.1, and the whole to 60.2 and 72.5 core-minutes. The SKY130 row_mismatch bench is then over its line of 5 core-minutes. The SKY130 mismatch bench is over its line by 3.3 core-minutes in this run, while alone its 40 samples take about 20. The ring bench is a Python script on the drawn ring (about 0.5 s a corner) and signoff's drc, lvs and pex checks took 43 s (SKY130) and 64 s (SG13G2) of wall time in this run, so neither is in the table.
+
+The mismatch and core_power benches left the configurations with the first phase core, and the interpolator bench now holds one-node interpolators alone. At commit 1321866 it took 0.3 s of processor time a corner on SKY130 and 0.4 s on SG13G2 (``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, the cpu_time lines of its five runs), about 0.03 core-minutes a kit against the 4.10 and 5.31 of the 33-node bench above.
 
 CI time
 -------

@@ -1,65 +1,261 @@
-Interpolator, sharpener and phase core
-======================================
+Interpolator
+============
 
-The interpolator doubles the row's 16 taps to 32 phases on each rail. Every phase node is fed by two equal poly resistors: node 2k from b_k twice, node 2k+1 from b_k and b_k+1. The two ramps of a tap pair overlap, so the odd node crosses mid-supply halfway between its neighbours, and the sharpener behind each node turns the slow node edge back into a steep one. Node 32 (b16 twice) is the measured endpoint and is not selected later. The input cell's and the end dummy's buffers (bin, bend) feed a dummy node beside b0 and b16 and one dummy node of their own, so that every tap buffer from b0 to b16 drives exactly four resistors and sees the same neighbours. The dummy nodes' sharpeners are held disabled.
+The interpolator places one rail's output edge on a tap or midway between two adjacent taps. It sits behind the rail's two multiplexer trees. The last stages of trees A and B drive in_a and in_b, and each input feeds one of two equal poly resistors into a single node. For an even code both trees carry the same tap, so the node crosses mid-supply on that tap. For an odd code they carry two neighbours T/32 apart, and because both ramps are still moving while the node crosses, the node crosses midway between them. Two inverters behind the node (the sharpener) turn its slow edge into out, which rises with the node. Every code of a rail passes the same node and sharpener, so the sharpener's threshold offset moves every code of that rail alike and adds no INL. The phase core places two interpolators, one a rail.
 
-The phase core is the delay row above the interpolator, each in its own guard ring, inside a third ring. It brings out every sharpened node of both rails (s0 to s32) and every enable, and it is the first assembly of the library.
+.. list-table:: Ports
+   :header-rows: 1
 
-Resistor
---------
+   * - Port
+     - Direction
+     - Function
+   * - in_a
+     - in
+     - last-stage output of the rail's tree A
+   * - in_b
+     - in
+     - last-stage output of the rail's tree B
+   * - out
+     - out
+     - sharpened node, rising with in_a and in_b
+   * - vddl, vss
+     - supply
+     - local supply and ground, vss also on the guard ring
 
-Both kits use their high-resistance poly with the kit's own generator: SKY130 res_xhigh_po of 0.35 by 3.43 um, SG13G2 rhigh of 0.5 by 7.35 um. One drawn resistor with its heads measures 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2 at tt (ngspice operating point of the kit model). R is chosen between two limits.
+The node carries the label node and the first inverter's output is x, so a bench reaches both in the extracted netlist (xint.node).
 
-The lower limit is power. While b_k has risen and b_k+1 has not, the odd node's pair carries the difference of the two taps through 2R. With ramps of duration t_r spaced by Δ = T/32, that difference is a trapezoid of height V Δ/t_r, so one edge of one pair costs (V Δ/t_r)² (t_r - Δ/3) / (2R). On SKY130 (V = 1.35 V, Δ = 125 ps, ramps of 332 ps rising and 129 ps falling, R = 25.1 kOhm) this is 1.5 fJ for a rising and 3.0 fJ for a falling edge. With 18 pairs a rail and two rails, the crowbar costs 0.16 pJ a period, 40 uW from VDDL or 54 uW from VDD at 250 MHz, about a tenth of the row's line in the power table. On SG13G2 (V = 0.91 V, Δ = 62.5 ps, ramps of 255 ps and 144 ps, R = 24.1 kOhm) the edges overlap far more, and it is 0.24 fJ and 0.40 fJ an edge, 15 uW from VDD at 500 MHz. The crowbar scales as 1/R, so halving R would double it.
+.. list-table:: Parameters and kit defaults (um)
+   :header-rows: 1
 
-The upper limit is the node's time constant. A node sees R/2 (12.5 kOhm) into its sharpener's input and its own wiring, about 2 fF on SKY130 and 1.5 fF on SG13G2 (csharp of the bench parameters), so it lags its ramps by about 25 ps and 18 ps. Every node lags alike, so this lag is no error, but every femtofarad that differs between two nodes moves one of them by R/2 times that charge. The sharpener's enable changes its input charge (see below), so enable_error grows in proportion to R, and at R = 25 kOhm the gated sharpener's 0.5 ps leaves the 0.02 LSB row (1.25 ps on SKY130, 0.63 ps on SG13G2) a margin of about two. The midpoint error itself stays small at any R here, because both ramps of an odd node are still on their linear part when the node crosses mid-supply, which holds while Δ is shorter than the ramp.
+   * - Parameter
+     - Meaning
+     - SKY130
+     - SG13G2
+   * - rwidth, length
+     - resistor body
+     - 0.35, 2.0
+     - 0.5, 1.5
+   * - resistor_pitch
+     - centre to centre of the two resistors, at least their drawn width and the kit's res_gap
+     - 1.66
+     - 1.94
+   * - input_wn, input_wp
+     - first inverter
+     - 2.0, 0.84
+     - 2.0, 0.3
+   * - output_wn, output_wp
+     - second inverter
+     - 0.42, 0.84
+     - 0.15, 0.3
+   * - l
+     - every transistor's length
+     - 0.15
+     - 0.13
+   * - guard_width, guard_space
+     - p+ ring width and its distance from the drawing
+     - 0.41, 1.0
+     - 0.41, 1.0
 
-The row bench loads every tap buffer with this R and csharp (benches/interp_load.spice), but it splits each odd node into two halves, so the crowbar between neighbouring taps is not in row_power. The phase core's power, measured on the whole assembly, holds it (see Results).
+Resistors
+---------
+
+The resistors are the kits' high-resistance poly from their own generators, res_xhigh_po_0p35 on SKY130 and rhigh on SG13G2. One drawn resistor with its heads measures 14.5 kOhm on SKY130 and 5.18 kOhm on SG13G2, from an ngspice operating point of the kit model with the interpolator bench's tt header and half of vlock across it.
+
+The resistors are shorter than the 33-node interpolator's (25.1 kOhm and 24.1 kOhm) because the node's time constant sets the odd-code error. With ramps of full length t_r spaced by Δ = T/32, the odd and even node edges have the same shape only within (t_r - Δ)/2 of the crossing, which is 125 ps on SKY130 and 62.5 ps on SG13G2 with the ramps below. Outside that window the odd code's node moves at half the slope. The sharpener's output still depends on its node for about its own delay after the crossing, and the node's lag of R/2 times its capacitance adds to that, so a slow node lets the odd code's flatter top reach the output late. Halving the resistance halves the lag. The resistance cannot fall much further, because the trees' last stages drive it and must keep their on-resistance well below it.
+
+In an odd code the two inputs differ while one ramp leads the other, and a current of their difference over 2R flows from one tree's last stage through both resistors into the other. Over each edge the difference has the area V Δ, so the trees' last stages draw V Δ / R from VDDL a period, twice that of one edge, whatever the ramp's length. On SKY130 at tt (V = 1.30 V, Δ = 125 ps, R = 14.5 kOhm) this is 11.2 fC, or 5.04 uW from VDD at 250 MHz. The bench measures 5.81 uW (resistor_power_uw below), which also holds the node's charge where it flows in through both resistors.
 
 Sharpener
 ---------
 
-A sharpener is a gated inverter from the node into x, then an inverter to out. Its pmos stack has the node's pmos at the rail and the enb pmos next to x, and the enb nmos pulls x low beside the node's nmos. An enabled sharpener (enb low) follows its node. A disabled one cuts the crowbar path through the stack, holds x low and out high, and draws only leakage.
-
-Only the selected sharpener switches in the block, so the node's load must not change with its enable. The node's two devices keep the same source biases in both states, and only their drain side differs: the disabled stack's middle stays at VDDL instead of following x. The first drawing gated at the rail (a NOR with the enb pmos at VDDL), which left the node's pmos without a channel when disabled. A pre-layout comparison of four gatings (the decks gating_sky130.sp and gating_sg13g2.sp of the study branch, one node driven through 10 kOhm from a ramp of the buffer's edge at tt) gave these delay changes between enabled and disabled:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gating
-     - SKY130 rise / fall (ps)
-     - SG13G2 rise / fall (ps)
-   * - NOR, enb pmos at the rail
-     - 4.4 / 1.8
-     - 1.4 / 0.4
-   * - enb pmos and nmos both on the drain side
-     - 0.8 / 0.8
-     - 0.26 / 0.03
-   * - enb nmos on the drain side, pmos holding x high
-     - 0.13 / 0.59
-     - 0.005 / 0.27
-   * - enb pmos on the drain side, nmos holding x low (drawn)
-     - 0.04 / 0.51
-     - 0.11 / 0.11
-
-All devices are at the kit's minimum (SKY130 nmos 0.42, pmos 0.84 um; SG13G2 nmos 0.15, pmos 0.3 um). The enabled sharpener draws about 1.2 uA from VDDL on SKY130 with the node's edges, and a disabled one 15 nA of leakage, so the 66 ungated sharpeners' 0.2 mW falls to the one selected.
+The first inverter's nmos is two to seven times wider than its pmos, so its switching point lies below mid-supply and it switches while both ramps of an odd code still move. Its output x carries only the second inverter, which is kept at the kit's minimum, because every femtofarad on x lengthens the time in which the node's shape reaches the output. The minimal second inverter rises slowly into the next stage's input, which is common to every code. The weak first pmos makes the falling edge of out slow. No figure of the specification is taken on the falling edge, but the swap stage and the outphasing combination that follow will see it.
 
 Layout
 ------
 
-Each rail is one block: a row of resistor groups at the cell pitch above two rows of sharpeners that share a vss rail, the even nodes' sharpeners above it and the odd and dummy nodes' mirrored below. The p rail's block sits above the n rail's. Group k lies straight under the cell that drives tap k and holds four resistors in the order c, a, b, d across the pitch: a and b go to the even node 2k, c to the odd node 2k - 1 and d to 2k + 1, so the even node's pair is centred on the group and each odd node's pair is spread evenly about the group boundary. Groups -1 and 17 (bin, bend) hold c and d only. The tops of a group's resistors are joined by a tap bar, and their bottoms by node bars that run to the neighbouring group. Offsets within a group are put on the kit's grid once, so every group is drawn exactly alike.
+The two inverters stand in one row of the kit's column frame, with the node's landing to their left. The resistors stand upright above the row, res_gap above its vddl rail, mirrored about the landing. Their lower heads are joined by the node bar on the track layer, which drops to the first inverter's gate on the drop layer at the mirror line, so both resistors reach the node through the same wiring. in_a and in_b are pads on the track layer over the upper heads. A p+ ring on vss surrounds the cell at guard_space, and the row's vss rail runs out onto its sides.
 
-The parameter order chooses the resistors' order within a group. The kits' default, centroid, is the order above. interleaved places them as a, c, b, d, so the two resistors of every node, even or odd, lie half a pitch apart and alternate with the other node's. The even node's bar then crosses c and takes a second track one track pitch below, reached from a and b by their terminal metal, and the interpolator grows by that track (6057 against 5926 um² on SKY130, 7099 against 6931 um² on SG13G2). Both orders are clean in DRC and LVS on both kits. On the extracted interpolator at tt (signoff sim of the interpolator bench with order set to interleaved in the kit file), interleaved gave interp_error 0.045 LSB on SKY130 and 0.066 LSB on SG13G2 against 0.022 LSB for the centroid order, and enable_error 0.004 and 0.007 LSB, because its even_stub is the one tuned for the centroid order.
+The cell is extracted with wire resistance (the configurations' default, parasitics rc).
 
-The even node's bar is drawn as long as an odd node's, and its line drops to its sharpener over the a resistor and runs on below it, because the odd nodes' sharpeners sit in the lower row and their lines are longer. The parameter even_stub sets that run as a fraction of the odd line's extra length; 0.6 on both kits brings the odd phases to within 1.4 ps (SKY130) and 0.7 ps (SG13G2) of the midpoint at tt, where the full length made them 1 to 4 ps early. The n rail's input lines pass over the p block near the middle of each group on the long layer. With the even lines at the middle of the group, each p even node coupled 0.22 fF into the n rail's inputs, which fall as the p nodes rise, and the p rail's odd phases came out 5 ps early on SG13G2 (0.16 LSB, signoff sim of the interpolator bench at tt). Over the a resistor, the coupling falls to 0.09 fF on SG13G2 and 0.16 fF on SKY130.
+.. list-table:: Area and wiring (signoff run --only drc,lvs,pex on commit 2b6c0ab)
+   :header-rows: 1
 
-Every integer node carries a label n0_p to n32_n on its bar, so the benches reach it in the extracted netlist. The dummy nodes' enables are strapped to the vddl rail of their sharpener row. A p+ ring on vss surrounds the whole interpolator, guard_space (1 um) from its drawing and from the top edge where the tap lines come in.
+   * - Kit
+     - Area (um²)
+     - Extracted wiring (fF)
+   * - SKY130
+     - 117.9
+     - 6.75
+   * - SG13G2
+     - 93.9
+     - 4.50
 
-In the phase core, every tap buffer's drain is taken out over the middle of its pmos finger and carried down to the interpolator's input straight below: the p rail's taps on the drop layer, the n rail's on a higher layer that passes over the p block (SKY130 metal3 and metal4, SG13G2 metal4 and metal5). The procedure stops if an input lies more than 5 nm from its buffer's drain. The row's and the interpolator's rings are joined on metal1 at both ends, and the row's vddl strap runs down into the gap to the interpolator's.
+Both layouts are clean in DRC and LVS and pass the structure check (``make structure``). On SG13G2, lib/rhigh_implants.py adds the nSD and EXTBlock layers that Magic leaves out of an rhigh resistor.
 
-On SG13G2 Magic writes an rhigh resistor without its nSD and EXTBlock layers, which the kit's rule deck and device recognition need, so lib/rhigh_implants.py copies each rhigh cell's pSD onto both layers after the GDS is written. It stops on an rhigh cell without poly resistor marking, a pSD that does not cover it, or layers already present.
+Bench
+-----
 
-.. list-table:: Area (signoff, drawn layout)
+The interpolator bench (benches/interpolator.sp) drives in_a and in_b with linear ramps whose 10 to 90 % time is tree_ramp (300 ps on SKY130, 150 ps on SG13G2, about 2.4 tap spacings), at VDDL = vlock. These ramps stand for the trees' last stages until the drawn trees' extracted output is measured, and the figures below must be taken again on that shape. Each interpolator drives interp_load (3 fF), which stands for the swap stage's input.
+
+One transient holds six interpolators, three edge placements at each of two separations d of tree B's edge from tree A's. The even codes have both ramps at t1 (tree B's d later) and both at t2 = t1 + T/32, and the odd code has tree A's ramp at t1 and tree B's at t2 + d. Tree B's paths pass one stage more than tree A's, and the odd-code error grows with the separation. The parameter skew sets d (default 0), and every run places the edges again at skew + 0.1 T/32, the match within which the trees' path delays are sized at tt.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - interp_skew_ps
+     - d of the placements whose figures follow
+   * - interp_shift_lsb
+     - out of the odd code less the mean of the two even codes' out, in LSB (T/64), positive when the odd code is late
+   * - interp_error_lsb
+     - its magnitude, held by the interp_error row at every corner and both separations
+   * - node_shift_lsb
+     - the same shift taken at the node
+   * - interp_delay_ps
+     - first even code at d = 0, from the inputs' mid-supply crossing to out's
+   * - sharpener_delay_ps
+     - the same code from the node's mid-supply crossing to out's
+   * - interp_power_uw
+     - VDD times the interpolator's own VDDL charge over one period of the odd code at d = 0, over T
+   * - resistor_power_uw
+     - VDD times the charge that the two inputs deliver into the resistors while they drive current out, over the same period, which the trees' last stages draw from VDDL
+
+The interp_error row runs on VDDL alone, held at the typical lock value, so VDD sets nothing in it but the power's scale.
+
+Step limit and periods
+----------------------
+
+The ramps start T/16 into the transient, which starts from the low state, and the run ends one period later, so the first edges are measured and the power window (from T/64 before t1, one period long) holds both edges of every input. The deck's step limit is T/200 (20 ps on SKY130, 10 ps on SG13G2). At T/100 the figures moved by up to 0.088 LSB against a run at T/1000, and at T/200 by at most 0.015 LSB against T/2000, with the power within 0.1 % (``signoff sim signoff/dorlay_KIT.toml interpolator --corner C --at stepdiv=N`` on commit a10c08a).
+
+.. list-table:: interp_error_lsb at d = 0 and d = 0.1 T/32 by step limit
+   :header-rows: 1
+
+   * - Kit and corner
+     - T/100
+     - T/1000
+     - T/200
+     - T/2000
+   * - SKY130, tt
+     - 0.012, 0.066
+     - 0.016, 0.026
+     - 0.025, 0.031
+     - 0.016, 0.026
+   * - SKY130, fs
+     - 0.136, 0.139
+     - 0.047, 0.065
+     - 0.061, 0.078
+     - 0.047, 0.065
+   * - SG13G2, tt
+     - 0.083, 0.119
+     - 0.040, 0.056
+     - 0.048, 0.065
+     - 0.040, 0.056
+   * - SG13G2, sf
+     - 0.144, 0.161
+     - 0.071, 0.094
+     - 0.084, 0.108
+     - 0.071, 0.094
+
+At T/200 the error reads about 0.01 LSB high. A run takes 0.3 s of processor time on SKY130 and 0.4 s on SG13G2, so the five corners cost about 0.03 core-minutes a kit.
+
+Results
+-------
+
+Extracted layouts of commit 1321866, ``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, five corners.
+
+.. list-table:: SKY130 (LSB 62.5 ps)
+   :header-rows: 1
+
+   * - Corner
+     - interp_shift_lsb, d = 0 / 12.5 ps
+     - interp_delay_ps
+     - sharpener_delay_ps
+     - interp_power_uw
+     - resistor_power_uw
+   * - tt
+     - 0.025 / 0.031
+     - 233.6
+     - 196.4
+     - 6.15
+     - 5.81
+   * - ss_hot
+     - 0.032 / 0.045
+     - 240.4
+     - 196.3
+     - 5.74
+     - 4.78
+   * - ff_cold
+     - 0.003 / 0.015
+     - 219.9
+     - 189.1
+     - 6.58
+     - 7.20
+   * - sf
+     - -0.001 / 0.003
+     - 241.7
+     - 204.0
+     - 5.99
+     - 5.80
+   * - fs
+     - 0.061 / 0.078
+     - 233.6
+     - 196.5
+     - 6.29
+     - 5.82
+
+.. list-table:: SG13G2 (LSB 31.25 ps)
+   :header-rows: 1
+
+   * - Corner
+     - interp_shift_lsb, d = 0 / 6.25 ps
+     - interp_delay_ps
+     - sharpener_delay_ps
+     - interp_power_uw
+     - resistor_power_uw
+   * - tt
+     - 0.048 / 0.065
+     - 177.5
+     - 167.6
+     - 5.06
+     - 7.06
+   * - ss_hot
+     - 0.059 / 0.078
+     - 208.4
+     - 198.7
+     - 4.61
+     - 6.46
+   * - ff_cold
+     - 0.018 / 0.030
+     - 143.0
+     - 133.7
+     - 5.50
+     - 8.54
+   * - sf
+     - 0.084 / 0.108
+     - 167.3
+     - 157.8
+     - 5.07
+     - 7.08
+   * - fs
+     - 0.023 / 0.034
+     - 190.2
+     - 179.7
+     - 5.05
+     - 7.03
+
+interp_error holds at every corner on both kits. The worst cases are 0.078 LSB on SKY130 (fs) and 0.108 LSB on SG13G2 (sf), both at the larger separation. The odd code is late at every corner but SKY130 sf, and 0.1 T/32 of separation adds 0.005 to 0.024 LSB. The node itself crosses within 0.007 LSB of the midpoint (node_shift_lsb, -0.0060 to -0.0005 over both kits and separations), so nearly all of the error is the sharpener's. One interpolator at one code draws 5 to 7 uW itself, and its resistors take another 5 to 9 uW from the trees' last stages in an odd code.
+
+With in_b's resistor removed in layout and schematics (tests/faults/interpolator_resistor_open.patch), the node follows in_a alone, so the odd code comes out with the first even code, and the bench printed interp_shift_lsb between -1.003 and -0.9997 at every corner of both kits, against the expected -1. The layout-only patch fails LVS on both kits (one resistor in the layout, two in the schematic). Both were run on patched copies of commit a10c08a (``signoff sim signoff/dorlay_KIT.toml interpolator -j 2`` and ``signoff run signoff/dorlay_KIT.toml --only lvs``).
+
+First phase core
+----------------
+
+The first phase core placed a 33-node interpolator on each rail in front of the multiplexer, with a gated sharpener on every node, and was the library's first assembly. It missed inl_3sigma by far on both kits, so the interpolator moved behind the trees. The 33-node interpolator, the gated sharpener cell, the first phase core, their benches (mismatch, mismatch_trimmed, core_power, core_nodes), analysis/inl.py and the study configurations were removed from the library together, and the enable_error row was removed with the gated sharpener that it held. Their figures follow as the study behind the change.
+
+Every phase node was fed by two equal resistors, node 2k from b_k twice and node 2k+1 from b_k and b_k+1, drawn as SKY130 res_xhigh_po of 0.35 by 3.43 um (25.1 kOhm) and SG13G2 rhigh of 0.5 by 7.35 um (24.1 kOhm). The input cell's and the end dummy's tap buffers fed dummy nodes, so that every tap buffer drove four resistors. Each sharpener was a gated inverter and an inverter of the kit's minimum size (SKY130 nmos 0.42, pmos 0.84 um, SG13G2 0.15 and 0.3 um), whose enable pmos sat on the drain side and whose enable nmos held x low when disabled.
+
+.. list-table:: Area (signoff, drawn layouts)
    :header-rows: 1
 
    * - Cell
@@ -68,132 +264,16 @@ On SG13G2 Magic writes an rhigh resistor without its nSD and EXTBlock layers, wh
    * - sharpener
      - 22.0
      - 24.0
-   * - interpolator
+   * - 33-node interpolator
      - 5926
      - 6931
    * - phase_core
      - 9219
      - 10762
 
-Benches
--------
+The interpolator bench of that cell drove all 38 tap inputs with ramps of the tap buffers' edges, T/32 apart, once with every sharpener enabled and once with every one disabled. It printed interp_error (every odd node against its even neighbours, limit 0.15 LSB) and enable_error (the change of a node's delay between the two runs, limit 0.02 LSB). Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 on the layouts of commit fc54c8b, SKY130 from ``signoff sim signoff/dorlay_sky130.toml interpolator`` on the same layout:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Holds
-     - Figures
-   * - interpolator
-     - the interpolator driven at all 38 tap inputs by ramps T/32 apart, with the tap buffers' full ramp times (benches/kit), run once with every sharpener enabled and once with every one disabled
-     - interp_error_lsb, the largest midpoint error of an odd node against its even neighbours with every sharpener enabled, and enable_error_lsb, the largest change of a node's delay between the two runs, both at the node and in LSB (T/64)
-   * - mismatch
-     - the phase core with every sharpener enabled and the kit's mismatch models, run at VDDL = vlock - 10 mV and vlock + 10 mV
-     - every node's rising edge for analysis/inl.py, which prints inl_max_lsb
-   * - core_power
-     - the phase core, VDDL trimmed until b16_p rises with b0_n (the row's tap buffers, since the row has no detector buffers)
-     - VDD times the mean VDDL current over the last two periods, with every sharpener enabled (core_power_all_mw) and with only node 15 of the p rail enabled (core_power_one_mw)
-
-analysis/inl.py takes the 64 phases of both rails on one grid: nodes 0 to 31 of the p rail are phases 0 to 31 and those of the n rail, half a period later, 32 to 63. It finds the VDDL at which b16_p meets b0_n by a straight line through the two runs, interpolates every edge to it, removes the mean offset from the ideal T/64 grid and prints the largest remaining offset in LSB. No separate fit per rail is made, so the difference between the rails' row delays stays in the figure. It refuses a log with a missing or repeated edge, an edge that is not a finite number, runs at one VDDL, a lock more than half the runs' spacing outside them, or edges out of order by more than an LSB.
-
-Both phase-core decks start their transients from zero (uic). SKY130's res_xhigh_po model lowers its body resistance with the voltage across it, and the operating point of the whole core settled on a solution volts beyond the rails, from which the transient could not start.
-
-Step limits and periods
------------------------
-
-Each deck was run at its step limit and at a tenth of it (``--at stepdiv=N``), and with one period more of settling (``--at settle=N``), on the drawing of commit d1e44b8. The figures at the deck's own step and settle come from the CI run of that commit. The interpolator deck runs at T/50 (80 ps on SKY130, 40 ps on SG13G2). Its ideal ramps put a time point at every corner of every edge, so the step limit matters less there than in the row benches (49 to 58 s of processor time a run at T/50 against 71 to 104 s at T/500). Its figures sit closest to their limits at sf, where enable_error is largest. The mismatch deck runs at T/100; at T/50 sample 2 of SKY130 moved by 0.052 LSB against a run at T/500. The core_power deck runs at T/100.
-
-.. list-table:: interp_error and enable_error (LSB)
-   :header-rows: 1
-
-   * - Kit, corner and run
-     - interp_error
-     - enable_error
-   * - SKY130, tt, T/50
-     - 0.0227
-     - 0.0044
-   * - SKY130, tt, T/500
-     - 0.0223
-     - 0.0045
-   * - SKY130, tt, T/50, one period of settling
-     - 0.0222
-     - 0.0044
-   * - SKY130, sf, T/50
-     - 0.0236
-     - 0.0083
-   * - SKY130, sf, T/500
-     - 0.0226
-     - 0.0081
-   * - SG13G2, tt, T/50
-     - 0.0225
-     - 0.0072
-   * - SG13G2, tt, T/500
-     - 0.0223
-     - 0.0074
-   * - SG13G2, tt, T/50, one period of settling
-     - 0.0228
-     - 0.0072
-   * - SG13G2, sf, T/50
-     - 0.0222
-     - 0.0071
-   * - SG13G2, sf, T/500
-     - 0.0220
-     - 0.0071
-
-.. list-table:: inl_max_lsb of the first two mismatch samples
-   :header-rows: 1
-
-   * - Kit and run
-     - Sample 1
-     - Sample 2
-   * - SKY130, T/100 (40 ps)
-     - 2.1038
-     - 1.8607
-   * - SKY130, T/1000
-     - 2.1364
-     - 1.8837
-   * - SKY130, T/100, one period of settling
-     - 2.1036
-     - 1.8606
-   * - SG13G2, T/100 (20 ps)
-     - 3.7775
-     - 3.1085
-   * - SG13G2, T/1000
-     - 3.8103
-     - 3.1422
-   * - SG13G2, T/100, one period of settling
-     - 3.7834
-     - 3.1125
-
-The mismatch deck therefore takes the edges of the first period after its start from zero and ends at 2 T, 1.75 T after the reference edge at T/4. The SG13G2 n rail's last nodes rise up to about 1.5 T after that edge (node 32 of sample 1 at 1.51 T), and a run that ended 1.4 T after it lost them.
-
-.. list-table:: core_power at tt (mW from VDD)
-   :header-rows: 1
-
-   * - Kit and run
-     - core_power_all_mw
-     - core_power_one_mw
-   * - SKY130, T/100 (40 ps)
-     - 1.1957
-     - 0.8704
-   * - SKY130, T/1000
-     - 1.1896
-     - 0.8653
-   * - SG13G2, T/100 (20 ps)
-     - 1.1071
-     - 0.9074
-   * - SG13G2, T/1000
-     - 1.1020
-     - 0.9027
-
-The two steps differ by 0.46 to 0.59 %. The core_power deck keeps one period of settling in each run, because the power of the first period after the start from zero holds the charge of every node.
-
-Results
--------
-
-Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff run on both configurations, layouts of commit fc54c8b, which the later resistor order parameter leaves unchanged in its default) on the extracted layouts, unless a row names another run.
-
-.. list-table:: interp_error and enable_error (LSB, every odd node and every node of both rails; SKY130 from ``signoff sim signoff/dorlay_sky130.toml interpolator`` on the same layout, because the run above stopped these two rows on a missing reason)
+.. list-table:: 33-node interpolator (LSB)
    :header-rows: 1
 
    * - Corner
@@ -227,11 +307,9 @@ Figures of the ``make check`` run started at 06:01 UTC on 2026-12-21 (signoff ru
      - 0.023
      - 0.007
 
-The limits are 0.15 LSB and 0.02 LSB. Both sit far inside them once the even nodes carry the odd nodes' wiring and the p rail's even lines drop clear of the n rail's inputs (see Layout). The ramps of this bench are straight, so the bench holds the interpolator alone. In the phase core the tap buffers' edges bend towards the end, and the odd nodes there came out 8 to 9 ps late on SG13G2 before the even nodes were loaded alike (mismatch bench without mismatch at tt, on the first drawing).
+The mismatch bench ran the phase core with every sharpener enabled at VDDL = vlock - 10 mV and vlock + 10 mV, and analysis/inl.py took the 64 phases of both rails on one grid at the VDDL where b16_p met b0_n. Over 40 samples at tt (same run):
 
-inl_3sigma over 40 samples at tt, with each sample's largest INL over the 64 phases of both rails:
-
-.. list-table::
+.. list-table:: inl_3sigma of the first phase core
    :header-rows: 1
 
    * - Kit
@@ -250,9 +328,9 @@ inl_3sigma over 40 samples at tt, with each sample's largest INL over the 64 pha
      - 2.21 / 4.50
      - 4.81
 
-The CI run of commit d1e44b8, at the step limits and periods above, gave 3.75 LSB on SKY130 (mean 2.36, sigma 0.47, samples from 1.63 to 3.49) and 4.77 LSB on SG13G2 (mean 3.15, sigma 0.54, samples from 2.18 to 4.46).
+The CI run of commit d1e44b8 gave 3.75 LSB on SKY130 and 4.77 LSB on SG13G2. On SG13G2 two samples of a fully trimmed run agreed with the two-VDDL composition within 0.003 LSB.
 
-Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signoff/study_KIT.toml core_nodes --corner tt --samples 2``, the first two samples, and ``--samples 0`` for the nominal run) probes each p rail node and its sharpened output. The sharpeners carry most of the error:
+The sharpeners carried most of the error. The core_nodes bench (``signoff sim signoff/study_KIT.toml core_nodes --corner tt --samples 2`` of that time) probed each p rail node and its sharpened output:
 
 .. list-table:: core_nodes at tt and the typical lock VDDL (ps)
    :header-rows: 1
@@ -274,19 +352,15 @@ Both kits miss the 1.5 LSB row by far. The core_nodes bench (``signoff sim signo
      - 4.9
      - 38.0 / 0.06
 
-A minimal sharpener takes about 340 ps, five to eleven LSB, from its node's mid-point to its output. The node's edge comes from a weak tap buffer through the resistors and approaches VDDL slowly, and on SG13G2 the first stage's 0.15 um nmos pulls x down only once the node is at about 80 % of VDDL, where the node's slope is less than half its slope at mid-supply (a probe of node 4 and its sharpener in SG13G2 sample 1: x crosses mid-supply 250 ps after its node). Each sharpener's threshold mismatch is therefore multiplied by a shallow slope, and its delay varies by 35 to 53 ps between nodes, against LSBs of 62.5 ps and 31.25 ps, while the delay from a tap buffer to its even node varies by less than 2 ps. Wider sharpener input devices and a first stage that switches at mid-supply are the next step. They add to the nodes' load, which the row's tap buffers and the row_power line pay for, and to enable_error, which scales with the input devices.
+A minimal sharpener took about 340 ps from its node's mid-point to its output, and each one's threshold mismatch, multiplied by its node's shallow slope, moved its phase by 35 to 53 ps in sigma, while a tap buffer to its node varied by less than 2 ps. Wider sharpeners would have loaded every one of the 66 nodes that switch every period.
 
-One sample was compared with a fully trimmed run (``signoff sim signoff/study_sg13g2.toml mismatch_trimmed --corner tt --samples 2``), which searches VDDL until d16_p meets d0_n and takes the INL of that run in ngspice itself. On SG13G2, sample 1 gave 3.8149 LSB trimmed (VDDL 0.9121 V) against 3.8147 LSB from the two runs of the mismatch bench, and sample 2 gave 3.1477 against 3.1452 LSB, both well within 0.05 LSB.
-
-The phase core's power at tt from VDD, against the row bench's row_power of the same run:
-
-.. list-table::
+.. list-table:: Phase core power at tt from VDD, against row_power of the same run (mW)
    :header-rows: 1
 
    * - Kit
-     - row_power (mW)
-     - phase core, one sharpener enabled (mW)
-     - phase core, all 66 enabled (mW)
+     - row_power
+     - one sharpener enabled
+     - all 66 enabled
    * - SKY130
      - 0.698
      - 0.866
@@ -296,4 +370,4 @@ The phase core's power at tt from VDD, against the row bench's row_power of the 
      - 0.903
      - 1.102
 
-With one sharpener enabled, the phase core draws 0.17 mW (24 %) more than the row bench on SKY130 and 0.14 mW (19 %) on SG13G2. The row bench's load gives each node csharp (2 fF, 1.5 fF) and splits the odd nodes, while the extracted interpolator carries 2.1 to 3.2 fF of wiring on each node besides the sharpener's input, the resistors' own capacitance and the tap lines from the row, and the crowbar between neighbouring taps (54 uW from VDD estimated above on SKY130). The row_power figures therefore understate what the row draws with this interpolator. The 65 further sharpeners add 0.32 mW on SKY130 and 0.20 mW on SG13G2, about 5 uW and 3 uW each, which is why only the selected one may switch.
+With one sharpener enabled the phase core drew 0.17 mW (SKY130) and 0.14 mW (SG13G2) more than the row bench, for the nodes' wiring, the sharpeners' inputs, the resistors' own capacitance and the crowbar between neighbouring taps, which left about 0.1 mW for the rest of the block.
