@@ -1,7 +1,5 @@
-# One rail's interpolator: in_a and in_b each drive one poly resistor into the node, and
-# two inverters sharpen the node into out. The resistors stand side by side above the
-# inverter row, mirrored about the point where the node drops to the first gate, so
-# both carry the same wiring.
+# The two resistors are mirrored about the point where the node drops to the first gate,
+# so that both reach the node through the same wiring.
 proc dorlay::interpolator {name {given {}}} {
     set lmin [kitget lmin]
     set wmin [kitget wmin]
@@ -38,6 +36,7 @@ proc dorlay::interpolator {name {given {}}} {
     set tap_second [gate_tap $second 1]
     drain_tap $drain_first 1
     track 1 [expr {$drain_first - $pad}] [expr {max($tap_second + $pad, $drain_first - $pad + [route track_min])}]
+    net_label x [route track] $drain_first [track_y 1]
     set tap_first [gate_tap $first 2]
     track 2 [expr {$land - $pad}] [expr {max($tap_first + $pad, $land - $pad + [route track_min])}]
 
