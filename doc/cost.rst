@@ -97,7 +97,7 @@ The primitives come to 9.7 core-minutes on SKY130 and 15.0 on SG13G2, and the fa
 
 The row benches then took the trees' load, two gated inputs on every tap buffer output in place of the interpolator's resistors, which roughly doubles their devices. In the CI run of commit dbdaa62 they cost: delay_row 6.04 (SKY130) and 14.48 (SG13G2), row_mismatch 7.51 and 7.94, the mis-sized cell fault's delay_row runs 3.51 and 13.86, so the primitives came to 14.8 and 23.8, the faults' benches to 7.8 and 19.1, and the whole to 60.2 and 72.5 core-minutes. The SKY130 row_mismatch bench is then over its line of 5 core-minutes. The SKY130 mismatch bench is over its line by 3.3 core-minutes in this run, while alone its 40 samples take about 20. The ring bench is a Python script on the drawn ring (about 0.5 s a corner) and signoff's drc, lvs and pex checks took 43 s (SKY130) and 64 s (SG13G2) of wall time in this run, so neither is in the table.
 
-The mismatch and core_power benches left the configurations with the first phase core, and the interpolator bench now holds one-node interpolators alone. At commit 1321866 it took 0.3 s of processor time a corner on SKY130 and 0.4 s on SG13G2 (``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, the cpu_time lines of its five runs), about 0.03 core-minutes a kit against the 4.10 and 5.31 of the 33-node bench above.
+The mismatch and core_power benches left the configurations with the first phase core, and the interpolator bench now holds one-node interpolators alone. At commit 1321866 it took 0.3 s of processor time a corner on SKY130 and 0.4 s on SG13G2 (``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, the cpu_time lines of its five runs), about 0.03 core-minutes a kit against the 4.10 and 5.31 of the 33-node bench above. In ``signoff run -j 2`` of each configuration (SKY130 started on commit 6250df8, SG13G2 on commit edd9285, summed by ``tclsh analysis/bench_cost.tcl``) the interpolator bench and the resistor-open fault's runs took 0.03 core-minutes each on both kits, and all benches together 5.67 (SKY130) and 12.86 (SG13G2).
 
 CI time
 -------

@@ -77,7 +77,7 @@ The two inverters stand in one row of the kit's column frame, with the node's la
 
 The cell is extracted with wire resistance (the configurations' default, parasitics rc).
 
-.. list-table:: Area and wiring (signoff run --only drc,lvs,pex on commit 2b6c0ab)
+.. list-table:: Area and wiring (signoff run --only drc,lvs,pex on commit edd9285)
    :header-rows: 1
 
    * - Kit
@@ -162,7 +162,7 @@ At T/200 the error reads about 0.01 LSB high. A run takes 0.3 s of processor tim
 Results
 -------
 
-Extracted layouts of commit 1321866, ``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, five corners.
+Extracted layouts of commit edd9285, ``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, five corners.
 
 .. list-table:: SKY130 (LSB 62.5 ps)
    :header-rows: 1
