@@ -68,7 +68,7 @@ In an odd code the two inputs differ while one ramp leads the other, and a curre
 Sharpener
 ---------
 
-The first inverter's nmos is two to seven times wider than its pmos, so its switching point lies below mid-supply and it switches while both ramps of an odd code still move. Its output x carries only the second inverter, which is kept at the kit's minimum, because every femtofarad on x lengthens the time in which the node's shape reaches the output. The minimal second inverter rises slowly into the next stage's input, which is common to every code. The weak first pmos makes the falling edge of out slow. No figure of the specification is taken on the falling edge, but the swap stage and the outphasing combination that follow will see it.
+The first inverter's nmos is two to seven times wider than its pmos, so its switching point lies below mid-supply and it switches while both ramps of an odd code still move. Its output x carries only the second inverter, whose nmos is the kit's minimum and whose pmos twice that, because every femtofarad on x lengthens the time in which the node's shape reaches the output. The small second inverter rises slowly into the next stage's input, which is common to every code. The weak first pmos makes the falling edge of out slow. No figure of the specification is taken on the falling edge, but the swap stage and the outphasing combination that follow will see it.
 
 Layout
 ------
