@@ -14,8 +14,8 @@ LEAD_CELL = "lead_cell"
 DELAY_OUTPUTS = ("out_p", "out_n")
 BUFFER_INPUTS = ("in_p", "in_n")
 BUFFER_OUTPUTS = ("b_p", "b_n")
-# the end dummy's tap buffer may drive pins of this prefix: the interpolator's end node
-# loads it as every tap is loaded, and nothing else reads it
+# the end dummy's tap buffer may drive pins of this prefix: dummy tree inputs load it as
+# every tap is loaded, and nothing else reads it
 DUMMY_LOAD = "bend_"
 
 # a stretch of ring further than this from a tap contact counts as a gap in its contacts, in um

@@ -121,7 +121,7 @@ The row with detector buffers carried 6.03 / 6.33 fF (SKY130) and 7.31 / 7.74 fF
 Benches
 -------
 
-Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the kit's sharpener input (csharp), one drawn interpolator resistor (rinterp, 25.1 kOhm on SKY130 and 24.1 kOhm on SG13G2), the typical VDDL at lock (vlock) the tap buffers' ramp times for the interpolator bench, and the trees' first stage as a tap buffer sees it, and benches/tree_load.spice, which puts two such inputs and 1.5 fF of wiring on a tap buffer output. The input is a gated inverter held deselected, its enable pmos off on the drain side of the input pmos and its hold nmos on, at the sizes planned for the trees (SKY130 0.42/0.42 um, SG13G2 0.3/0.3 um). The wiring is an estimate until the trees are drawn. Every tap buffer carries this load, bin and bend included, so every tap sees the same. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
+Every deck uses {vdd} and {tref}, so one deck serves both kits. Each configuration includes benches/kit/KIT.spice, which holds the typical VDDL at lock (vlock), the row bench's step limit and the trees' first stage as a tap buffer sees it, and benches/tree_load.spice, which puts two such inputs and 1.5 fF of wiring on a tap buffer output. The input is a gated inverter held deselected, its enable pmos off on the drain side of the input pmos and its hold nmos on, at the sizes planned for the trees (SKY130 0.42/0.42 um, SG13G2 0.3/0.3 um). The wiring is an estimate until the trees are drawn. Every tap buffer carries this load, bin and bend included, so every tap sees the same. Each deck sets its step limit as T over its parameter stepdiv and the number of periods it runs before the measured one as settle, and the comparisons that chose them are under Step limits and periods.
 
 .. list-table::
    :header-rows: 1

@@ -46,10 +46,10 @@ Findings
      - high
      - The row delay changes by at most 0.15 LSB a code step at every code
        that can be a lock point at any corner.
-     - Open, built with lock_fsm and supply_dac. A state machine test places
-       the detector's threshold 0.95 of a step above a code, and the
-       supply_dac bench prints the largest step inside each corner's lock
-       window.
+     - Partly built. make rtl runs the state machine with the detector's
+       threshold 0.95 and 0.05 of a step above a code (threshold_0p95,
+       threshold_0p05). The supply_dac bench, which prints the largest step
+       inside each corner's lock window, is open.
    * - R3
      - Trials are decided before VDDL has settled. On SKY130 at tt, with the
        lock point near code 282, trial 256 is judged while VDDL is still
@@ -62,10 +62,11 @@ Findings
        codes, each bit's wait scaled to its step, a sub-binary search and a
        DAC width chosen per kit (10 bits on SKY130, 8 or 9 on SG13G2). The
        lock budgets are 60, 20 and 80 cycles.
-     - Open, built with lock_fsm and supply_dac. Icarus tests run a
-       behavioural row and a first-order regulator at the slowest measured
-       time constant, with the lock point swept over plus and minus 50 codes
-       around each multiple of 128. The lock bench runs at tt and ss_hot.
+     - Partly built. The Icarus sweep (tests/rtl/tb_sweep.v) runs a
+       behavioural row and a first-order regulator of 1.5 cycles, with the
+       lock point swept over plus and minus 50 codes around each multiple of
+       128 and near every seventh code, at N = 8, 9 and 10. The regulator's
+       measured time constant and the lock bench at tt and ss_hot are open.
    * - R4
      - CI runs over its time. One SG13G2 period of the block costs about
        11.4 s rather than 3 s, and the lock bench as first planned needs
@@ -134,8 +135,11 @@ Findings
      - medium
      - The odd/even offset becomes a design parameter, trimmed by the load of
        the even nodes or the size of the odd sharpeners.
-     - Open, built with the interpolator. The interp_error row must be at
-       most 0.15 LSB at five corners on the extracted interpolator.
+     - Built with the one-node interpolator behind the trees, whose
+       resistors were made small enough for the node to follow both ramps.
+       interp_error holds at five corners on the extracted interpolator
+       (Interpolator and sharpener), on ideal ramps until the trees'
+       extracted output is measured.
    * - R9
      - The layout structure check as first worded either rejects the correct
        row, whose near end is the input cell, or passes both layout faults. A
@@ -144,9 +148,9 @@ Findings
      - A dummy is recognised by its connections and the leading cells by
        name. Each sub-block needs an innermost ring of its own, and both
        faults are planted on the bare cells and on the block.
-     - Open, built with the layout structure check. The correct row must
-       pass, and a row without its end dummy, a removed ring and a ring
-       removed inside an outer ring must each fail.
+     - Built. The structure check's cases pass the correct row and catch a
+       row without its end dummy, a removed ring and a ring removed inside an
+       outer ring (tests/python/test_structure.py).
    * - R10
      - The mismatch bench named 33 nodes where the interpolator had 32, and
        its figure left out the multiplexer, swap and level-shifter paths and
@@ -156,8 +160,9 @@ Findings
        tap_mux path skew and the detector offset (each at most 0.1 LSB at
        3 sigma). The datasheet gives the output's 3-sigma INL as the sum of
        the three.
-     - Open, built with the mismatch, tap_mux and phase_detector benches and
-       their three 40-sample rows.
+     - Superseded by the phase selection revision (P1, P7). The tap_mux and
+       phase_detector 40-sample rows come with those cells, the composed
+       mismatch bench with the phase core behind the trees.
    * - R11
      - At low VDDL on SKY130, ff_cold is the slowest corner (309 ps a cell at
        1.0 V against 254 ps at tt), and the row stalls below about 0.9 V.
