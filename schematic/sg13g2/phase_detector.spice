@@ -1,0 +1,79 @@
+* phase detector: an arbiter between b_p and b_n and the same circuit as the guard's
+* sampler between a_p and a_n; behind the input inverters and a second inverter each, a
+* nand mutex grants the input that rose first, and a latch on vdd is set or reset through
+* nmos stacks while the granted input's rival is high as well; early is high when b_p
+* rose first, slow when a_n rose before a_p
+.subckt phase_detector b_p b_n a_p a_n early slow vddl vdd vss
+* e: input inverters, second inverters and the mutex, on vddl
+xmnex1 e_x1 b_p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpex1 e_x1 b_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmney1 e_y1 e_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpey1 e_y1 e_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmnez1 e_z1 e_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpez1 e_z1 e_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmneh1a eh1_m e_y1 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmneh1b e_h1 e_h2 eh1_m vss sg13_lv_nmos w=2.0u l=0.13u
+xmpeh1a e_h1 e_y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpeh1b e_h1 e_h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmneh2a eh2_m e_y2 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmneh2b e_h2 e_h1 eh2_m vss sg13_lv_nmos w=2.0u l=0.13u
+xmpeh2a e_h2 e_y2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpeh2b e_h2 e_h1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmneg1 e_g1 e_h1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpeg1 e_g1 e_h1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmneg2 e_g2 e_h2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpeg2 e_g2 e_h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmnez2 e_z2 e_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpez2 e_z2 e_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmney2 e_y2 e_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpey2 e_y2 e_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmnex2 e_x2 b_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpex2 e_x2 b_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+* e: latch on vdd, set through an nmos stack once in1 holds the grant and in2 is high, reset the other way
+xmnesa e_sm e_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmnesb e_ob e_z2 e_sm vss sg13_lv_nmos w=2.0u l=0.13u
+xmnera e_rm e_g2 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmnerb e_o e_z1 e_rm vss sg13_lv_nmos w=2.0u l=0.13u
+xmnek1 e_ob e_o vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpek1 e_ob e_o vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmnek2 e_o e_ob vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpek2 e_o e_ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmneout early e_ob vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpeout early e_ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* g: input inverters, second inverters and the mutex, on vddl
+xmngx1 g_x1 a_p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpgx1 g_x1 a_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmngy1 g_y1 g_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgy1 g_y1 g_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmngz1 g_z1 g_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgz1 g_z1 g_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmngh1a gh1_m g_y1 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmngh1b g_h1 g_h2 gh1_m vss sg13_lv_nmos w=2.0u l=0.13u
+xmpgh1a g_h1 g_y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpgh1b g_h1 g_h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmngh2a gh2_m g_y2 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmngh2b g_h2 g_h1 gh2_m vss sg13_lv_nmos w=2.0u l=0.13u
+xmpgh2a g_h2 g_y2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpgh2b g_h2 g_h1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmngg1 g_g1 g_h1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgg1 g_g1 g_h1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmngg2 g_g2 g_h2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgg2 g_g2 g_h2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmngz2 g_z2 g_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgz2 g_z2 g_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmngy2 g_y2 g_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpgy2 g_y2 g_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmngx2 g_x2 a_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpgx2 g_x2 a_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+* g: latch on vdd, set through an nmos stack once in1 holds the grant and in2 is high, reset the other way
+xmngsa g_sm g_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmngsb g_ob g_z2 g_sm vss sg13_lv_nmos w=2.0u l=0.13u
+xmngra g_rm g_g2 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xmngrb g_o g_z1 g_rm vss sg13_lv_nmos w=2.0u l=0.13u
+xmngk1 g_ob g_o vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpgk1 g_ob g_o vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmngk2 g_o g_ob vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpgk2 g_o g_ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmngout slow g_o vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpgout slow g_o vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+.ends
