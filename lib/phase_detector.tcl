@@ -25,7 +25,7 @@ proc dorlay::phase_detector {name {given {}}} {
     # the vdd row first, in its own frame
     set high_n [expr {max($mutex_wn, $grant_wn, $stack_wn, $latch_wn, $out_wn)}]
     set high_p [expr {max($mutex_wp, $grant_wp, $latch_wp, $out_wp)}]
-    fit_frame $high_n $high_p 4
+    fit_frame $high_n $high_p 6
     set pitch [frame column_narrow]
     set span [expr {13 * $pitch}]
     set width [expr {2 * $span}]
@@ -82,22 +82,20 @@ proc dorlay::phase_detector {name {given {}}} {
     return $p
 }
 
-# One arbiter's vddl columns at offset, in the order y1 x1 z1 y2 x2 z2, so that the
-# second input's three columns are the first's moved by three columns. Tracks: 1 the
-# input taps, 2 x, 3 y and z2, 4 z1. drops gives the x and y of each net's landing in
-# the vdd row below; returns the input pins' names and x.
+# One arbiter's vddl columns at offset: y1 x1 z1 in columns 0, 2 and 4 and y2 x2 z2
+# five columns on, each y and z above the vdd row column that it drives, so that no net
+# of one input's three columns shares a track with the other's and both inputs are
+# wired alike. Tracks: 1 the input taps, 2 x, 3 y, 4 z. drops gives the x and y of each
+# net's landing in the vdd row below; returns the input pins' names and x.
 proc dorlay::detector_low {p arbiter first second offset drops} {
     dict with p {}
     set pitch [frame column_narrow]
     set pad [expr {[route track_end] / 2.0}]
-    set xs [lmap i {0 1 2 3 4 5} {expr {$offset + ($i + 0.5) * $pitch}}]
-    lassign $xs y1 x1 z1 y2 x2 z2
     set ln [kitget lmin]
     set taps {}
     foreach side {1 2} input [list $first $second] {
-        set xi [set x$side]
-        set yi [set y$side]
-        set zi [set z$side]
+        set base [expr {$offset + ($side - 1) * 5 * $pitch}]
+        lassign [lmap i {0 2 4} {expr {$base + ($i + 0.5) * $pitch}}] yi xi zi
         set drain_x [inverter $xi $input_wn $input_l $input_wp $input_l]
         set drain_y [inverter $yi $second_wn $ln $second_wp $ln]
         set drain_z [inverter $zi $second_wn $ln $second_wp $ln]
@@ -112,9 +110,8 @@ proc dorlay::detector_low {p arbiter first second offset drops} {
         track 2 [expr {$tap_y - $pad}] [expr {$tap_z + $pad}]
 
         # y and z to their drops
-        foreach {net drain} [list y$side $drain_y z$side $drain_z] {
+        foreach {net drain t} [list y$side $drain_y 3 z$side $drain_z 4] {
             lassign [dict get $drops $net] x bottom
-            set t [expr {$net eq "z1" ? 4 : 3}]
             drain_tap $drain $t
             track $t [expr {min($x, $drain) - $pad}] [expr {max($x, $drain) + $pad}]
             drop $x [track_y $t] $bottom
@@ -125,12 +122,13 @@ proc dorlay::detector_low {p arbiter first second offset drops} {
     return $taps
 }
 
-# The vdd row of both arbiters, each span wide: columns h1a h1b g1 h2a h2b g2 sa sb ra rb
-# k1 k2 out, where h1a and h1b form the nand of y1 and h2, h2a and h2b the nand of y2 and
-# h1, sa over sb the stack that pulls ob low on g1 and z2, and ra over rb the one that
-# pulls o low on g2 and z1. Tracks from the nmos side: 1 the gate stubs that the drops
-# land on, 2 h1 and g2, 3 h2 and o, 4 g1 and ob. Returns where each drop lands and
-# where each output sits, in the coordinates of the row mirrored below y = 0.
+# The vdd row of both arbiters, each span wide: columns h1a h1b g1 ra rb, the same five
+# for the second input (h2a h2b g2 sa sb), then k1 k2 out. h1a and h1b form the nand of
+# y1 and h2, and h2a and h2b that of y2 and h1; ra under rb is the stack that pulls o low
+# on g2 and z1, and sa under sb the one that pulls ob low on g1 and z2. Tracks from the
+# nmos side: 1 the gate stubs that the drops land on, 2 h1 and ob, 3 h2, 4 g1, 5 g2,
+# 6 o. Returns where each drop lands and where each output sits, in the coordinates of
+# the row mirrored below y = 0.
 proc dorlay::detector_high {name p width span} {
     dict with p {}
     set l [kitget lmin]
@@ -139,57 +137,52 @@ proc dorlay::detector_high {name p width span} {
     new_cell $name
     set drops {}
     set outputs {}
-    set stubs {}
     foreach arbiter {e g} offset [list 0 $span] output {early slow} {
         set c [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {$offset + ($i + 0.5) * $pitch}}]
-        lassign $c h1a h1b g1 h2a h2b g2 sa sb ra rb k1 k2 out
+        lassign $c h1a h1b g1 ra rb h2a h2b g2 sa sb k1 k2 out
 
-        # mutex
+        # mutex and grants
         set out_h1 [nand_columns $h1a $h1b $mutex_wn $mutex_wp $l 2]
         set out_h2 [nand_columns $h2a $h2b $mutex_wn $mutex_wp $l 3]
         set drain_g1 [inverter $g1 $grant_wn $l $grant_wp $l]
         set drain_g2 [inverter $g2 $grant_wn $l $grant_wp $l]
 
         # stacks and latch
-        set drain_ob [stack_columns $sa $sb $stack_wn $l {4 1} 4]
-        set drain_o [stack_columns $ra $rb $stack_wn $l {2 1} 3]
+        set drain_o [stack_columns $ra $rb $stack_wn $l {5 1} 6]
+        set drain_ob [stack_columns $sa $sb $stack_wn $l {4 1} 2]
         set drain_k1 [inverter $k1 $latch_wn $l $latch_wp $l]
         set drain_k2 [inverter $k2 $latch_wn $l $latch_wp $l]
         set drain_out [inverter $out $out_wn $l $out_wp $l]
 
         # h1 to h2b and g1, h2 to h1b and g2
-        set ends [list [gate_tap $h2b 2] [gate_tap $g1 2]]
-        lappend ends {*}$out_h1
-        detector_track 2 $ends
-        set ends [list [gate_tap $h1b 3] [gate_tap $g2 3]]
-        lappend ends {*}$out_h2
-        detector_track 3 $ends
+        detector_track 2 [list {*}$out_h1 [gate_tap $g1 2] [gate_tap $h2b 2]]
+        detector_track 3 [list [gate_tap $h1b 3] {*}$out_h2 [gate_tap $g2 3]]
 
         # grants into the stacks
         detector_track 4 [list [drain_tap $drain_g1 4] [gate_tap $sa 4]]
-        detector_track 2 [list [drain_tap $drain_g2 2] [gate_tap $ra 2]]
+        detector_track 5 [list [gate_tap $ra 5] [drain_tap $drain_g2 5]]
 
-        # latch: ob on track 4, o on track 3
-        set ob [list $drain_ob [drain_tap $drain_k1 4] [gate_tap $k2 4]]
-        set o [list $drain_o [drain_tap $drain_k2 3] [gate_tap $k1 3]]
+        # latch: ob on track 2, o on track 6
+        set ob [list $drain_ob [drain_tap $drain_k1 2] [gate_tap $k2 2]]
+        set o [list $drain_o [gate_tap $k1 6] [drain_tap $drain_k2 6]]
         if {$arbiter eq "e"} {
-            lappend ob [gate_tap $out 4]
+            lappend ob [gate_tap $out 2]
         } else {
-            lappend o [gate_tap $out 3]
+            lappend o [gate_tap $out 6]
         }
-        detector_track 4 $ob
-        detector_track 3 $o
+        detector_track 2 $ob
+        detector_track 6 $o
         dict set outputs $output [list $drain_out [track_y 1]]
 
         # stubs that the drops land on
-        foreach {net column} [list y1 $h1a y2 $h2a z2 $sb z1 $rb] {
+        foreach {net column} [list y1 $h1a z1 $rb y2 $h2a z2 $sb] {
             set x [gate_tap $column 1]
             detector_stub $x
             dict set drops $arbiter $net [list $x [expr {-[track_y 1]}]]
             pin ${arbiter}_$net [route track] [expr {$x - $pad}] [expr {[track_y 1] - [frame track_h] / 2.0}] \
                 [expr {$x + $pad}] [expr {[track_y 1] + [frame track_h] / 2.0}]
         }
-        foreach {net x t} [list h1 [lindex $out_h1 end] 2 h2 [lindex $out_h2 end] 3 ob $drain_ob 4 o $drain_o 3] {
+        foreach {net x t} [list h1 [lindex $out_h1 end] 2 h2 [lindex $out_h2 end] 3 ob $drain_ob 2 o $drain_o 6] {
             net_label ${arbiter}_$net [route track] $x [track_y $t]
         }
     }
