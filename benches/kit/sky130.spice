@@ -25,3 +25,7 @@ xmpa vddl in_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmnb vss in_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
+* 10 to 90 % times of a gated stage's output at the typical lock, from a pre-layout run of
+* one enabled tree_input stage driven by another and loading the next stage's input, the
+* wiring and the detector's input inverter; until the trees are drawn
+.param detector_rise=557p detector_fall=142p
