@@ -7,7 +7,7 @@ proc load_library {kit} {
     namespace delete ::dorlay
     source $::root/lib/kit/$kit.tcl
     source $::root/lib/dorlay.tcl
-    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core} {
+    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core phase_detector} {
         source $::root/lib/$file.tcl
     }
 
@@ -64,6 +64,12 @@ set ranges {
             guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
         }
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        phase_detector {
+            input_wn 0.42 6.0 input_wp 0.42 6.0 input_l 0.15 1.0 second_wn 0.42 6.0 second_wp 0.42 6.0
+            mutex_wn 0.42 6.0 mutex_wp 0.42 6.0 grant_wn 0.42 6.0 grant_wp 0.42 6.0 stack_wn 0.42 6.0
+            latch_wn 0.42 6.0 latch_wp 0.42 6.0 out_wn 0.42 6.0 out_wp 0.42 6.0
+            guard_width 0.3 2.0 guard_space 0.5 5.0
+        }
     }
     sg13g2 {
         delay_cell {
@@ -84,6 +90,12 @@ set ranges {
             guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
         }
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        phase_detector {
+            input_wn 0.15 8.0 input_wp 0.15 8.0 input_l 0.13 1.0 second_wn 0.15 8.0 second_wp 0.15 8.0
+            mutex_wn 0.15 8.0 mutex_wp 0.15 8.0 grant_wn 0.15 8.0 grant_wp 0.15 8.0 stack_wn 0.15 8.0
+            latch_wn 0.15 8.0 latch_wp 0.15 8.0 out_wn 0.15 8.0 out_wp 0.15 8.0
+            guard_width 0.3 2.0 guard_space 0.5 5.0
+        }
     }
 }
 set integers {nf nfl leads live}
@@ -390,5 +402,20 @@ test sg13g2-fit_frame-well "the well is at least 2.4 um tall and 0.31 um above t
     }
     set short
 } -result {}
+
+# the phase detector draws its vdd row first, so a passing set stops there
+foreach kit {sky130 sg13g2} {
+    load_library $kit
+    set wmin [dorlay::kitget wmin]
+    set lmin [dorlay::kitget lmin]
+
+    test $kit-phase_detector-defaults "the kit's phase detector sizes reach the drawing" -body {
+        dorlay::phase_detector test_cell {}
+    } -returnCodes error -result "drawing test_cell_vdd"
+
+    test $kit-phase_detector-least "inverters of the kit's least size pass" -body {
+        dorlay::phase_detector test_cell [list input_wn $wmin input_wp $wmin input_l $lmin second_wn $wmin second_wp $wmin]
+    } -returnCodes error -result "drawing test_cell_vdd"
+}
 
 cleanupTests
