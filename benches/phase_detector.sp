@@ -76,16 +76,16 @@ let lhalf = vlock / 2
 * offsets: both pairs are searched together by bisection on their first edges, each run
 * stopping half a period after them; the latches start from the operating point,
 * and every run sets them afresh
-let low_b = -0.5 * lsb
-let high_b = 0.5 * lsb
-let low_a = -0.5 * lsb
-let high_a = 0.5 * lsb
+let low_b = -2 * lsb
+let high_b = 2 * lsb
+let low_a = -2 * lsb
+let high_a = 2 * lsb
 let stop = start + tref / 2
 let probe = stop - step
 let k = 0
 let mid_b = 0
 let mid_a = 0
-while k < 12
+while k < 14
   let mid_b = (low_b + high_b) / 2
   let mid_a = (low_a + high_a) / 2
   alterparam lead1_b = $&mid_b

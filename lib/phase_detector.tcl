@@ -27,7 +27,7 @@ proc dorlay::phase_detector {name {given {}}} {
     set high_p [expr {max($mutex_wp, $grant_wp, $latch_wp, $out_wp)}]
     fit_frame $high_n $high_p 6
     set pitch [frame column_narrow]
-    set span [expr {13 * $pitch}]
+    set span [expr {14 * $pitch}]
     set width [expr {2 * $span}]
     set high [detector_high ${name}_vdd $p $width $span]
     set high_shape $shape
@@ -123,7 +123,8 @@ proc dorlay::detector_low {p arbiter first second offset drops} {
 }
 
 # The vdd row of both arbiters, each span wide: columns h1a h1b g1 ra rb, the same five
-# for the second input (h2a h2b g2 sa sb), then k1 k2 out. h1a and h1b form the nand of
+# for the second input (h2a h2b g2 sa sb), then k1 k2 out and a dummy of the output
+# inverter's input on the latch's other node, so that both nodes are loaded alike. h1a and h1b form the nand of
 # y1 and h2, and h2a and h2b that of y2 and h1; ra under rb is the stack that pulls o low
 # on g2 and z1, and sa under sb the one that pulls ob low on g1 and z2. Tracks from the
 # nmos side: 1 the gate stubs that the drops land on, 2 h1 and ob, 3 h2, 4 g1, 5 g2,
@@ -138,8 +139,8 @@ proc dorlay::detector_high {name p width span} {
     set drops {}
     set outputs {}
     foreach arbiter {e g} offset [list 0 $span] output {early slow} {
-        set c [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {$offset + ($i + 0.5) * $pitch}}]
-        lassign $c h1a h1b g1 ra rb h2a h2b g2 sa sb k1 k2 out
+        set c [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {expr {$offset + ($i + 0.5) * $pitch}}]
+        lassign $c h1a h1b g1 ra rb h2a h2b g2 sa sb k1 k2 out dummy
 
         # mutex and grants
         set out_h1 [nand_columns $h1a $h1b $mutex_wn $mutex_wp $l 2]
@@ -153,6 +154,7 @@ proc dorlay::detector_high {name p width span} {
         set drain_k1 [inverter $k1 $latch_wn $l $latch_wp $l]
         set drain_k2 [inverter $k2 $latch_wn $l $latch_wp $l]
         set drain_out [inverter $out $out_wn $l $out_wp $l]
+        dummy_column $dummy $out_wn $l $out_wp $l
 
         # h1 to h2b and g1, h2 to h1b and g2
         detector_track 2 [list {*}$out_h1 [gate_tap $g1 2] [gate_tap $h2b 2]]
@@ -167,8 +169,10 @@ proc dorlay::detector_high {name p width span} {
         set o [list $drain_o [gate_tap $k1 6] [drain_tap $drain_k2 6]]
         if {$arbiter eq "e"} {
             lappend ob [gate_tap $out 2]
+            lappend o [gate_tap $dummy 6]
         } else {
             lappend o [gate_tap $out 6]
+            lappend ob [gate_tap $dummy 2]
         }
         detector_track 2 $ob
         detector_track 6 $o

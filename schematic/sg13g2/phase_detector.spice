@@ -40,6 +40,8 @@ xmnek2 e_o e_ob vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpek2 e_o e_ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmneout early e_ob vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpeout early e_ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnedummy vss e_o vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpedummy vdd e_o vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * g: input inverters, second inverters and the mutex, on vddl
 xmngx1 g_x1 a_p vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpgx1 g_x1 a_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
@@ -76,4 +78,6 @@ xmngk2 g_o g_ob vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpgk2 g_o g_ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmngout slow g_o vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpgout slow g_o vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmngdummy vss g_ob vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpgdummy vdd g_ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends

@@ -40,6 +40,8 @@ xmnek2 e_o e_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpek2 e_o e_ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmneout early e_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpeout early e_ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmnedummy vss e_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmpedummy vdd e_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * g: input inverters, second inverters and the mutex, on vddl
 xmngx1 g_x1 a_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmpgx1 g_x1 a_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -76,4 +78,6 @@ xmngk2 g_o g_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgk2 g_o g_ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmngout slow g_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgout slow g_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmngdummy vss g_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmpgdummy vdd g_ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
