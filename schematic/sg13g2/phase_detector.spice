@@ -1,10 +1,9 @@
-* phase detector: an arbiter between b_p and b_n and the same circuit as the guard's
-* sampler between a_p and a_n; behind the input inverters and a second inverter each, a
-* nand mutex grants the input that rose first, and a latch on vdd is set or reset through
-* nmos stacks while the granted input's rival is high as well; early is high when b_p
-* rose first, slow when a_n rose before a_p
+* phase detector: two equal arbiters, b_p against b_n for early and a_p against a_n for
+* the guard's slow; a nand mutex on vdd grants the input whose y rose first, and a latch
+* on vdd is set or reset through an nmos stack once one input holds the grant while the
+* other is high as well, so it keeps the decision until the next rising edges
 .subckt phase_detector b_p b_n a_p a_n early slow vddl vdd vss
-* e: input inverters, second inverters and the mutex, on vddl
+* e: input inverters and the y and z inverters behind them, on vddl
 xmnex1 e_x1 b_p vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpex1 e_x1 b_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xmney1 e_y1 e_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -29,7 +28,7 @@ xmney2 e_y2 e_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpey2 e_y2 e_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmnex2 e_x2 b_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpex2 e_x2 b_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
-* e: latch on vdd, set through an nmos stack once in1 holds the grant and in2 is high, reset the other way
+* e: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmnesa e_sm e_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
 xmnesb e_ob e_z2 e_sm vss sg13_lv_nmos w=2.0u l=0.13u
 xmnera e_rm e_g2 vss vss sg13_lv_nmos w=2.0u l=0.13u
@@ -42,7 +41,7 @@ xmneout early e_ob vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpeout early e_ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmnedummy vss e_o vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpedummy vdd e_o vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-* g: input inverters, second inverters and the mutex, on vddl
+* g: input inverters and the y and z inverters behind them, on vddl
 xmngx1 g_x1 a_p vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpgx1 g_x1 a_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xmngy1 g_y1 g_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -67,7 +66,7 @@ xmngy2 g_y2 g_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpgy2 g_y2 g_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmngx2 g_x2 a_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpgx2 g_x2 a_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
-* g: latch on vdd, set through an nmos stack once in1 holds the grant and in2 is high, reset the other way
+* g: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmngsa g_sm g_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
 xmngsb g_ob g_z2 g_sm vss sg13_lv_nmos w=2.0u l=0.13u
 xmngra g_rm g_g2 vss vss sg13_lv_nmos w=2.0u l=0.13u
