@@ -21,4 +21,4 @@ xmnb out_p in_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpb out_p in_n vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 .ends
 * detector input edges as for sky130
-.param detector_rise=436p detector_fall=178p
+.param detector_rise=511p detector_fall=183p

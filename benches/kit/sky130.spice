@@ -28,4 +28,4 @@ xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * 10 to 90 % times of a gated stage's output at the typical lock, from a pre-layout run of
 * one enabled tree_input stage driven by another and loading the next stage's input, the
 * wiring and the detector's input inverter; until the trees are drawn
-.param detector_rise=557p detector_fall=142p
+.param detector_rise=675p detector_fall=148p

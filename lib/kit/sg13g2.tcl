@@ -89,7 +89,7 @@ namespace eval dorlay {
     dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
     dict set kit interpolator {pitch 7.775 input_p 1.6 input_n 4.3 length 7.35 rwidth 0.5 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
     dict set kit sharpener {wn 0.15 wp 0.3 l 0.13 width 0}
-    dict set kit phase_detector {input_wn 0.6 input_wp 0.3 input_l 0.13 second_wn 0.3 second_wp 0.6 mutex_wn 2.0 mutex_wp 0.6 grant_wn 0.3 grant_wp 0.6 stack_wn 2.0 latch_wn 0.15 latch_wp 0.3 out_wn 0.6 out_wp 1.2 guard_width 0.41 guard_space 1.0}
+    dict set kit phase_detector {input_wn 0.6 input_wp 0.3 input_l 0.26 second_wn 0.3 second_wp 0.6 mutex_wn 2.0 mutex_wp 0.6 grant_wn 0.3 grant_wp 0.6 stack_wn 2.0 latch_wn 0.15 latch_wp 0.3 out_wn 0.6 out_wp 1.2 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     # every detector buffer live: their input devices alone brought the three read taps up
     # to 0.24 LSB early in the extracted row

@@ -87,7 +87,7 @@ namespace eval dorlay {
     dict set kit phase_core {gap 1.5 guard_width 0.41 guard_space 1.0}
     dict set kit interpolator {pitch 6.65 input_p 1.205 input_n 3.605 length 3.43 rwidth 0.35 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
     dict set kit sharpener {wn 0.42 wp 0.84 l 0.15 width 0}
-    dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.15 second_wn 0.42 second_wp 0.84 mutex_wn 0.84 mutex_wp 0.42 grant_wn 0.42 grant_wp 0.84 stack_wn 0.84 latch_wn 0.42 latch_wp 0.42 out_wn 0.42 out_wp 0.84 guard_width 0.41 guard_space 1.0}
+    dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.3 second_wn 0.42 second_wp 0.84 mutex_wn 0.84 mutex_wp 0.42 grant_wn 0.42 grant_wp 0.84 stack_wn 0.84 latch_wn 0.42 latch_wp 0.42 out_wn 0.42 out_wp 0.84 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0 unread inputs}
 }

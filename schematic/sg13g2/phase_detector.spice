@@ -4,8 +4,8 @@
 * other is high as well, so it keeps the decision until the next rising edges
 .subckt phase_detector b_p b_n a_p a_n early slow vddl vdd vss
 * e: input inverters and the y and z inverters behind them, on vddl
-xmnex1 e_x1 b_p vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpex1 e_x1 b_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmnex1 e_x1 b_p vss vss sg13_lv_nmos w=0.6u l=0.26u
+xmpex1 e_x1 b_p vddl vddl sg13_lv_pmos w=0.3u l=0.26u
 xmney1 e_y1 e_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpey1 e_y1 e_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmnez1 e_z1 e_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -26,8 +26,8 @@ xmnez2 e_z2 e_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpez2 e_z2 e_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmney2 e_y2 e_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpey2 e_y2 e_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmnex2 e_x2 b_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpex2 e_x2 b_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmnex2 e_x2 b_n vss vss sg13_lv_nmos w=0.6u l=0.26u
+xmpex2 e_x2 b_n vddl vddl sg13_lv_pmos w=0.3u l=0.26u
 * e: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmnesa e_sm e_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
 xmnesb e_ob e_z2 e_sm vss sg13_lv_nmos w=2.0u l=0.13u
@@ -42,8 +42,8 @@ xmpeout early e_ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmnedummy vss e_o vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpedummy vdd e_o vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * g: input inverters and the y and z inverters behind them, on vddl
-xmngx1 g_x1 a_p vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpgx1 g_x1 a_p vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmngx1 g_x1 a_p vss vss sg13_lv_nmos w=0.6u l=0.26u
+xmpgx1 g_x1 a_p vddl vddl sg13_lv_pmos w=0.3u l=0.26u
 xmngy1 g_y1 g_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpgy1 g_y1 g_x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmngz1 g_z1 g_x1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -64,8 +64,8 @@ xmngz2 g_z2 g_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpgz2 g_z2 g_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 xmngy2 g_y2 g_x2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpgy2 g_y2 g_x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmngx2 g_x2 a_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpgx2 g_x2 a_n vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmngx2 g_x2 a_n vss vss sg13_lv_nmos w=0.6u l=0.26u
+xmpgx2 g_x2 a_n vddl vddl sg13_lv_pmos w=0.3u l=0.26u
 * g: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmngsa g_sm g_g1 vss vss sg13_lv_nmos w=2.0u l=0.13u
 xmngsb g_ob g_z2 g_sm vss sg13_lv_nmos w=2.0u l=0.13u

@@ -4,8 +4,8 @@
 * other is high as well, so it keeps the decision until the next rising edges
 .subckt phase_detector b_p b_n a_p a_n early slow vddl vdd vss
 * e: input inverters and the y and z inverters behind them, on vddl
-xmnex1 e_x1 b_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpex1 e_x1 b_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmnex1 e_x1 b_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+xmpex1 e_x1 b_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 xmney1 e_y1 e_x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpey1 e_y1 e_x1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmnez1 e_z1 e_x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -26,8 +26,8 @@ xmnez2 e_z2 e_x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpez2 e_z2 e_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmney2 e_y2 e_x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpey2 e_y2 e_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmnex2 e_x2 b_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpex2 e_x2 b_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmnex2 e_x2 b_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+xmpex2 e_x2 b_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 * e: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmnesa e_sm e_g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmnesb e_ob e_z2 e_sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
@@ -42,8 +42,8 @@ xmpeout early e_ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmnedummy vss e_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpedummy vdd e_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * g: input inverters and the y and z inverters behind them, on vddl
-xmngx1 g_x1 a_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpgx1 g_x1 a_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmngx1 g_x1 a_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+xmpgx1 g_x1 a_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 xmngy1 g_y1 g_x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgy1 g_y1 g_x1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmngz1 g_z1 g_x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -64,8 +64,8 @@ xmngz2 g_z2 g_x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgz2 g_z2 g_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmngy2 g_y2 g_x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgy2 g_y2 g_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmngx2 g_x2 a_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpgx2 g_x2 a_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmngx2 g_x2 a_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+xmpgx2 g_x2 a_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 * g: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
 xmngsa g_sm g_g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmngsb g_ob g_z2 g_sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
