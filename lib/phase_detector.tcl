@@ -1,11 +1,8 @@
-# Two equal arbiters: one between b_p and b_n for early, and one between a_p and a_n as
-# the guard's sampler, whose slow is set when a_n rose first. Each input passes its own
-# inverter (x) and two more (y into the mutex, z into the latch's stacks) on vddl. The
-# mutex, its grant inverters (g), a latch with an nmos stack on each side and the output
-# inverter run on vdd, so the mutex regenerates well above threshold; a stack pulls its
-# side low once its input holds the grant and the other input is high as well, and the
-# latch keeps the decision until the next pair of rising edges. The vddl row is drawn
-# in the cell, and the vdd row is a cell of its own, mirrored below the shared vss rail.
+# Two equal arbiters, b_p against b_n for early and a_p against a_n for the guard's slow.
+# The mutex and the latch run on vdd, because on vddl the mutex's metastable point sat
+# barely above threshold and it resolved slowly on SG13G2. The mutex and the latch's
+# stacks take separate inverters (y and z) of each input, because a stack's gate load
+# follows the latch's state and pulled the threshold towards the last decision.
 proc dorlay::phase_detector {name {given {}}} {
     variable shape
     set lmin [kitget lmin]
@@ -123,12 +120,11 @@ proc dorlay::detector_low {p arbiter first second offset drops} {
 }
 
 # The vdd row of both arbiters, each span wide: columns h1a h1b g1 ra rb, the same five
-# for the second input (h2a h2b g2 sa sb), then k1 k2 out and a dummy of the output
-# inverter's input on the latch's other node, so that both nodes are loaded alike. h1a and h1b form the nand of
-# y1 and h2, and h2a and h2b that of y2 and h1; ra under rb is the stack that pulls o low
-# on g2 and z1, and sa under sb the one that pulls ob low on g1 and z2. Tracks from the
-# nmos side: 1 the gate stubs that the drops land on, 2 h1 and ob, 3 h2, 4 g1, 5 g2,
-# 6 o. Returns where each drop lands and where each output sits, in the coordinates of
+# for the second input (h2a h2b g2 sa sb), then k1 k2 out and a dummy of out's input on
+# the latch's other node. h1a and h1b form the nand of y1 and h2, h2a and h2b that of y2
+# and h1; ra under rb pulls o low on g2 and z1, sa under sb pulls ob low on g1 and z2.
+# Tracks from the nmos side: 1 the stubs that the drops land on, 2 h1 and ob, 3 h2, 4 g1,
+# 5 g2, 6 o. Returns where each drop lands and each output sits, in the coordinates of
 # the row mirrored below y = 0.
 proc dorlay::detector_high {name p width span} {
     dict with p {}
