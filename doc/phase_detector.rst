@@ -207,7 +207,7 @@ Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit
      - 111.5
    * - tt, 40 samples
      - mean -0.006, sigma 0.320
-     - sigma 0.396
+     - mean -0.053, sigma 0.396
      -
      -
      -
@@ -245,7 +245,7 @@ The power from vdd is 83 to 108 uW on SKY130 and 98 to 144 uW on SG13G2, both ar
 Cost
 ----
 
-A run takes 14 transients of half a period and 2 of three periods. The whole bench (five corners and 40 samples) took 7.7 core-minutes on SKY130 at commit 259a276 and 10.0 on SG13G2 at commit 5acc54c (the sum of the runs' cpu_time lines), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
+A run takes 14 transients of half a period and 2 of three periods. The whole bench (five corners and 40 samples) took 7.7 core-minutes on SKY130 and 10.1 on SG13G2 at commit 259a276 (the sum of the runs' cpu_time lines), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
 
 Open points
 -----------
