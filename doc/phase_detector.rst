@@ -236,7 +236,7 @@ Each output turns once and holds its level 0.1 LSB either side of zero lead at e
      - 2.91, 4.70
      - 3.33, 5.44
 
-The decision time misses a quarter period at every corner but ff_cold on SKY130 (842 ps against 1000 ps) and at every corner on SG13G2 (627 to 1129 ps against 500 ps). Much of it is the input inverter's own delay on the slow input and the mutex's time to resolve inputs 0.1 LSB apart. The schematic alone took 562 ps (SKY130) and 661 ps (SG13G2) at tt (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --schematic --samples 0``), so the wiring capacitance adds about half again. A decision time t_d still reaches the next rising reference edge if the lock mode's path from the reference to the detector's inputs takes less than T/2 - t_d.
+The decision time misses a quarter period at every corner but ff_cold on SKY130 (842 ps against 1000 ps) and at every corner on SG13G2 (627 to 1129 ps against 500 ps). Much of it is the input inverter's own delay on the slow input and the mutex's time to resolve inputs 0.1 LSB apart. The schematic alone took 562 ps (SKY130) and 661 ps (SG13G2) at tt (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --schematic --samples 0``), so the wiring capacitance adds 91 % (SKY130) and 27 % (SG13G2) there. A decision time t_d still reaches the next rising reference edge if the lock mode's path from the reference to the detector's inputs takes less than T/2 - t_d.
 
 The input capacitance is the same on all four inputs within 0.01 fF on SKY130 and 0.07 fF on SG13G2. The schematic alone, in the second run above, gave 3.21 fF (SKY130) and 2.27 fF (SG13G2), and the extracted wiring of each input net is 0.84 fF and 0.94 fF. Their sums, 4.05 fF and 3.21 fF, differ by 6 % and 13 % from the 4.28 fF and 2.83 fF measured on the extracted cell, so the charge method and the extraction agree to that extent only.
 
