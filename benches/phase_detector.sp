@@ -51,6 +51,8 @@ cearly early vss 5f
 cslow slow vss 5f
 
 .control
+* every vector that a later transient reads is made before the first one, because a let
+* after a transient puts its vector in that transient's plot, which the next one hides
 let lsb = tref / 64
 let supply = vdd
 let step = 2p

@@ -245,7 +245,7 @@ The power from vdd is 83 to 108 uW on SKY130 and 98 to 144 uW on SG13G2, both ar
 Cost
 ----
 
-A run takes 14 transients of half a period and 2 of three periods. The whole bench (five corners and 40 samples) took 7.7 core-minutes on SKY130 and 10.1 on SG13G2 at commit 259a276 (the sum of the runs' cpu_time lines), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
+A run takes 14 transients of half a period at a 2 ps step limit and 2 of three periods at T/200. The same deck at a tenth of both steps gave the same figures at tt within 0.0003 LSB, 0.3 ps, 0.005 fF and 0.2 % of the power on both kits (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --samples 0`` with the two step lines changed, at commit 89b0b0f), and took 76 s (SKY130) and 86 s (SG13G2) against about 10 s. The whole bench (five corners and 40 samples) took 7.7 core-minutes on SKY130 and 10.1 on SG13G2 at commit 259a276 (the sum of the runs' cpu_time lines), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
 
 Open points
 -----------
