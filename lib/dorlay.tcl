@@ -504,3 +504,28 @@ proc dorlay::place {cell x y {flip 0}} {
         getcell $cell child 0 0
     }
 }
+
+# the gate strap of a column whose nmos and pmos share their gate but not their drains
+proc dorlay::column_gate {n p x} {
+    lassign [dict get $n gate] x1 ny1 x2 ny2
+    lassign [dict get $p gate] x1 py1 x2 py2
+    set half [expr {[route gate_w] / 2.0}]
+    rect [route gate] [expr {$x - $half}] $ny1 [expr {$x + $half}] $py2
+}
+
+# an nmos drain strapped up from its contact to track t alone; returns its x
+proc dorlay::drain_rise {n t} {
+    set contact [route contact]
+    set grow [route column_over]
+    set reach [route drain_m1_min]
+    lassign [dict get $n drain] x1 y1 x2 y2
+    rect $contact [expr {$x1 - $grow}] [expr {min($y1, $y2 - $reach)}] [expr {$x2 + $grow}] $y2
+    set xd [expr {($x1 + $x2) / 2.0}]
+    set ybottom [expr {$y2 - [route drain_end]}]
+    contacts [route drain_end_via] $xd $ybottom
+    set half [expr {[route drain_w] / 2.0}]
+    set top [expr {[track_y $t] + [frame track_h] / 2.0}]
+    rect [route drain] [expr {$xd - $half}] $ybottom [expr {$xd + $half}] $top
+    drain_tap $xd $t
+    return $xd
+}

@@ -13,3 +13,5 @@ xmp m tap vddl vddl sg13_lv_pmos w={tree_wp} l=0.13u
 xme x vddl m vddl sg13_lv_pmos w={tree_wp} l=0.13u
 xmh x vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
+* detector input edges as for sky130
+.param detector_rise=511p detector_fall=183p

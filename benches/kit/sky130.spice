@@ -16,3 +16,7 @@ xmp m tap vddl vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
 xme x vddl m vddl sky130_fd_pr__pfet_01v8 w={tree_wp} l=0.15
 xmh x vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
+* 10 to 90 % times of a gated stage's output at the typical lock, from a pre-layout run of
+* one enabled tree_input stage driven by another and loading the next stage's input, the
+* wiring and the detector's input inverter; until the trees are drawn
+.param detector_rise=675p detector_fall=148p
