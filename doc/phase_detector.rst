@@ -250,7 +250,7 @@ A run takes 14 transients of half a period at a 2 ps step limit and 2 of three p
 Open points
 -----------
 
-- detector_offset_3sigma and decision_time are missed on both kits, and early_correct and slow_correct on SG13G2, as above.
+- detector_offset_3sigma is missed on both kits after three recorded attempts. early_correct, slow_correct and decision_time_ps are printed rows (stretch rows in the configurations, because the specification holds no such rows), and their misses (the decision time on both kits, early at ss_hot and slow at every corner on SG13G2) are listed as miss:detector rows of the pending list.
 - The input edges are those of an unsized tree_input stage and must be replaced by the drawn trees' edges.
 - VDDL is held at vlock at every corner. The row's lock moves VDDL with the corner, and the nand's pmos on SG13G2 with y at VDDL conducts more as VDD - VDDL grows.
 - The wiring of h1 and h2 and of ob and o is not alike on the two sides.
