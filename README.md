@@ -1,6 +1,6 @@
 # dorlay
 
-dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer, a level converter, a leading dummy, a guard ring, a dummy-terminated matched row and a one-node poly-resistor interpolator with its sharpener on both kits, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
+dorlay is a library of parameterised analog layout primitives for tapped differential delay lines, written as Magic Tcl procedures for the open SKY130 and IHP SG13G2 process kits. Its users characterise digitally driven RF modulators that build phase and pulse width from such lines. The library holds a differential delay cell, a tap buffer, a level converter, a leading dummy, a guard ring, a dummy-terminated matched row, a one-node poly-resistor interpolator with its sharpener and the phase detector on both kits, and grows towards a 16-tap differential phase modulator with 2x resistive interpolation, locked to half a reference period (250 MHz on SKY130 at 1.8 V, 500 MHz on SG13G2 at 1.2 V).
 
 Every cell is drawn by one procedure that takes a dict of parameters, checks each of them and draws the transistors with the kit's own Magic device generators. Each cell has a SPICE schematic written apart from its layout and an ngspice testbench that serves both kits.
 
@@ -26,6 +26,6 @@ The Python tests and scripts run under `$PYTHON_EXE`, a Python with the klayout 
 | checks/ | the layout structure check |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | Tcl and Python unit tests, with cases/ for the scripts that build test inputs and faults/ for the planted bugs |
-| doc/ | design notes and figures of the delay line (delay_line.rst), of the guard ring and structure check (guard_ring.rst), of the interpolator and the study of the first phase core (interpolator.rst), of the benches' step limits and cost (cost.rst), and the table of the design review (design_review.rst) |
+| doc/ | design notes and figures of the delay line (delay_line.rst), of the guard ring and structure check (guard_ring.rst), of the interpolator and the study of the first phase core (interpolator.rst), of the phase detector (phase_detector.rst), of the benches' step limits and cost (cost.rst), and the table of the design review (design_review.rst) |
 
 A single cell is rebuilt with `make build/KIT/gds/CELL.gds` (or `make KIT-CELL`).
