@@ -1,6 +1,6 @@
 KITS := sky130 sg13g2
-CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core
-CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core
+CELLS_sky130 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core tap_mux
+CELLS_sg13g2 := delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core tap_mux
 
 MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -44,7 +44,7 @@ $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),$(eval $(call cell_rules,$(
 check: test structure rtl signoff
 
 # the layout structure check on every cell that holds a row or a ringed sub-block
-STRUCTURE_CELLS := delay_row interpolator phase_core
+STRUCTURE_CELLS := delay_row interpolator phase_core tap_mux
 
 structure: layouts
 	@test -n "$(PYTHON_EXE)" || { echo "structure: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
