@@ -93,12 +93,12 @@ proc dorlay::tap_decode {lock_a lock_b} {
 
     # tree b code, bit 0 cleared by test_last so that it selects b15 there
     if {$lock_b & 1} {
-        lappend gates {nand2 bv0 c0b locked} {nand3 b0b tlb tfb bv0} {inv b0 b0b}
+        lappend gates {nand2 bkv0 c0b locked} {nand3 bk0b tlb tfb bkv0} {inv bk0 bk0b}
     } else {
-        lappend gates {nand3 b0b tlb e c0} {inv b0 b0b}
+        lappend gates {nand3 bk0b tlb e c0} {inv bk0 bk0b}
     }
     for {set i 1} {$i <= 4} {incr i} {
-        lappend gates {*}[forced_bit b$i c$i [expr {($lock_b >> $i) & 1}]]
+        lappend gates {*}[forced_bit bk$i c$i [expr {($lock_b >> $i) & 1}]]
     }
 
     # tree a selects
@@ -110,11 +110,11 @@ proc dorlay::tap_decode {lock_a lock_b} {
 
     # tree b selects: the low lines turned by one when bit 0 carries, the high lines by
     # one when bits 0 to 2 carry
-    lappend gates {*}[one_hot lq b2 b1] {*}[one_hot hq b4 b3]
-    lappend gates {nand3 cyb b0 b1 b2} {inv cy cyb}
+    lappend gates {*}[one_hot lq bk2 bk1] {*}[one_hot hq bk4 bk3]
+    lappend gates {nand3 cyb bk0 bk1 bk2} {inv cy cyb}
     for {set i 0} {$i < 4} {incr i} {
         set before [expr {($i + 3) % 4}]
-        lappend gates [list nand2 lu$i lq$i b0b] [list nand2 lw$i lq$before b0] \
+        lappend gates [list nand2 lu$i lq$i bk0b] [list nand2 lw$i lq$before bk0] \
             [list nand2 lb$i lu$i lw$i] [list inv lb${i}b lb$i]
     }
     lappend gates {nand2 hb0b hq0 cyb} {inv hb0 hb0b}

@@ -34,25 +34,25 @@ xa3 a3 tlb a3_w vddl vss tm_nand2
 xa3b a3b a3 vddl vss tm_inv
 
 * tree b code, forced to 31 while locked is low, to 30 by test_last
-xbv0 bv0 c0b locked vddl vss tm_nand2
-xb0b b0b tlb tfb bv0 vddl vss tm_nand3
-xb0 b0 b0b vddl vss tm_inv
-xb1v b1_v c1b locked vddl vss tm_nand2
-xb1w b1_w tfb b1_v vddl vss tm_nand2
-xb1 b1 tlb b1_w vddl vss tm_nand2
-xb1b b1b b1 vddl vss tm_inv
-xb2v b2_v c2b locked vddl vss tm_nand2
-xb2w b2_w tfb b2_v vddl vss tm_nand2
-xb2 b2 tlb b2_w vddl vss tm_nand2
-xb2b b2b b2 vddl vss tm_inv
-xb3v b3_v c3b locked vddl vss tm_nand2
-xb3w b3_w tfb b3_v vddl vss tm_nand2
-xb3 b3 tlb b3_w vddl vss tm_nand2
-xb3b b3b b3 vddl vss tm_inv
-xb4v b4_v c4b locked vddl vss tm_nand2
-xb4w b4_w tfb b4_v vddl vss tm_nand2
-xb4 b4 tlb b4_w vddl vss tm_nand2
-xb4b b4b b4 vddl vss tm_inv
+xbkv0 bkv0 c0b locked vddl vss tm_nand2
+xb0b bk0b tlb tfb bkv0 vddl vss tm_nand3
+xb0 bk0 bk0b vddl vss tm_inv
+xb1v bk1_v c1b locked vddl vss tm_nand2
+xb1w bk1_w tfb bk1_v vddl vss tm_nand2
+xb1 bk1 tlb bk1_w vddl vss tm_nand2
+xb1b bk1b bk1 vddl vss tm_inv
+xb2v bk2_v c2b locked vddl vss tm_nand2
+xb2w bk2_w tfb bk2_v vddl vss tm_nand2
+xb2 bk2 tlb bk2_w vddl vss tm_nand2
+xb2b bk2b bk2 vddl vss tm_inv
+xb3v bk3_v c3b locked vddl vss tm_nand2
+xb3w bk3_w tfb bk3_v vddl vss tm_nand2
+xb3 bk3 tlb bk3_w vddl vss tm_nand2
+xb3b bk3b bk3 vddl vss tm_inv
+xb4v bk4_v c4b locked vddl vss tm_nand2
+xb4w bk4_w tfb bk4_v vddl vss tm_nand2
+xb4 bk4 tlb bk4_w vddl vss tm_nand2
+xb4b bk4b bk4 vddl vss tm_inv
 
 * tree a selects
 xla0 la0 a1 a0 vddl vss tm_nor2
@@ -80,31 +80,31 @@ xga1 ga1 ga1b vddl vss tm_inv
 xga2 ga2 ga2b vddl vss tm_inv
 xga3 ga3 ga3b vddl vss tm_inv
 
-* tree b selects: the low lines move on by one when b0 is set, the high lines when b0 to b2 carry
-xlq0 lq0 b2 b1 vddl vss tm_nor2
-xlq1 lq1 b2 b1b vddl vss tm_nor2
-xlq2 lq2 b2b b1 vddl vss tm_nor2
-xlq3 lq3 b2b b1b vddl vss tm_nor2
-xhq0 hq0 b4 b3 vddl vss tm_nor2
-xhq1 hq1 b4 b3b vddl vss tm_nor2
-xhq2 hq2 b4b b3 vddl vss tm_nor2
-xhq3 hq3 b4b b3b vddl vss tm_nor2
-xcyb cyb b0 b1 b2 vddl vss tm_nand3
+* tree b selects: the low lines move on by one when bk0 is set, the high lines when bk0 to bk2 carry
+xlq0 lq0 bk2 bk1 vddl vss tm_nor2
+xlq1 lq1 bk2 bk1b vddl vss tm_nor2
+xlq2 lq2 bk2b bk1 vddl vss tm_nor2
+xlq3 lq3 bk2b bk1b vddl vss tm_nor2
+xhq0 hq0 bk4 bk3 vddl vss tm_nor2
+xhq1 hq1 bk4 bk3b vddl vss tm_nor2
+xhq2 hq2 bk4b bk3 vddl vss tm_nor2
+xhq3 hq3 bk4b bk3b vddl vss tm_nor2
+xcyb cyb bk0 bk1 bk2 vddl vss tm_nand3
 xcy cy cyb vddl vss tm_inv
-xlu0 lu0 lq0 b0b vddl vss tm_nand2
-xlw0 lw0 lq3 b0 vddl vss tm_nand2
+xlu0 lu0 lq0 bk0b vddl vss tm_nand2
+xlw0 lw0 lq3 bk0 vddl vss tm_nand2
 xlb0 lb0 lu0 lw0 vddl vss tm_nand2
 xlb0b lb0b lb0 vddl vss tm_inv
-xlu1 lu1 lq1 b0b vddl vss tm_nand2
-xlw1 lw1 lq0 b0 vddl vss tm_nand2
+xlu1 lu1 lq1 bk0b vddl vss tm_nand2
+xlw1 lw1 lq0 bk0 vddl vss tm_nand2
 xlb1 lb1 lu1 lw1 vddl vss tm_nand2
 xlb1b lb1b lb1 vddl vss tm_inv
-xlu2 lu2 lq2 b0b vddl vss tm_nand2
-xlw2 lw2 lq1 b0 vddl vss tm_nand2
+xlu2 lu2 lq2 bk0b vddl vss tm_nand2
+xlw2 lw2 lq1 bk0 vddl vss tm_nand2
 xlb2 lb2 lu2 lw2 vddl vss tm_nand2
 xlb2b lb2b lb2 vddl vss tm_inv
-xlu3 lu3 lq3 b0b vddl vss tm_nand2
-xlw3 lw3 lq2 b0 vddl vss tm_nand2
+xlu3 lu3 lq3 bk0b vddl vss tm_nand2
+xlw3 lw3 lq2 bk0 vddl vss tm_nand2
 xlb3 lb3 lu3 lw3 vddl vss tm_nand2
 xlb3b lb3b lb3 vddl vss tm_inv
 xhb0b hb0b hq0 cyb vddl vss tm_nand2
