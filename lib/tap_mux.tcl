@@ -207,49 +207,39 @@ proc dorlay::tap_mux {name {given {}}} {
         {{leaf nb1_4 vss g4 g4b test_first tfb} {}} {{leaf nb1_4 vss g4 g4b vss vddl} {}} \
         {{leaf nb1_4 vss g4 g4b vss vddl} {}}
 
-    # later stages: tree a's second stage, tree b's second and third
+    # later stages under the first stages' outputs: tree a's second stage and tree b's
+    # second, then tree b's mux of b16 and its 2:1 stage near b16
     set row_c {}
     for {set j 0} {$j < 4} {incr j} {
-        lappend row_c [list [list leaf1 na2 a1_$j ha$j ha${j}b] {}]
-    }
-    lappend row_c [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
-    for {set j 0} {$j < 4} {incr j} {
+        lappend row_c [list [list leaf1 na2 a1_$j ha$j ha${j}b] [lindex $x_tap [expr {4 * $j + 1}]]]
         lappend row_c [list [list leaf1 nb2_0 b1_$j hb$j hb${j}b] {}]
+        if {$j == 1} {
+            lappend row_c [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
+        }
     }
     lappend row_c {{hold nb2_0 gm0b} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
     if {$read_b != 0} {
         lappend row_c [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
     }
-    lappend row_c {{tie vss vss} {}} {{tie vddl vddl} {}} \
-        {{leaf1 nb2_1 vss test_first tfb} {}} {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 vss vss vddl} {}} \
-        {{leaf1 nb2_1 b1_4 s sn} {}} {{hold nb2_1 g4b} {}} [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
+    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 15]] {{hold nb2_1 g4b} {}} \
+        [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
     if {$read_b != 1} {
         lappend row_c [list [list sized db2_1 b2_1 $det_wn $det_wp $det_l] {}]
     }
-    # the 2:1 stage's two inputs stand in separate rows, because each one's enable nmos
-    # takes the net that the other's enable pmos takes
-    lappend row_c {{leaf1 nb3 b2_1 s sn} {}}
-    set decode [tap_decode $lock_a $lock_b]
-    set row_d [list {{leaf1 nb3 b2_0 sn s} {}} [list [list sized out_b nb3 $out_wn $out_wp $out_l] {}]]
-    set row_e {}
-    set count [llength $decode]
-    foreach gate $decode index [lsearch -all $decode *] {
-        if {$index < $count / 3} {
-            lappend row_c [list $gate {}]
-        } elseif {$index < 2 * $count / 3} {
-            lappend row_d [list $gate {}]
-        } else {
-            lappend row_e [list $gate {}]
-        }
-    }
+    # the 2:1 stage's first input takes its enables from copies of s and sn, because its
+    # enable nmos would otherwise take the net that the second input's enable pmos takes
+    lappend row_c {{leaf1 nb3 b2_1 s sn} {}} {{leaf1 nb3 b2_0 s0 s0b} {}} \
+        [list [list sized out_b nb3 $out_wn $out_wp $out_l] {}] \
+        {{tie vss vss} {}} {{tie vddl vddl} {}} {{leaf1 nb2_1 vss test_first tfb} {}} \
+        {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 vss vss vddl} {}}
 
     # pins: taps at the top, the rest at the bottom
     set pins_top $pins_b
     set pins_bottom [list c0 c1 c2 c3 c4 locked test_first test_last out_a out_b a1_$read_a b2_$read_b]
     set names [dict create a1_$read_a det_a b2_$read_b det_b]
-    set count 5
 
-    # place every row, then fit one frame to the most tracks that any row needs
+    # the frame's column, then every row placed; the decoding fills rows of the trees'
+    # width below them
     set frame_n [expr {max($in_wn, $en_wn, $wn, $hold_w, $inv_wn, $out_wn, $det_wn)}]
     set frame_p [expr {max($in_wp, $en_wp, $wp, $inv_wp, $out_wp, $det_wp)}]
     fit_frame $frame_n $frame_p 1
@@ -259,19 +249,51 @@ proc dorlay::tap_mux {name {given {}}} {
     }
     set rows {}
     set width 0.0
-    foreach row [list $row_e $row_d $row_c $row_b $row_a] {
+    foreach row [list $row_a $row_b $row_c] {
         lassign [place_gates $row $sizes $start] columns right
         lappend rows $columns
         set width [expr {max($width, $right)}]
     }
+    set decode [tap_decode $lock_a $lock_b]
+    lappend decode {inv s0 s} {inv s0b s0}
+    while {[llength $decode]} {
+        set row {}
+        set fitted 0
+        foreach gate $decode {
+            lassign [place_gates [concat $row [list [list $gate {}]]] $sizes $start] columns right
+            if {$right > $width && [llength $row]} {
+                break
+            }
+            lappend row [list $gate {}]
+            incr fitted
+        }
+        lassign [place_gates $row $sizes $start] columns right
+        lappend rows $columns
+        set decode [lrange $decode $fitted end]
+    }
     set width [on_grid [expr {$width + 1.0}]]
+
+    # rows listed from the bottom
+    set rows [lreverse $rows]
+    set count [llength $rows]
     lassign [tap_mux_route $rows $pins_top $pins_bottom $x_tap $width] row_points row_tracks drops most
-    fit_frame $frame_n $frame_p $most
-    set height [frame height]
+
+    # each row on a frame of its own tracks; odd rows are mirrored onto the rail below
+    set shapes {}
+    set bases {}
+    set y 0.0
+    foreach plan $row_tracks {
+        set most_row [tcl::mathfunc::max 1 {*}[dict values [lindex $plan 0]]]
+        lappend shapes [fit_frame $frame_n $frame_p $most_row]
+        lappend bases $y
+        set y [expr {$y + [frame height]}]
+    }
+    set top $y
 
     # one cell a row
     foreach columns $rows plan $row_tracks index [lsearch -all $rows *] {
         lassign $plan tracks spans
+        set shape [lindex $shapes $index]
         new_cell ${name}_row$index
         draw_columns $columns $tracks $width
         dict for {net t} $tracks {
@@ -290,16 +312,13 @@ proc dorlay::tap_mux {name {given {}}} {
     }
 
     new_cell $name
-    set ys {}
-    foreach plan $row_tracks index [lsearch -all $rows *] {
-        set base [expr {$index * $height}]
+    foreach base $bases form $shapes index [lsearch -all $rows *] {
         if {$index % 2} {
-            place ${name}_row$index 0 [expr {$base + $height}] 1
+            place ${name}_row$index 0 [expr {$base + [dict get $form height]}] 1
         } else {
             place ${name}_row$index 0 $base
         }
     }
-    set top [expr {$count * $height}]
 
     # drops with a via at every row's track that they serve
     set w [expr {[route drop_w] / 2.0}]
@@ -310,8 +329,10 @@ proc dorlay::tap_mux {name {given {}}} {
         for {set r [expr {max($low, 0)}]} {$r <= min($high, $count - 1)} {incr r} {
             set tracks [lindex $row_tracks $r 0]
             if {[dict exists $tracks $net]} {
-                set yt [track_y [dict get $tracks $net]]
-                lappend levels [expr {$r % 2 ? ($r + 1) * $height - $yt : $r * $height + $yt}]
+                set form [lindex $shapes $r]
+                set yt [lindex [dict get $form track] [expr {[dict get $tracks $net] - 1}]]
+                set base [lindex $bases $r]
+                lappend levels [expr {$r % 2 ? $base + [dict get $form height] - $yt : $base + $yt}]
             }
         }
         set y1 [tcl::mathfunc::min {*}$levels]
@@ -338,7 +359,7 @@ proc dorlay::tap_mux {name {given {}}} {
     set rail [frame rail]
     set rails {}
     for {set r 0} {$r <= $count} {incr r} {
-        set y [expr {$r == 0 ? $rail / 2.0 : ($r == $count ? $top - $rail / 2.0 : $r * $height)}]
+        set y [expr {$r == 0 ? $rail / 2.0 : ($r == $count ? $top - $rail / 2.0 : [lindex $bases $r])}]
         lappend rails [expr {$r % 2 ? "vddl" : "vss"}] $y
     }
     set straps [supply_straps $rails $rail $width]

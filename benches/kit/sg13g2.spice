@@ -20,3 +20,9 @@ xmpa out_n in_p vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 xmnb out_p in_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpb out_p in_n vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 .ends
+* the phase detector's input inverter on a tree output that it reads (kit entry
+* phase_detector, input_wn, input_wp and input_l)
+.subckt detector_input in vddl vss
+xmn out in vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp out in vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+.ends

@@ -25,3 +25,9 @@ xmpa vddl in_p vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmnb vss in_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpb vddl in_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
+* the phase detector's input inverter on a tree output that it reads (kit entry
+* phase_detector, input_wn, input_wp and input_l)
+.subckt detector_input in vddl vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmp out in vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends

@@ -136,6 +136,8 @@ xg4 g4 sn tfb vddl vss tm_nand2
 xg4b g4b g4 vddl vss tm_inv
 xgm0 gm0 s testb vddl vss tm_nand2
 xgm0b gm0b gm0 vddl vss tm_inv
+xs0 s0 s vddl vss tm_inv
+xs0b s0b s0 vddl vss tm_inv
 
 * tree a, first stage
 xla0 na1_0 b0 ga0 ga0b la0 la0b vddl vss tm_leaf
@@ -220,7 +222,7 @@ xmb6 nb2_1 vss vss vddl vddl vss tm_leaf1
 xmb7 nb2_1 b1_4 s sn vddl vss tm_leaf1
 xhold_m1 nb2_1 g4b vss tm_hold
 xinv_m1 det_b nb2_1 vddl vss tm_stage
-xmc0 nb3 b2_0 sn s vddl vss tm_leaf1
+xmc0 nb3 b2_0 s0 s0b vddl vss tm_leaf1
 xmc1 nb3 det_b s sn vddl vss tm_leaf1
 xout_b out_b nb3 vddl vss tm_out_b
 .ends
