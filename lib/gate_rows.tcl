@@ -55,25 +55,30 @@ proc dorlay::gate_columns {gate sizes} {
             }
             return $columns
         }
-        leaf - leaf1 {
-            # tristate input: input devices at the rails, then one or two enables in
-            # series towards the shared node
-            set node [lindex $nets 0]
-            set input [lindex $nets 1]
-            set enables [lrange $nets 2 end]
+        leaf {
+            # first-stage input: the input devices at the rails, then the mux's and the
+            # input's enables in series to the node on the nmos side, and the input's
+            # enable alone on the pmos side, because a third pmos in series at VDDL could
+            # not bring the node back up within half a period
+            lassign $nets node input g l lb
+            dict with leaf {}
+            set n1 [inner_net]
+            set n2 [inner_net]
+            set p1 [inner_net]
+            return [list \
+                [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $p1 $in_wp $in_l]] \
+                [dict create n [device $g $n1 $n2 $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]] \
+                [dict create n [device $l $n2 $node $en_wn $en_l]]]
+        }
+        leaf1 {
+            # later stages' input: one enable on each side
+            lassign $nets node input l lb
             dict with leaf {}
             set n1 [inner_net]
             set p1 [inner_net]
-            set columns [list [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $p1 $in_wp $in_l]]]
-            foreach {on off} $enables index [lsearch -all [lmap {a b} $enables {set a}] *] {
-                set last [expr {$index == [llength $enables] / 2 - 1}]
-                set n2 [expr {$last ? $node : [inner_net]}]
-                set p2 [expr {$last ? $node : [inner_net]}]
-                lappend columns [dict create n [device $on $n1 $n2 $en_wn $en_l] p [device $off $p1 $p2 $en_wp $en_l]]
-                set n1 $n2
-                set p1 $p2
-            }
-            return $columns
+            return [list \
+                [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $p1 $in_wp $in_l]] \
+                [dict create n [device $l $n1 $node $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]]]
         }
         input_dummy {
             # the input devices of a leaf with their drains on their own rails
@@ -82,8 +87,9 @@ proc dorlay::gate_columns {gate sizes} {
             return [list [dict create n [device $input vss vss $in_wn $in_l] p [device $input vddl vddl $in_wp $in_l]]]
         }
         hold {
+            # holds a mux's node high while none of its inputs is enabled
             lassign $nets node gate
-            return [list [dict create n [device $gate vss $node $hold_w $l]]]
+            return [list [dict create p [device $gate vddl $node $hold_w $l]]]
         }
         sized {
             # an inverter of its own size: output, input, wn, wp, l

@@ -1,8 +1,8 @@
 # One rail's two multiplexer trees with their decoding. Tree A selects b(c/2) from b0 to
 # b15 through two 4:1 stages, tree B selects b((c+1)/2) from b0 to b16 through 4:1, 4:1
 # and 2:1 stages, with b16 on its last leaf. Every stage is a set of tristate inputs on
-# a shared node, held when none of them is enabled, and an inverter. The first stages'
-# inputs are gated by their mux's select (g) and their input's select (l); the leaves
+# a shared node, held high when none of them is enabled, and an inverter. The first
+# stages' inputs are gated by their mux's select (g) and their input's select (l); the leaves
 # of tree A stand under their taps in the top row, those of tree B in the row below.
 
 # the trees as nested lists of their inputs; "-" is an input tied low
@@ -126,7 +126,7 @@ proc dorlay::tap_decode {lock_a lock_b} {
     for {set i 0} {$i < 4} {incr i} {
         lappend gates [list nor2 gb${i}b hb$i test] [list inv gb$i gb${i}b]
     }
-    lappend gates {nand2 g4 sn tfb} {inv g4b g4} {nand2 gm0 s testb} {inv gm0b gm0}
+    lappend gates {nand2 g4 sn tfb} {nand2 gm0 s testb}
     return $gates
 }
 
@@ -182,12 +182,12 @@ proc dorlay::tap_mux {name {given {}}} {
     for {set j 0} {$j < 4} {incr j} {
         for {set i 0} {$i < 4} {incr i} {
             set k [expr {4 * $j + $i}]
-            lappend row_a [list [list leaf na1_$j b$k ga$j ga${j}b la$i la${i}b] [lindex $x_tap $k]]
-            lappend row_b [list [list leaf nb1_$j b$k gb$j gb${j}b lb$i lb${i}b] [lindex $x_tap $k]]
+            lappend row_a [list [list leaf na1_$j b$k ga$j la$i la${i}b] [lindex $x_tap $k]]
+            lappend row_b [list [list leaf nb1_$j b$k gb$j lb$i lb${i}b] [lindex $x_tap $k]]
             switch -- $i {
                 0 {
-                    lappend row_a [list [list hold na1_$j ga${j}b] {}]
-                    lappend row_b [list [list hold nb1_$j gb${j}b] {}]
+                    lappend row_a [list [list hold na1_$j ga$j] {}]
+                    lappend row_b [list [list hold nb1_$j gb$j] {}]
                 }
                 1 {
                     lappend row_a [list [list sized a1_$j na1_$j $inv_wn $inv_wp $l] {}]
@@ -202,10 +202,10 @@ proc dorlay::tap_mux {name {given {}}} {
         }
     }
     lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]]
-    lappend row_b [list {leaf nb1_4 b16 g4 g4b s sn} [lindex $x_tap 16]] {{hold nb1_4 g4b} {}} \
+    lappend row_b [list {leaf nb1_4 b16 g4 s sn} [lindex $x_tap 16]] {{hold nb1_4 g4} {}} \
         [list [list sized b1_4 nb1_4 $inv_wn $inv_wp $l] {}] {{tie vss vss} {}} {{tie vddl vddl} {}} \
-        {{leaf nb1_4 vss g4 g4b test_first tfb} {}} {{leaf nb1_4 vss g4 g4b vss vddl} {}} \
-        {{leaf nb1_4 vss g4 g4b vss vddl} {}}
+        {{leaf nb1_4 vss g4 test_first tfb} {}} {{leaf nb1_4 vss g4 vss vddl} {}} \
+        {{leaf nb1_4 vss g4 vss vddl} {}}
 
     # later stages under the first stages' outputs: tree a's second stage and tree b's
     # second, then tree b's mux of b16 and its 2:1 stage near b16
@@ -217,11 +217,11 @@ proc dorlay::tap_mux {name {given {}}} {
             lappend row_c [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
         }
     }
-    lappend row_c {{hold nb2_0 gm0b} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
+    lappend row_c {{hold nb2_0 gm0} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
     if {$read_b != 0} {
         lappend row_c [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
     }
-    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 15]] {{hold nb2_1 g4b} {}} \
+    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 15]] {{hold nb2_1 g4} {}} \
         [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
     if {$read_b != 1} {
         lappend row_c [list [list sized db2_1 b2_1 $det_wn $det_wp $det_l] {}]
@@ -233,9 +233,9 @@ proc dorlay::tap_mux {name {given {}}} {
         {{tie vss vss} {}} {{tie vddl vddl} {}} {{leaf1 nb2_1 vss test_first tfb} {}} \
         {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 vss vss vddl} {}}
 
-    # pins: taps at the top, the rest at the bottom
-    set pins_top $pins_b
-    set pins_bottom [list c0 c1 c2 c3 c4 locked test_first test_last out_a out_b a1_$read_a b2_$read_b]
+    # pins: taps, outputs and the detector's inputs at the top, the controls at the bottom
+    set pins_top [concat $pins_b [list out_a out_b a1_$read_a b2_$read_b]]
+    set pins_bottom [list c0 c1 c2 c3 c4 locked test_first test_last]
     set names [dict create a1_$read_a det_a b2_$read_b det_b]
 
     # the frame's column, then every row placed; the decoding fills rows of the trees'
@@ -414,7 +414,7 @@ proc dorlay::tap_mux_route {rows pins_top pins_bottom x_tap width} {
     set step [expr {[route drop_w] + 0.35}]
     set drops [dict create]
     set taken {}
-    foreach net $pins_top x $x_tap {
+    foreach net [lrange $pins_top 0 [llength $x_tap]-1] x $x_tap {
         set low [tcl::mathfunc::min {*}[dict get $rows_of $net]]
         dict set drops $net [list $x $low $count]
         lappend taken [list $x $low $count]
@@ -429,6 +429,8 @@ proc dorlay::tap_mux_route {rows pins_top pins_bottom x_tap width} {
         set high [tcl::mathfunc::max {*}$in]
         if {$net in $pins_bottom} {
             set low -1
+        } elseif {$net in $pins_top} {
+            set high $count
         } elseif {$low == $high} {
             continue
         }
@@ -464,7 +466,7 @@ proc dorlay::tap_mux_route {rows pins_top pins_bottom x_tap width} {
         dict set drops $net [list $found $low $high]
         lappend taken [list $found $low $high]
     }
-    foreach net $pins_bottom {
+    foreach net [concat $pins_top $pins_bottom] {
         if {![dict exists $drops $net]} {
             error "tap_mux: pin $net is on no row"
         }

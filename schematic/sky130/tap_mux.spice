@@ -133,72 +133,70 @@ xgb2 gb2 gb2b vddl vss tm_inv
 xgb3b gb3b hb3 test vddl vss tm_nor2
 xgb3 gb3 gb3b vddl vss tm_inv
 xg4 g4 sn tfb vddl vss tm_nand2
-xg4b g4b g4 vddl vss tm_inv
 xgm0 gm0 s testb vddl vss tm_nand2
-xgm0b gm0b gm0 vddl vss tm_inv
 xs0 s0 s vddl vss tm_inv
 xs0b s0b s0 vddl vss tm_inv
 
 * tree a, first stage
-xla0 na1_0 b0 ga0 ga0b la0 la0b vddl vss tm_leaf
-xla1 na1_0 b1 ga0 ga0b la1 la1b vddl vss tm_leaf
-xla2 na1_0 b2 ga0 ga0b la2 la2b vddl vss tm_leaf
-xla3 na1_0 b3 ga0 ga0b la3 la3b vddl vss tm_leaf
-xhold_a0 na1_0 ga0b vss tm_hold
+xla0 na1_0 b0 ga0 la0 la0b vddl vss tm_leaf
+xla1 na1_0 b1 ga0 la1 la1b vddl vss tm_leaf
+xla2 na1_0 b2 ga0 la2 la2b vddl vss tm_leaf
+xla3 na1_0 b3 ga0 la3 la3b vddl vss tm_leaf
+xhold_a0 na1_0 ga0 vddl tm_hold
 xinv_a0 a1_0 na1_0 vddl vss tm_stage
 xdet_a0 da1_0 a1_0 vddl vss tm_detector
-xla4 na1_1 b4 ga1 ga1b la0 la0b vddl vss tm_leaf
-xla5 na1_1 b5 ga1 ga1b la1 la1b vddl vss tm_leaf
-xla6 na1_1 b6 ga1 ga1b la2 la2b vddl vss tm_leaf
-xla7 na1_1 b7 ga1 ga1b la3 la3b vddl vss tm_leaf
-xhold_a1 na1_1 ga1b vss tm_hold
+xla4 na1_1 b4 ga1 la0 la0b vddl vss tm_leaf
+xla5 na1_1 b5 ga1 la1 la1b vddl vss tm_leaf
+xla6 na1_1 b6 ga1 la2 la2b vddl vss tm_leaf
+xla7 na1_1 b7 ga1 la3 la3b vddl vss tm_leaf
+xhold_a1 na1_1 ga1 vddl tm_hold
 xinv_a1 a1_1 na1_1 vddl vss tm_stage
 xdet_a1 da1_1 a1_1 vddl vss tm_detector
-xla8 na1_2 b8 ga2 ga2b la0 la0b vddl vss tm_leaf
-xla9 na1_2 b9 ga2 ga2b la1 la1b vddl vss tm_leaf
-xla10 na1_2 b10 ga2 ga2b la2 la2b vddl vss tm_leaf
-xla11 na1_2 b11 ga2 ga2b la3 la3b vddl vss tm_leaf
-xhold_a2 na1_2 ga2b vss tm_hold
+xla8 na1_2 b8 ga2 la0 la0b vddl vss tm_leaf
+xla9 na1_2 b9 ga2 la1 la1b vddl vss tm_leaf
+xla10 na1_2 b10 ga2 la2 la2b vddl vss tm_leaf
+xla11 na1_2 b11 ga2 la3 la3b vddl vss tm_leaf
+xhold_a2 na1_2 ga2 vddl tm_hold
 xinv_a2 det_a na1_2 vddl vss tm_stage
-xla12 na1_3 b12 ga3 ga3b la0 la0b vddl vss tm_leaf
-xla13 na1_3 b13 ga3 ga3b la1 la1b vddl vss tm_leaf
-xla14 na1_3 b14 ga3 ga3b la2 la2b vddl vss tm_leaf
-xla15 na1_3 b15 ga3 ga3b la3 la3b vddl vss tm_leaf
-xhold_a3 na1_3 ga3b vss tm_hold
+xla12 na1_3 b12 ga3 la0 la0b vddl vss tm_leaf
+xla13 na1_3 b13 ga3 la1 la1b vddl vss tm_leaf
+xla14 na1_3 b14 ga3 la2 la2b vddl vss tm_leaf
+xla15 na1_3 b15 ga3 la3 la3b vddl vss tm_leaf
+xhold_a3 na1_3 ga3 vddl tm_hold
 xinv_a3 a1_3 na1_3 vddl vss tm_stage
 xdet_a3 da1_3 a1_3 vddl vss tm_detector
 xla16 b16 vddl vss tm_input
 
 * tree b, first stage
-xlb0 nb1_0 b0 gb0 gb0b lb0 lb0b vddl vss tm_leaf
-xlb1 nb1_0 b1 gb0 gb0b lb1 lb1b vddl vss tm_leaf
-xlb2 nb1_0 b2 gb0 gb0b lb2 lb2b vddl vss tm_leaf
-xlb3 nb1_0 b3 gb0 gb0b lb3 lb3b vddl vss tm_leaf
-xhold_b0 nb1_0 gb0b vss tm_hold
+xlb0 nb1_0 b0 gb0 lb0 lb0b vddl vss tm_leaf
+xlb1 nb1_0 b1 gb0 lb1 lb1b vddl vss tm_leaf
+xlb2 nb1_0 b2 gb0 lb2 lb2b vddl vss tm_leaf
+xlb3 nb1_0 b3 gb0 lb3 lb3b vddl vss tm_leaf
+xhold_b0 nb1_0 gb0 vddl tm_hold
 xinv_b0 b1_0 nb1_0 vddl vss tm_stage
-xlb4 nb1_1 b4 gb1 gb1b lb0 lb0b vddl vss tm_leaf
-xlb5 nb1_1 b5 gb1 gb1b lb1 lb1b vddl vss tm_leaf
-xlb6 nb1_1 b6 gb1 gb1b lb2 lb2b vddl vss tm_leaf
-xlb7 nb1_1 b7 gb1 gb1b lb3 lb3b vddl vss tm_leaf
-xhold_b1 nb1_1 gb1b vss tm_hold
+xlb4 nb1_1 b4 gb1 lb0 lb0b vddl vss tm_leaf
+xlb5 nb1_1 b5 gb1 lb1 lb1b vddl vss tm_leaf
+xlb6 nb1_1 b6 gb1 lb2 lb2b vddl vss tm_leaf
+xlb7 nb1_1 b7 gb1 lb3 lb3b vddl vss tm_leaf
+xhold_b1 nb1_1 gb1 vddl tm_hold
 xinv_b1 b1_1 nb1_1 vddl vss tm_stage
-xlb8 nb1_2 b8 gb2 gb2b lb0 lb0b vddl vss tm_leaf
-xlb9 nb1_2 b9 gb2 gb2b lb1 lb1b vddl vss tm_leaf
-xlb10 nb1_2 b10 gb2 gb2b lb2 lb2b vddl vss tm_leaf
-xlb11 nb1_2 b11 gb2 gb2b lb3 lb3b vddl vss tm_leaf
-xhold_b2 nb1_2 gb2b vss tm_hold
+xlb8 nb1_2 b8 gb2 lb0 lb0b vddl vss tm_leaf
+xlb9 nb1_2 b9 gb2 lb1 lb1b vddl vss tm_leaf
+xlb10 nb1_2 b10 gb2 lb2 lb2b vddl vss tm_leaf
+xlb11 nb1_2 b11 gb2 lb3 lb3b vddl vss tm_leaf
+xhold_b2 nb1_2 gb2 vddl tm_hold
 xinv_b2 b1_2 nb1_2 vddl vss tm_stage
-xlb12 nb1_3 b12 gb3 gb3b lb0 lb0b vddl vss tm_leaf
-xlb13 nb1_3 b13 gb3 gb3b lb1 lb1b vddl vss tm_leaf
-xlb14 nb1_3 b14 gb3 gb3b lb2 lb2b vddl vss tm_leaf
-xlb15 nb1_3 b15 gb3 gb3b lb3 lb3b vddl vss tm_leaf
-xhold_b3 nb1_3 gb3b vss tm_hold
+xlb12 nb1_3 b12 gb3 lb0 lb0b vddl vss tm_leaf
+xlb13 nb1_3 b13 gb3 lb1 lb1b vddl vss tm_leaf
+xlb14 nb1_3 b14 gb3 lb2 lb2b vddl vss tm_leaf
+xlb15 nb1_3 b15 gb3 lb3 lb3b vddl vss tm_leaf
+xhold_b3 nb1_3 gb3 vddl tm_hold
 xinv_b3 b1_3 nb1_3 vddl vss tm_stage
-xlb16 nb1_4 b16 g4 g4b s sn vddl vss tm_leaf
-xlb17 nb1_4 vss g4 g4b test_first tfb vddl vss tm_leaf
-xlb18 nb1_4 vss g4 g4b vss vddl vddl vss tm_leaf
-xlb19 nb1_4 vss g4 g4b vss vddl vddl vss tm_leaf
-xhold_b4 nb1_4 g4b vss tm_hold
+xlb16 nb1_4 b16 g4 s sn vddl vss tm_leaf
+xlb17 nb1_4 vss g4 test_first tfb vddl vss tm_leaf
+xlb18 nb1_4 vss g4 vss vddl vddl vss tm_leaf
+xlb19 nb1_4 vss g4 vss vddl vddl vss tm_leaf
+xhold_b4 nb1_4 g4 vddl tm_hold
 xinv_b4 b1_4 nb1_4 vddl vss tm_stage
 
 * tree a, last stage
@@ -213,14 +211,14 @@ xmb0 nb2_0 b1_0 hb0 hb0b vddl vss tm_leaf1
 xmb1 nb2_0 b1_1 hb1 hb1b vddl vss tm_leaf1
 xmb2 nb2_0 b1_2 hb2 hb2b vddl vss tm_leaf1
 xmb3 nb2_0 b1_3 hb3 hb3b vddl vss tm_leaf1
-xhold_m0 nb2_0 gm0b vss tm_hold
+xhold_m0 nb2_0 gm0 vddl tm_hold
 xinv_m0 b2_0 nb2_0 vddl vss tm_stage
 xdet_m0 db2_0 b2_0 vddl vss tm_detector
 xmb4 nb2_1 vss test_first tfb vddl vss tm_leaf1
 xmb5 nb2_1 vss vss vddl vddl vss tm_leaf1
 xmb6 nb2_1 vss vss vddl vddl vss tm_leaf1
 xmb7 nb2_1 b1_4 s sn vddl vss tm_leaf1
-xhold_m1 nb2_1 g4b vss tm_hold
+xhold_m1 nb2_1 g4 vddl tm_hold
 xinv_m1 det_b nb2_1 vddl vss tm_stage
 xmc0 nb3 b2_0 s0 s0b vddl vss tm_leaf1
 xmc1 nb3 det_b s sn vddl vss tm_leaf1
@@ -255,14 +253,14 @@ xmpa m a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmpb y b m vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
-* first-stage input: the input devices at the rails, then the mux's and the input's enables
-.subckt tm_leaf node in g gb l lb vddl vss
+* first-stage input: the input devices at the rails, then the mux's and the input's enables on
+* the nmos side and the input's enable alone on the pmos side
+.subckt tm_leaf node in g l lb vddl vss
 xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmng n2 g n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmnl node l n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpg p2 gb p1 vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmpl node lb p2 vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 * later stages' input: one enable
@@ -270,7 +268,7 @@ xmpl node lb p2 vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmnl node l n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 * b16's place in tree a: the input devices with their drains on their own rails
@@ -279,8 +277,9 @@ xmn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmp vddl in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
-.subckt tm_hold node gb vss
-xmn node gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* a mux's node held high while none of its inputs is enabled
+.subckt tm_hold node g vddl
+xmp node g vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
 .subckt tm_stage y a vddl vss
@@ -294,13 +293,13 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 
-* last stages: long devices, so that the outputs ramp over about 2.5 tap spacings
+* last stages: minimal drivers, whose outputs ramp over about 2.5 tap spacings into their wiring
 .subckt tm_out_a y a vddl vss
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2
-xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1.2
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
 .subckt tm_out_b y a vddl vss
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
