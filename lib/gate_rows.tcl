@@ -71,13 +71,13 @@ proc dorlay::gate_columns {gate sizes} {
                 [dict create n [device $l $n2 $node $en_wn $en_l]]]
         }
         leaf1 {
-            # later stages' input: one enable on each side
+            # later stages' input, of its own size: one enable on each side
             lassign $nets node input l lb
             dict with leaf {}
             set n1 [inner_net]
             set p1 [inner_net]
             return [list \
-                [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $p1 $in_wp $in_l]] \
+                [dict create n [device $input vss $n1 $later_wn $in_l] p [device $input vddl $p1 $later_wp $in_l]] \
                 [dict create n [device $l $n1 $node $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]]]
         }
         input_dummy {

@@ -140,7 +140,7 @@ proc dorlay::tap_mux {name {given {}}} {
         in_wn [list $wmin $wmax] in_wp [list $wmin $wmax] in_l [list $lmin 1.0] \
         en_wn [list $wmin $wmax] en_wp [list $wmin $wmax] en_l [list $lmin 1.0] \
         wn [list $wmin $wmax] wp [list $wmin $wmax] l [list $lmin 1.0] hold_w [list $wmin $wmax] \
-        inv_wn [list $wmin $wmax] inv_wp [list $wmin $wmax] \
+        later_wn [list $wmin $wmax] later_wp [list $wmin $wmax] inv_wn [list $wmin $wmax] inv_wp [list $wmin $wmax] \
         out_wn [list $wmin $wmax] out_wp [list $wmin $wmax] out_l [list $lmin 4.0] out_la [list $lmin 4.0] \
         guard_width {0.3 2.0} guard_space {0.5 5.0}]]
     dict with p {}
@@ -171,7 +171,8 @@ proc dorlay::tap_mux {name {given {}}} {
     set read_a [expr {$rail eq "p" ? 2 : 0}]
     set read_b [expr {$rail eq "p" ? 1 : 0}]
     set sizes [dict create wn $wn wp $wp l $l hold_w $hold_w \
-        leaf [dict create in_wn $in_wn in_wp $in_wp in_l $in_l en_wn $en_wn en_wp $en_wp en_l $en_l]]
+        leaf [dict create in_wn $in_wn in_wp $in_wp in_l $in_l en_wn $en_wn en_wp $en_wp en_l $en_l \
+            later_wn $later_wn later_wp $later_wp]]
 
     # rows from the top: tree a's first stage, tree b's first stage, the later stages,
     # then the decoding
@@ -198,30 +199,27 @@ proc dorlay::tap_mux {name {given {}}} {
                         lappend row_a [list [list sized da1_$j a1_$j $det_wn $det_wp $det_l] {}]
                     }
                 }
+                3 {
+                    # the second stages' input from this mux, beside it
+                    lappend row_a [list [list leaf1 na2 a1_$j ha$j ha${j}b] {}]
+                    lappend row_b [list [list leaf1 nb2_0 b1_$j hb$j hb${j}b] {}]
+                }
             }
         }
     }
-    lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]]
+    lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]] \
+        [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
     lappend row_b [list {leaf nb1_4 b16 g4 s sn} [lindex $x_tap 16]] {{hold nb1_4 g4} {}} \
         [list [list sized b1_4 nb1_4 $inv_wn $inv_wp $l] {}] {{tie vss vss} {}} {{tie vddl vddl} {}} \
         {{leaf nb1_4 vss g4 test_first tfb} {}} {{leaf nb1_4 vss g4 vss vddl} {}} \
-        {{leaf nb1_4 vss g4 vss vddl} {}}
-
-    # later stages under the first stages' outputs: tree a's second stage and tree b's
-    # second, then tree b's mux of b16 and its 2:1 stage near b16
-    set row_c {}
-    for {set j 0} {$j < 4} {incr j} {
-        lappend row_c [list [list leaf1 na2 a1_$j ha$j ha${j}b] [lindex $x_tap [expr {4 * $j + 1}]]]
-        lappend row_c [list [list leaf1 nb2_0 b1_$j hb$j hb${j}b] {}]
-        if {$j == 1} {
-            lappend row_c [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
-        }
-    }
-    lappend row_c {{hold nb2_0 gm0} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
+        {{leaf nb1_4 vss g4 vss vddl} {}} {{hold nb2_0 gm0} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
     if {$read_b != 0} {
-        lappend row_c [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
+        lappend row_b [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
     }
-    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 15]] {{hold nb2_1 g4} {}} \
+
+    # tree b's mux of b16 and its 2:1 stage, under b16
+    set row_c {}
+    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 14]] {{hold nb2_1 g4} {}} \
         [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
     if {$read_b != 1} {
         lappend row_c [list [list sized db2_1 b2_1 $det_wn $det_wp $det_l] {}]
@@ -240,8 +238,8 @@ proc dorlay::tap_mux {name {given {}}} {
 
     # the frame's column, then every row placed; the decoding fills rows of the trees'
     # width below them
-    set frame_n [expr {max($in_wn, $en_wn, $wn, $hold_w, $inv_wn, $out_wn, $det_wn)}]
-    set frame_p [expr {max($in_wp, $en_wp, $wp, $inv_wp, $out_wp, $det_wp)}]
+    set frame_n [expr {max($in_wn, $en_wn, $wn, $inv_wn, $out_wn, $det_wn, $later_wn)}]
+    set frame_p [expr {max($hold_w, $in_wp, $en_wp, $wp, $inv_wp, $out_wp, $det_wp, $later_wp)}]
     fit_frame $frame_n $frame_p 1
     set least [expr {4 * [frame column_narrow]}]
     if {$pitch < $least - 1e-6} {

@@ -263,11 +263,11 @@ xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
-* later stages' input: one enable
+* later stages' input, wider than the first stage's: one enable on each side
 .subckt tm_leaf1 node in l lb vddl vss
-xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmnl node l n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
