@@ -216,9 +216,20 @@ proc dorlay::row_points {columns} {
     return [list $points $below]
 }
 
-# tracks for the nets of a row: each net on the lowest track above every net that must
-# lie below it where its span meets no other; returns net -> track number
-proc dorlay::assign_tracks {spans below} {
+# how many tracks apart two gate taps of one column must stand: one, unless the pads of
+# the gate's via stack stand taller than a track pitch less the track space
+proc dorlay::split_step {} {
+    set tall 0.0
+    foreach name [route gate_via] {
+        set stack [kitget contact $name]
+        set tall [expr {max($tall, [lindex [dict get $stack lower_pad] 1], [lindex [dict get $stack upper_pad] 1])}]
+    }
+    return [expr {[kitget frame pitch] - $tall >= [route track_space] - 1e-6 ? 1 : 2}]
+}
+
+# tracks for the nets of a row: each net on the lowest track at least split above every
+# net that must lie below it, where its span meets no other; returns net -> track number
+proc dorlay::assign_tracks {spans below {split 1}} {
     set order {}
     set pending [dict keys $spans]
     set placed [dict create]
@@ -245,7 +256,7 @@ proc dorlay::assign_tracks {spans below} {
             set floor 1
             foreach pair $below {
                 if {[lindex $pair 1] eq $net} {
-                    set floor [expr {max($floor, [dict get $placed [lindex $pair 0]] + 1)}]
+                    set floor [expr {max($floor, [dict get $placed [lindex $pair 0]] + $split)}]
                 }
             }
             lassign [dict get $spans $net] lo hi
@@ -307,6 +318,9 @@ proc dorlay::draw_columns {columns tracks width} {
             set y [track_y $t]
             set yr [expr {[dict get $column tie] eq "vss" ? $rail / 2 : $height - $rail / 2}]
             rect [route drain] [expr {$x - $half_drain}] [expr {min($y, $yr)}] [expr {$x + $half_drain}] [expr {max($y, $yr)}]
+            if {[route drain] ne [layer m1]} {
+                contacts [route strap_via] $x $yr
+            }
             drain_tap $x $t
             set previous {}
             continue

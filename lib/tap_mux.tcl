@@ -486,7 +486,7 @@ proc dorlay::tap_mux_route {rows pins_top pins_bottom x_tap width} {
             lassign [net_span $xs] lo - hi
             dict set spans $net [list [expr {$lo - 0.05}] [expr {$hi + 0.05}]]
         }
-        set tracks [assign_tracks $spans $below]
+        set tracks [assign_tracks $spans $below [split_step]]
         lappend row_tracks [list $tracks $spans]
         set most [expr {max($most, [tcl::mathfunc::max {*}[dict values $tracks]])}]
     }

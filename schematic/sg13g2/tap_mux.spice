@@ -1,0 +1,305 @@
+* tap multiplexer trees of one rail (rail p): tree a takes b(c/2) through two 4:1 stages, tree b
+* takes b((c+1)/2) through 4:1, 4:1 and 2:1 stages; locked low puts tree a on b9 and tree b on b16,
+* test_first and test_last put every stage on its first or its last input
+.subckt tap_mux b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 c0 c1 c2 c3 c4 locked
++ test_first test_last out_a out_b det_a det_b vddl vss
+
+* controls
+xtfb tfb test_first vddl vss tm_inv
+xtlb tlb test_last vddl vss tm_inv
+xtestb testb test_first test_last vddl vss tm_nor2
+xtest test testb vddl vss tm_inv
+xeb eb locked tfb vddl vss tm_nand2
+xe e eb vddl vss tm_inv
+xc0b c0b c0 vddl vss tm_inv
+xc1b c1b c1 vddl vss tm_inv
+xc2b c2b c2 vddl vss tm_inv
+xc3b c3b c3 vddl vss tm_inv
+xc4b c4b c4 vddl vss tm_inv
+
+* tree a address, forced to 9 while locked is low
+xa0v a0_v c1b locked vddl vss tm_nand2
+xa0w a0_w tfb a0_v vddl vss tm_nand2
+xa0 a0 tlb a0_w vddl vss tm_nand2
+xa0b a0b a0 vddl vss tm_inv
+xa1t a1_t e c2 vddl vss tm_nand2
+xa1 a1 tlb a1_t vddl vss tm_nand2
+xa1b a1b a1 vddl vss tm_inv
+xa2t a2_t e c3 vddl vss tm_nand2
+xa2 a2 tlb a2_t vddl vss tm_nand2
+xa2b a2b a2 vddl vss tm_inv
+xa3v a3_v c4b locked vddl vss tm_nand2
+xa3w a3_w tfb a3_v vddl vss tm_nand2
+xa3 a3 tlb a3_w vddl vss tm_nand2
+xa3b a3b a3 vddl vss tm_inv
+
+* tree b code, forced to 31 while locked is low, to 30 by test_last
+xbkv0 bkv0 c0b locked vddl vss tm_nand2
+xb0b bk0b tlb tfb bkv0 vddl vss tm_nand3
+xb0 bk0 bk0b vddl vss tm_inv
+xb1v bk1_v c1b locked vddl vss tm_nand2
+xb1w bk1_w tfb bk1_v vddl vss tm_nand2
+xb1 bk1 tlb bk1_w vddl vss tm_nand2
+xb1b bk1b bk1 vddl vss tm_inv
+xb2v bk2_v c2b locked vddl vss tm_nand2
+xb2w bk2_w tfb bk2_v vddl vss tm_nand2
+xb2 bk2 tlb bk2_w vddl vss tm_nand2
+xb2b bk2b bk2 vddl vss tm_inv
+xb3v bk3_v c3b locked vddl vss tm_nand2
+xb3w bk3_w tfb bk3_v vddl vss tm_nand2
+xb3 bk3 tlb bk3_w vddl vss tm_nand2
+xb3b bk3b bk3 vddl vss tm_inv
+xb4v bk4_v c4b locked vddl vss tm_nand2
+xb4w bk4_w tfb bk4_v vddl vss tm_nand2
+xb4 bk4 tlb bk4_w vddl vss tm_nand2
+xb4b bk4b bk4 vddl vss tm_inv
+
+* tree a selects
+xla0 la0 a1 a0 vddl vss tm_nor2
+xla1 la1 a1 a0b vddl vss tm_nor2
+xla2 la2 a1b a0 vddl vss tm_nor2
+xla3 la3 a1b a0b vddl vss tm_nor2
+xha0 ha0 a3 a2 vddl vss tm_nor2
+xha1 ha1 a3 a2b vddl vss tm_nor2
+xha2 ha2 a3b a2 vddl vss tm_nor2
+xha3 ha3 a3b a2b vddl vss tm_nor2
+xla0b la0b la0 vddl vss tm_inv
+xla1b la1b la1 vddl vss tm_inv
+xla2b la2b la2 vddl vss tm_inv
+xla3b la3b la3 vddl vss tm_inv
+xha0b ha0b ha0 vddl vss tm_inv
+xha1b ha1b ha1 vddl vss tm_inv
+xha2b ha2b ha2 vddl vss tm_inv
+xha3b ha3b ha3 vddl vss tm_inv
+xga0b ga0b ha0 test vddl vss tm_nor2
+xga1b ga1b ha1 test vddl vss tm_nor2
+xga2b ga2b ha2 test vddl vss tm_nor2
+xga3b ga3b ha3 test vddl vss tm_nor2
+xga0 ga0 ga0b vddl vss tm_inv
+xga1 ga1 ga1b vddl vss tm_inv
+xga2 ga2 ga2b vddl vss tm_inv
+xga3 ga3 ga3b vddl vss tm_inv
+
+* tree b selects: the low lines move on by one when bk0 is set, the high lines when bk0 to bk2 carry
+xlq0 lq0 bk2 bk1 vddl vss tm_nor2
+xlq1 lq1 bk2 bk1b vddl vss tm_nor2
+xlq2 lq2 bk2b bk1 vddl vss tm_nor2
+xlq3 lq3 bk2b bk1b vddl vss tm_nor2
+xhq0 hq0 bk4 bk3 vddl vss tm_nor2
+xhq1 hq1 bk4 bk3b vddl vss tm_nor2
+xhq2 hq2 bk4b bk3 vddl vss tm_nor2
+xhq3 hq3 bk4b bk3b vddl vss tm_nor2
+xcyb cyb bk0 bk1 bk2 vddl vss tm_nand3
+xcy cy cyb vddl vss tm_inv
+xlu0 lu0 lq0 bk0b vddl vss tm_nand2
+xlw0 lw0 lq3 bk0 vddl vss tm_nand2
+xlb0 lb0 lu0 lw0 vddl vss tm_nand2
+xlb0b lb0b lb0 vddl vss tm_inv
+xlu1 lu1 lq1 bk0b vddl vss tm_nand2
+xlw1 lw1 lq0 bk0 vddl vss tm_nand2
+xlb1 lb1 lu1 lw1 vddl vss tm_nand2
+xlb1b lb1b lb1 vddl vss tm_inv
+xlu2 lu2 lq2 bk0b vddl vss tm_nand2
+xlw2 lw2 lq1 bk0 vddl vss tm_nand2
+xlb2 lb2 lu2 lw2 vddl vss tm_nand2
+xlb2b lb2b lb2 vddl vss tm_inv
+xlu3 lu3 lq3 bk0b vddl vss tm_nand2
+xlw3 lw3 lq2 bk0 vddl vss tm_nand2
+xlb3 lb3 lu3 lw3 vddl vss tm_nand2
+xlb3b lb3b lb3 vddl vss tm_inv
+xhb0b hb0b hq0 cyb vddl vss tm_nand2
+xhb0 hb0 hb0b vddl vss tm_inv
+xhu1 hu1 hq1 cyb vddl vss tm_nand2
+xhw1 hw1 hq0 cy vddl vss tm_nand2
+xhb1 hb1 hu1 hw1 vddl vss tm_nand2
+xhb1b hb1b hb1 vddl vss tm_inv
+xhu2 hu2 hq2 cyb vddl vss tm_nand2
+xhw2 hw2 hq1 cy vddl vss tm_nand2
+xhb2 hb2 hu2 hw2 vddl vss tm_nand2
+xhb2b hb2b hb2 vddl vss tm_inv
+xhu3 hu3 hq3 cyb vddl vss tm_nand2
+xhw3 hw3 hq2 cy vddl vss tm_nand2
+xhb3 hb3 hu3 hw3 vddl vss tm_nand2
+xhb3b hb3b hb3 vddl vss tm_inv
+xsb sb hq3 cy vddl vss tm_nand2
+xs s sb tlb vddl vss tm_nand2
+xsn sn s vddl vss tm_inv
+xgb0b gb0b hb0 test vddl vss tm_nor2
+xgb0 gb0 gb0b vddl vss tm_inv
+xgb1b gb1b hb1 test vddl vss tm_nor2
+xgb1 gb1 gb1b vddl vss tm_inv
+xgb2b gb2b hb2 test vddl vss tm_nor2
+xgb2 gb2 gb2b vddl vss tm_inv
+xgb3b gb3b hb3 test vddl vss tm_nor2
+xgb3 gb3 gb3b vddl vss tm_inv
+xg4 g4 sn tfb vddl vss tm_nand2
+xgm0 gm0 s testb vddl vss tm_nand2
+xs0 s0 s vddl vss tm_inv
+xs0b s0b s0 vddl vss tm_inv
+
+* tree a, first stage
+xla0 na1_0 b0 ga0 la0 la0b vddl vss tm_leaf
+xla1 na1_0 b1 ga0 la1 la1b vddl vss tm_leaf
+xla2 na1_0 b2 ga0 la2 la2b vddl vss tm_leaf
+xla3 na1_0 b3 ga0 la3 la3b vddl vss tm_leaf
+xhold_a0 na1_0 ga0 vddl tm_hold
+xinv_a0 a1_0 na1_0 vddl vss tm_stage
+xdet_a0 da1_0 a1_0 vddl vss tm_detector
+xla4 na1_1 b4 ga1 la0 la0b vddl vss tm_leaf
+xla5 na1_1 b5 ga1 la1 la1b vddl vss tm_leaf
+xla6 na1_1 b6 ga1 la2 la2b vddl vss tm_leaf
+xla7 na1_1 b7 ga1 la3 la3b vddl vss tm_leaf
+xhold_a1 na1_1 ga1 vddl tm_hold
+xinv_a1 a1_1 na1_1 vddl vss tm_stage
+xdet_a1 da1_1 a1_1 vddl vss tm_detector
+xla8 na1_2 b8 ga2 la0 la0b vddl vss tm_leaf
+xla9 na1_2 b9 ga2 la1 la1b vddl vss tm_leaf
+xla10 na1_2 b10 ga2 la2 la2b vddl vss tm_leaf
+xla11 na1_2 b11 ga2 la3 la3b vddl vss tm_leaf
+xhold_a2 na1_2 ga2 vddl tm_hold
+xinv_a2 det_a na1_2 vddl vss tm_stage
+xla12 na1_3 b12 ga3 la0 la0b vddl vss tm_leaf
+xla13 na1_3 b13 ga3 la1 la1b vddl vss tm_leaf
+xla14 na1_3 b14 ga3 la2 la2b vddl vss tm_leaf
+xla15 na1_3 b15 ga3 la3 la3b vddl vss tm_leaf
+xhold_a3 na1_3 ga3 vddl tm_hold
+xinv_a3 a1_3 na1_3 vddl vss tm_stage
+xdet_a3 da1_3 a1_3 vddl vss tm_detector
+xla16 b16 vddl vss tm_input
+
+* tree b, first stage
+xlb0 nb1_0 b0 gb0 lb0 lb0b vddl vss tm_leaf
+xlb1 nb1_0 b1 gb0 lb1 lb1b vddl vss tm_leaf
+xlb2 nb1_0 b2 gb0 lb2 lb2b vddl vss tm_leaf
+xlb3 nb1_0 b3 gb0 lb3 lb3b vddl vss tm_leaf
+xhold_b0 nb1_0 gb0 vddl tm_hold
+xinv_b0 b1_0 nb1_0 vddl vss tm_stage
+xlb4 nb1_1 b4 gb1 lb0 lb0b vddl vss tm_leaf
+xlb5 nb1_1 b5 gb1 lb1 lb1b vddl vss tm_leaf
+xlb6 nb1_1 b6 gb1 lb2 lb2b vddl vss tm_leaf
+xlb7 nb1_1 b7 gb1 lb3 lb3b vddl vss tm_leaf
+xhold_b1 nb1_1 gb1 vddl tm_hold
+xinv_b1 b1_1 nb1_1 vddl vss tm_stage
+xlb8 nb1_2 b8 gb2 lb0 lb0b vddl vss tm_leaf
+xlb9 nb1_2 b9 gb2 lb1 lb1b vddl vss tm_leaf
+xlb10 nb1_2 b10 gb2 lb2 lb2b vddl vss tm_leaf
+xlb11 nb1_2 b11 gb2 lb3 lb3b vddl vss tm_leaf
+xhold_b2 nb1_2 gb2 vddl tm_hold
+xinv_b2 b1_2 nb1_2 vddl vss tm_stage
+xlb12 nb1_3 b12 gb3 lb0 lb0b vddl vss tm_leaf
+xlb13 nb1_3 b13 gb3 lb1 lb1b vddl vss tm_leaf
+xlb14 nb1_3 b14 gb3 lb2 lb2b vddl vss tm_leaf
+xlb15 nb1_3 b15 gb3 lb3 lb3b vddl vss tm_leaf
+xhold_b3 nb1_3 gb3 vddl tm_hold
+xinv_b3 b1_3 nb1_3 vddl vss tm_stage
+xlb16 nb1_4 b16 g4 s sn vddl vss tm_leaf
+xlb17 nb1_4 vss g4 test_first tfb vddl vss tm_leaf
+xlb18 nb1_4 vss g4 vss vddl vddl vss tm_leaf
+xlb19 nb1_4 vss g4 vss vddl vddl vss tm_leaf
+xhold_b4 nb1_4 g4 vddl tm_hold
+xinv_b4 b1_4 nb1_4 vddl vss tm_stage
+
+* tree a, last stage
+xma0 na2 a1_0 ha0 ha0b vddl vss tm_leaf1
+xma1 na2 a1_1 ha1 ha1b vddl vss tm_leaf1
+xma2 na2 det_a ha2 ha2b vddl vss tm_leaf1
+xma3 na2 a1_3 ha3 ha3b vddl vss tm_leaf1
+xout_a out_a na2 vddl vss tm_out_a
+
+* tree b, second and last stages
+xmb0 nb2_0 b1_0 hb0 hb0b vddl vss tm_leaf1
+xmb1 nb2_0 b1_1 hb1 hb1b vddl vss tm_leaf1
+xmb2 nb2_0 b1_2 hb2 hb2b vddl vss tm_leaf1
+xmb3 nb2_0 b1_3 hb3 hb3b vddl vss tm_leaf1
+xhold_m0 nb2_0 gm0 vddl tm_hold
+xinv_m0 b2_0 nb2_0 vddl vss tm_stage
+xdet_m0 db2_0 b2_0 vddl vss tm_detector
+xmb4 nb2_1 vss test_first tfb vddl vss tm_leaf1
+xmb5 nb2_1 vss vss vddl vddl vss tm_leaf1
+xmb6 nb2_1 vss vss vddl vddl vss tm_leaf1
+xmb7 nb2_1 b1_4 s sn vddl vss tm_leaf1
+xhold_m1 nb2_1 g4 vddl tm_hold
+xinv_m1 det_b nb2_1 vddl vss tm_stage
+xmc0 nb3 b2_0 s0 s0b vddl vss tm_leaf1
+xmc1 nb3 det_b s sn vddl vss tm_leaf1
+xout_b out_b nb3 vddl vss tm_out_b
+.ends
+
+.subckt tm_inv y a vddl vss
+xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends
+
+.subckt tm_nand2 y a b vddl vss
+xmna m a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnb y b m vss sg13_lv_nmos w=0.15u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends
+
+.subckt tm_nand3 y a b c vddl vss
+xmna m1 a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnb m2 b m1 vss sg13_lv_nmos w=0.15u l=0.13u
+xmnc y c m2 vss sg13_lv_nmos w=0.15u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmpc y c vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends
+
+.subckt tm_nor2 y a b vddl vss
+xmna y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmpa m a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmpb y b m vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends
+
+* first-stage input: the input devices at the rails, then the mux's and the input's enables on
+* the nmos side and the input's enable alone on the pmos side
+.subckt tm_leaf node in g l lb vddl vss
+xmni n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmng n2 g n1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmnl node l n2 vss sg13_lv_nmos w=0.6u l=0.13u
+xmpi p1 in vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmpl node lb p1 vddl sg13_lv_pmos w=0.9u l=0.13u
+.ends
+
+* later stages' input, wider than the first stage's: one enable on each side
+.subckt tm_leaf1 node in l lb vddl vss
+xmni n1 in vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmnl node l n1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmpi p1 in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpl node lb p1 vddl sg13_lv_pmos w=0.9u l=0.13u
+.ends
+
+* b16's place in tree a: the input devices with their drains on their own rails
+.subckt tm_input in vddl vss
+xmn vss in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp vddl in vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+.ends
+
+* a mux's node held high while none of its inputs is enabled
+.subckt tm_hold node g vddl
+xmp node g vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+.ends
+
+.subckt tm_stage y a vddl vss
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+.ends
+
+* the phase detector's input inverter, live, on every last-but-one output that it does not read
+.subckt tm_detector y a vddl vss
+xmn y a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+.ends
+
+* last stages: minimal drivers, whose outputs ramp over about 2.5 tap spacings into their wiring
+.subckt tm_out_a y a vddl vss
+xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+.ends
+
+.subckt tm_out_b y a vddl vss
+xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+.ends
