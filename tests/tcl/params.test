@@ -7,7 +7,7 @@ proc load_library {kit} {
     namespace delete ::dorlay
     source $::root/lib/kit/$kit.tcl
     source $::root/lib/dorlay.tcl
-    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core} {
+    foreach file {delay_cell tap_buffer level_converter lead_cell guard_ring delay_row sharpener interpolator phase_core gate_rows tap_mux} {
         source $::root/lib/$file.tcl
     }
 
@@ -64,6 +64,12 @@ set ranges {
             guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
         }
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        tap_mux {
+            pitch 3.0 20.0 tap_x 0.0 20.0 in_wn 0.42 6.0 in_wp 0.42 6.0 in_l 0.15 1.0
+            en_wn 0.42 6.0 en_wp 0.42 6.0 en_l 0.15 1.0 wn 0.42 6.0 wp 0.42 6.0 l 0.15 1.0
+            hold_w 0.42 6.0 later_wn 0.42 6.0 later_wp 0.42 6.0 inv_wn 0.42 6.0 inv_wp 0.42 6.0
+            out_wn 0.42 6.0 out_wp 0.42 6.0 out_l 0.15 4.0 out_la 0.15 4.0 guard_width 0.3 2.0 guard_space 0.5 5.0
+        }
     }
     sg13g2 {
         delay_cell {
@@ -84,12 +90,18 @@ set ranges {
             guard_width 0.3 2.0 guard_space 0.5 5.0 even_stub 0.0 1.5
         }
         phase_core {gap 1.0 10.0 guard_width 0.3 2.0 guard_space 0.5 5.0}
+        tap_mux {
+            pitch 3.0 20.0 tap_x 0.0 20.0 in_wn 0.15 8.0 in_wp 0.15 8.0 in_l 0.13 1.0
+            en_wn 0.15 8.0 en_wp 0.15 8.0 en_l 0.13 1.0 wn 0.15 8.0 wp 0.15 8.0 l 0.13 1.0
+            hold_w 0.15 8.0 later_wn 0.15 8.0 later_wp 0.15 8.0 inv_wn 0.15 8.0 inv_wp 0.15 8.0
+            out_wn 0.15 8.0 out_wp 0.15 8.0 out_l 0.13 4.0 out_la 0.13 4.0 guard_width 0.3 2.0 guard_space 0.5 5.0
+        }
     }
 }
 set integers {nf nfl leads live}
 
 # parameters that name a choice rather than a number, tested apart
-set choices {interpolator order delay_row unread}
+set choices {interpolator order delay_row unread tap_mux rail}
 
 # buffer_pair takes its devices from the kit's tap buffer, and its place in the
 # row from the caller alone
@@ -271,6 +283,16 @@ foreach kit {sky130 sg13g2} {
         } -returnCodes error -match regexp -result {^(?!interpolator: )}
     }
 
+    test $kit-tap_mux-rail "a rail that is neither p nor n stops" -body {
+        dorlay::tap_mux test_cell {rail q}
+    } -returnCodes error -result "tap_mux: parameter 'rail' = 'q' is none of p, n"
+
+    set least [format %.4g [expr {4 * $column_narrow}]]
+    set short [format %.4g [expr {$least - 0.01}]]
+    test $kit-tap_mux-pitch "taps closer than a leaf and one more column stop" -body {
+        dorlay::tap_mux test_cell [list pitch $short]
+    } -returnCodes error -result "tap_mux: parameter 'pitch' = $short leaves no room for a tap's leaf and one more column ($least um)"
+
     test $kit-delay_row-unread "unread detector buffers that are neither live nor inputs stop" -body {
         dorlay::delay_row test_cell {unread none}
     } -returnCodes error -result "delay_row: parameter 'unread' = 'none' is none of live, inputs"
@@ -390,5 +412,128 @@ test sg13g2-fit_frame-well "the well is at least 2.4 um tall and 0.31 um above t
     }
     set short
 } -result {}
+
+# the trees' structure
+load_library sky130
+set pins_a [lmap k [lsearch -all [lrepeat 16 x] x] {expr {"b$k"}}]
+test tree_check-depth "a tree whose inputs lie at different depths stops" -body {
+    dorlay::tree_check a [list {b0 b1 b2 b3} {b4 b5 b6 b7} {b8 b9 b10 b11} {b12 b13 b14 {b15 -}}] $pins_a
+} -returnCodes error -result "tap_mux: tree a's paths do not pass the same number of stages: b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 after 2 stages; b15 after 3 stages"
+
+test tree_check-depth-order "the depths are named whichever comes first" -body {
+    dorlay::tree_check a [list {{b0 -} b1 b2 b3} {b4 b5 b6 b7} {b8 b9 b10 b11} {b12 b13 b14 b15}] $pins_a
+} -returnCodes error -result "tap_mux: tree a's paths do not pass the same number of stages: b0 after 3 stages; b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 after 2 stages"
+
+test tree_check-missing "a tree without one of its pins stops" -body {
+    dorlay::tree_check a [list {b0 b1 b2 b3} {b4 b5 b6 b7} {b8 b9 b10 b11} {b12 b13 b14 -}] $pins_a
+} -returnCodes error -result "tap_mux: tree a's inputs differ from b0 to b15: missing b15"
+
+test tree_check-twice "a tree with a pin on two inputs stops" -body {
+    dorlay::tree_check a [list {b0 b1 b2 b3} {b4 b5 b6 b7} {b8 b9 b10 b11} {b12 b13 b14 b14}] $pins_a
+} -returnCodes error -result "tap_mux: tree a's inputs differ from b0 to b15: missing b15, more than once b14"
+
+test tree_check-unknown "a tree with a pin it should not hold stops" -body {
+    dorlay::tree_check a [list {b0 b1 b2 b3} {b4 b5 b6 b7} {b8 b9 b10 b11} {b12 b13 b14 b16}] $pins_a
+} -returnCodes error -result "tap_mux: tree a's inputs differ from b0 to b15: missing b15, unknown b16"
+
+test tree_check-trees "the drawn trees pass, tree a after two stages and tree b after three" -body {
+    set trees [dorlay::tap_trees]
+    list [dorlay::tree_check a [dict get $trees a] $pins_a] [dorlay::tree_check b [dict get $trees b] [concat $pins_a b16]]
+} -result {2 3}
+
+# the decoding, evaluated gate by gate: the inputs that each stage enables for every
+# code, in the lock mode and under both test settings
+proc decode_levels {gates inputs} {
+    set level $inputs
+    dict set level vss 0
+    dict set level vddl 1
+    for {set pass 0} {$pass < [llength $gates]} {incr pass} {
+        set changed 0
+        foreach gate $gates {
+            set kind [lindex $gate 0]
+            set out [lindex $gate 1]
+            set ins [lrange $gate 2 end]
+            if {[lsearch -exact -not [lmap net $ins {dict exists $level $net}] 1] >= 0} {
+                continue
+            }
+            set values [lmap net $ins {dict get $level $net}]
+            switch -- $kind {
+                inv { set v [expr {![lindex $values 0]}] }
+                nand2 - nand3 { set v [expr {[lsearch $values 0] >= 0}] }
+                nor2 - nor3 { set v [expr {[lsearch $values 1] < 0}] }
+            }
+            if {![dict exists $level $out] || [dict get $level $out] != $v} {
+                dict set level $out $v
+                set changed 1
+            }
+        }
+        if {!$changed} {
+            return $level
+        }
+    }
+    error "decode_levels: the gates do not settle"
+}
+
+# taps reached by tree a and tree b, and the count of enabled first-stage inputs of each
+proc decode_paths {rail code locked first last} {
+    set lock_a [expr {$rail eq "p" ? 9 : 0}]
+    set lock_b [expr {$rail eq "p" ? 31 : 0}]
+    set gates [concat [dorlay::tap_decode $lock_a $lock_b] {{inv s0 s} {inv s0b s0}}]
+    set inputs [dict create locked $locked test_first $first test_last $last]
+    for {set i 0} {$i <= 4} {incr i} {
+        dict set inputs c$i [expr {($code >> $i) & 1}]
+    }
+    set v [decode_levels $gates $inputs]
+    set a {}
+    set b {}
+    set count_a 0
+    set count_b 0
+    for {set j 0} {$j < 4} {incr j} {
+        for {set i 0} {$i < 4} {incr i} {
+            if {[dict get $v ga$j] && [dict get $v la$i]} {
+                incr count_a
+                if {[dict get $v ha$j]} { lappend a [expr {4 * $j + $i}] }
+            }
+            if {[dict get $v gb$j] && [dict get $v lb$i]} {
+                incr count_b
+                if {[dict get $v hb$j] && [dict get $v s0]} { lappend b [expr {4 * $j + $i}] }
+            }
+        }
+    }
+    if {[dict get $v g4] && [dict get $v s]} {
+        incr count_b
+        if {[dict get $v s]} { lappend b 16 }
+    }
+    if {[dict get $v g4] && [dict get $v test_first]} {
+        incr count_b
+    }
+    return [list $a $b $count_a $count_b]
+}
+
+foreach rail {p n} {
+    test decode-$rail-codes "rail $rail: every code selects b(c/2) and b((c+1)/2) and enables no other first-stage input" -body {
+        set wrong {}
+        for {set c 0} {$c < 32} {incr c} {
+            set got [decode_paths $rail $c 1 0 0]
+            set want [list [expr {$c / 2}] [expr {($c + 1) / 2}] 1 1]
+            if {$got ne $want} {
+                lappend wrong "code $c: $got"
+            }
+        }
+        set wrong
+    } -result {}
+
+    test decode-$rail-lock "rail $rail: the lock mode overrides every code" -body {
+        lsort -unique [lmap c [lsearch -all [lrepeat 32 x] x] {decode_paths $rail $c 0 0 0}]
+    } -result [expr {$rail eq "p" ? {{9 16 1 1}} : {{0 0 1 1}}}]
+
+    test decode-$rail-first "rail $rail: test_first puts every mux on its first input, in the lock mode too" -body {
+        lsort -unique [concat [lmap c {0 13 31} {decode_paths $rail $c 1 1 0}] [list [decode_paths $rail 7 0 1 0]]]
+    } -result {{0 0 4 5}}
+
+    test decode-$rail-last "rail $rail: test_last puts every mux on its last input, b16 on tree b" -body {
+        lsort -unique [concat [lmap c {0 13 31} {decode_paths $rail $c 1 0 1}] [list [decode_paths $rail 7 0 0 1]]]
+    } -result {{15 16 4 5}}
+}
 
 cleanupTests
