@@ -22,72 +22,72 @@ vlk locked 0 pulse({vlock} 0 {36*tref} 20p 20p {tref - 20p} {100*tref})
 
 * every tap from a tap buffer, whose other output carries the n rail's trees
 xt0 in0_p in0_n b0 bn0 vb vss tap_buffer
-vi0n in0_n 0 pulse({vlock} 0 {tref/4 + 0*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi0p in0_p 0 pulse(0 {vlock} {tref/4 + 0*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi0n in0_n 0 pulse({vlock} 0 {tref/32 + 0*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi0p in0_p 0 pulse(0 {vlock} {tref/32 + 0*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl0 bn0 vb vss tree_load
 xt1 in1_p in1_n b1 bn1 vb vss tap_buffer
-vi1n in1_n 0 pulse({vlock} 0 {tref/4 + 1*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi1p in1_p 0 pulse(0 {vlock} {tref/4 + 1*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi1n in1_n 0 pulse({vlock} 0 {tref/32 + 1*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi1p in1_p 0 pulse(0 {vlock} {tref/32 + 1*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl1 bn1 vb vss tree_load
 xt2 in2_p in2_n b2 bn2 vb vss tap_buffer
-vi2n in2_n 0 pulse({vlock} 0 {tref/4 + 2*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi2p in2_p 0 pulse(0 {vlock} {tref/4 + 2*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi2n in2_n 0 pulse({vlock} 0 {tref/32 + 2*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi2p in2_p 0 pulse(0 {vlock} {tref/32 + 2*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl2 bn2 vb vss tree_load
 xt3 in3_p in3_n b3 bn3 vb vss tap_buffer
-vi3n in3_n 0 pulse({vlock} 0 {tref/4 + 3*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi3p in3_p 0 pulse(0 {vlock} {tref/4 + 3*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi3n in3_n 0 pulse({vlock} 0 {tref/32 + 3*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi3p in3_p 0 pulse(0 {vlock} {tref/32 + 3*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl3 bn3 vb vss tree_load
 xt4 in4_p in4_n b4 bn4 vb vss tap_buffer
-vi4n in4_n 0 pulse({vlock} 0 {tref/4 + 4*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi4p in4_p 0 pulse(0 {vlock} {tref/4 + 4*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi4n in4_n 0 pulse({vlock} 0 {tref/32 + 4*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi4p in4_p 0 pulse(0 {vlock} {tref/32 + 4*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl4 bn4 vb vss tree_load
 xt5 in5_p in5_n b5 bn5 vb vss tap_buffer
-vi5n in5_n 0 pulse({vlock} 0 {tref/4 + 5*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi5p in5_p 0 pulse(0 {vlock} {tref/4 + 5*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi5n in5_n 0 pulse({vlock} 0 {tref/32 + 5*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi5p in5_p 0 pulse(0 {vlock} {tref/32 + 5*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl5 bn5 vb vss tree_load
 xt6 in6_p in6_n b6 bn6 vb vss tap_buffer
-vi6n in6_n 0 pulse({vlock} 0 {tref/4 + 6*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi6p in6_p 0 pulse(0 {vlock} {tref/4 + 6*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi6n in6_n 0 pulse({vlock} 0 {tref/32 + 6*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi6p in6_p 0 pulse(0 {vlock} {tref/32 + 6*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl6 bn6 vb vss tree_load
 xt7 in7_p in7_n b7 bn7 vb vss tap_buffer
-vi7n in7_n 0 pulse({vlock} 0 {tref/4 + 7*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi7p in7_p 0 pulse(0 {vlock} {tref/4 + 7*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi7n in7_n 0 pulse({vlock} 0 {tref/32 + 7*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi7p in7_p 0 pulse(0 {vlock} {tref/32 + 7*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl7 bn7 vb vss tree_load
 xt8 in8_p in8_n b8 bn8 vb vss tap_buffer
-vi8n in8_n 0 pulse({vlock} 0 {tref/4 + 8*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi8p in8_p 0 pulse(0 {vlock} {tref/4 + 8*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi8n in8_n 0 pulse({vlock} 0 {tref/32 + 8*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi8p in8_p 0 pulse(0 {vlock} {tref/32 + 8*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl8 bn8 vb vss tree_load
 xt9 in9_p in9_n b9 bn9 vb vss tap_buffer
-vi9n in9_n 0 pulse({vlock} 0 {tref/4 + 9*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi9p in9_p 0 pulse(0 {vlock} {tref/4 + 9*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi9n in9_n 0 pulse({vlock} 0 {tref/32 + 9*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi9p in9_p 0 pulse(0 {vlock} {tref/32 + 9*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl9 bn9 vb vss tree_load
 xt10 in10_p in10_n b10 bn10 vb vss tap_buffer
-vi10n in10_n 0 pulse({vlock} 0 {tref/4 + 10*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi10p in10_p 0 pulse(0 {vlock} {tref/4 + 10*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi10n in10_n 0 pulse({vlock} 0 {tref/32 + 10*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi10p in10_p 0 pulse(0 {vlock} {tref/32 + 10*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl10 bn10 vb vss tree_load
 xt11 in11_p in11_n b11 bn11 vb vss tap_buffer
-vi11n in11_n 0 pulse({vlock} 0 {tref/4 + 11*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi11p in11_p 0 pulse(0 {vlock} {tref/4 + 11*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi11n in11_n 0 pulse({vlock} 0 {tref/32 + 11*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi11p in11_p 0 pulse(0 {vlock} {tref/32 + 11*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl11 bn11 vb vss tree_load
 xt12 in12_p in12_n b12 bn12 vb vss tap_buffer
-vi12n in12_n 0 pulse({vlock} 0 {tref/4 + 12*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi12p in12_p 0 pulse(0 {vlock} {tref/4 + 12*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi12n in12_n 0 pulse({vlock} 0 {tref/32 + 12*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi12p in12_p 0 pulse(0 {vlock} {tref/32 + 12*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl12 bn12 vb vss tree_load
 xt13 in13_p in13_n b13 bn13 vb vss tap_buffer
-vi13n in13_n 0 pulse({vlock} 0 {tref/4 + 13*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi13p in13_p 0 pulse(0 {vlock} {tref/4 + 13*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi13n in13_n 0 pulse({vlock} 0 {tref/32 + 13*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi13p in13_p 0 pulse(0 {vlock} {tref/32 + 13*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl13 bn13 vb vss tree_load
 xt14 in14_p in14_n b14 bn14 vb vss tap_buffer
-vi14n in14_n 0 pulse({vlock} 0 {tref/4 + 14*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi14p in14_p 0 pulse(0 {vlock} {tref/4 + 14*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi14n in14_n 0 pulse({vlock} 0 {tref/32 + 14*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi14p in14_p 0 pulse(0 {vlock} {tref/32 + 14*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl14 bn14 vb vss tree_load
 xt15 in15_p in15_n b15 bn15 vb vss tap_buffer
-vi15n in15_n 0 pulse({vlock} 0 {tref/4 + 15*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi15p in15_p 0 pulse(0 {vlock} {tref/4 + 15*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi15n in15_n 0 pulse({vlock} 0 {tref/32 + 15*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi15p in15_p 0 pulse(0 {vlock} {tref/32 + 15*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl15 bn15 vb vss tree_load
 xt16 in16_p in16_n b16 bn16 vb vss tap_buffer
-vi16n in16_n 0 pulse({vlock} 0 {tref/4 + 16*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
-vi16p in16_p 0 pulse(0 {vlock} {tref/4 + 16*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
+vi16n in16_n 0 pulse({vlock} 0 {tref/32 + 16*tref/32} {buffer_fall} {buffer_rise} {ramp_width} {tref})
+vi16p in16_p 0 pulse(0 {vlock} {tref/32 + 16*tref/32} {buffer_rise} {buffer_fall} {ramp_width} {tref})
 xl16 bn16 vb vss tree_load
 
 xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 c0 c1 c2 c3 c4 locked
@@ -113,8 +113,8 @@ let t1 = tref
 let t2 = 2 * tref
 meas tran current avg i(vt) from=$&t1 to=$&t2
 let tree_power = vdd * abs(current) * 1000
-let from_a = t1 + tref / 4 + 15 * spacing
-let from_b = t1 + tref / 4 + 16 * spacing
+let from_a = t1 + 16 * spacing
+let from_b = t1 + 17 * spacing
 let low = 0.1 * vlock
 let high = 0.9 * vlock
 meas tran a10 when v(out_a)=$&low rise=1 from=$&from_a
@@ -134,8 +134,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let kb = floor(($c + 1) / 2)
   set na = "$&ka"
   set nb = "$&kb"
-  let from_a = start + tref / 4 + ka * spacing
-  let from_b = start + tref / 4 + kb * spacing
+  let from_a = start + spacing + ka * spacing
+  let from_b = start + spacing + kb * spacing
   meas tran tap_a when v(b$na)=$&half rise=1 from=$&start
   meas tran tap_b when v(b$nb)=$&half rise=1 from=$&start
   meas tran edge_a when v(out_a)=$&half rise=1 from=$&from_a
@@ -184,7 +184,7 @@ while setting < 2
   foreach j 0 1 2 3
     let k = 4 * $j + input
     set n = "$&k"
-    let from = start + tref / 4 + k * spacing
+    let from = start + spacing + k * spacing
     meas tran tap when v(b$n)=$&half rise=1 from=$&from
     if $j = 2
       meas tran stage_a when v(det_a)=$&half rise=1 from=$&from
@@ -203,16 +203,16 @@ while setting < 2
 
   * later stages: tree a's last from a1_0 or a1_3, tree b's second from b1_0 or b1_3 (or
   * b1_4 on its last input), its last from b2_0 or b2_1
-  let from = start + tref / 4 + input * spacing
+  let from = start + spacing + input * spacing
   if setting = 0
     meas tran from_a when v(xdut.a1_0)=$&half rise=1 from=$&from
     meas tran from_b when v(xdut.b1_0)=$&half rise=1 from=$&from
     meas tran mid_b when v(xdut.b2_0)=$&half rise=1 from=$&from
   else
-    let from = start + tref / 4 + 15 * spacing
+    let from = start + spacing + 15 * spacing
     meas tran from_a when v(xdut.a1_3)=$&half rise=1 from=$&from
     meas tran from_b when v(xdut.b1_3)=$&half rise=1 from=$&from
-    let from = start + tref / 4 + 16 * spacing
+    let from = start + spacing + 16 * spacing
     meas tran tap when v(b16)=$&half rise=1 from=$&from
     meas tran stage_b when v(xdut.b1_4)=$&half rise=1 from=$&from
     let last_b[4] = stage_b - tap
@@ -257,13 +257,13 @@ let test_compose = vecmax(abs(composed - mean_path)) / lsb
 
 * the lock mode's path from b16 against code 31's
 let start = 36 * tref
-let from = start + tref / 4 + 16 * spacing
+let from = start + spacing + 16 * spacing
 meas tran tap when v(b16)=$&half rise=1 from=$&from
 meas tran read when v(det_b)=$&half rise=1 from=$&from
 meas tran edge_b when v(out_b)=$&half rise=1 from=$&from
 let lock_read = read - tap
 let lock_path = edge_b - tap
-let from = tref + tref / 4 + 16 * spacing
+let from = tref + spacing + 16 * spacing
 meas tran tap when v(b16)=$&half rise=1 from=$&from
 meas tran read when v(det_b)=$&half rise=1 from=$&from
 meas tran edge_b when v(out_b)=$&half rise=1 from=$&from

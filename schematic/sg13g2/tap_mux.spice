@@ -295,11 +295,11 @@ xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 
 * last stages: minimal drivers, whose outputs ramp over about 2.5 tap spacings into their wiring
 .subckt tm_out_a y a vddl vss
-xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmp y a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
 .subckt tm_out_b y a vddl vss
-xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmp y a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
