@@ -108,7 +108,7 @@ let spacing = tref / 32
 let half = vlock / 2
 tran $&step $&stop 0 $&step
 
-* power and output ramps at code 31
+* power and output ramps at code 31; no measure may take a tap's name, or v(b10) would read it
 let t1 = tref
 let t2 = 2 * tref
 meas tran current avg i(vt) from=$&t1 to=$&t2
@@ -117,11 +117,11 @@ let from_a = t1 + 16 * spacing
 let from_b = t1 + 17 * spacing
 let low = 0.1 * vlock
 let high = 0.9 * vlock
-meas tran a10 when v(out_a)=$&low rise=1 from=$&from_a
-meas tran a90 when v(out_a)=$&high rise=1 from=$&from_a
-meas tran b10 when v(out_b)=$&low rise=1 from=$&from_b
-meas tran b90 when v(out_b)=$&high rise=1 from=$&from_b
-let ramp = min((a90 - a10), (b90 - b10)) / spacing
+meas tran low_a when v(out_a)=$&low rise=1 from=$&from_a
+meas tran high_a when v(out_a)=$&high rise=1 from=$&from_a
+meas tran low_b when v(out_b)=$&low rise=1 from=$&from_b
+meas tran high_b when v(out_b)=$&high rise=1 from=$&from_b
+let ramp = min((high_a - low_a), (high_b - low_b)) / spacing
 
 * codes 0 to 31: each tree's path from its tap buffer's output to its own output
 let path_a = vector(32) * 0

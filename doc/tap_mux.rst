@@ -1,0 +1,162 @@
+Multiplexer trees
+=================
+
+One tap_mux cell holds one rail's two gated multiplexer trees and their decoding. Tree A selects b_k with k = floor(c/2) from b0 to b15, and tree B selects b_k with k = floor((c+1)/2) from b0 to b16, where c is the rail's 5-bit code. Even codes give both trees the same tap and odd codes two neighbours. Each tree output drives the rail's interpolator node through one resistor. phase_core will place two cells under the row, one a rail, and the parameter rail chooses the lock mode of each.
+
+Trees
+-----
+
+Every stage is a set of tristate inputs on one shared node and an inverter behind the node, so a stage does not invert and both trees deliver the tap's rising edge as a rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - First stage
+     - Second stage
+     - Third stage
+     - Stages a path
+   * - A
+     - four 4:1 muxes (b0 to b15)
+     - one 4:1
+     -
+     - 2
+   * - B
+     - four 4:1 muxes (b0 to b15) and a 4:1 mux with b16 on its last input
+     - a 4:1 of the first four muxes, and a 4:1 with the b16 mux on its last input
+     - one 2:1
+     - 3
+
+The other three inputs of the b16 mux and of its second-stage mux are tied low, so that their nodes carry the same four tristate drains as every other mux. b16 sits on tree B's last leaf, so that the last-input test setting reaches it. Every tap buffer drives exactly two tree inputs. b16's place in tree A is a dummy input (the input devices with their drains on their own rails), which loads b16 as a deselected input loads every other tap.
+
+A first-stage input has its two input devices at the rails, as the tree_input load of the row bench has them. On the nmos side two enables follow in series, the mux's select g and the input's select l, so that an input conducts only when its mux and its position are both selected. On the pmos side the input's select alone follows, because with a third pmos in series at VDDL the node could not be brought back up within half a period on SKY130 (a probe of the extracted first drawing at tt took about 2 ns). A mux whose g is low can therefore be pulled up by one of its inputs but never pulled down, and a pmos on the node, gated by g, holds it high. Only the selected path switches. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads.
+
+Decoding
+--------
+
+The decoding is static logic of inverters, NAND and NOR gates in the same cell, on VDDL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signals
+     - Function
+   * - a3 to a0
+     - tree A's tap, c4 to c1, forced to the lock tap while locked is low, to 0 by test_first and to 15 by test_last
+   * - bk4 to bk0
+     - tree B's code, c4 to c0, forced to code 31 (rail p) or 0 (rail n) while locked is low, to 0 by test_first and to 30 by test_last
+   * - la, ha, ga
+     - tree A's one-hot lines of a1 a0 and a3 a2; ga_j is ha_j or either test setting, so that every first-stage mux is enabled under a test setting
+   * - lb, hb
+     - tree B's one-hot lines of floor((c+1)/2), formed from the one-hot lines of bk2 bk1 and bk4 bk3 turned on by one where bk0 or bk0 to bk2 carry
+   * - s
+     - tree B on b16 (code 31 or the lock mode of rail p) or test_last; it enables the b16 mux, its second-stage mux and the 2:1 stage's second input
+   * - gb, g4, gm0
+     - the mux selects of tree B's first-stage muxes, of the b16 mux and of the second-stage mux of b0 to b15
+
+Lock mode and test settings
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Level
+     - Effect
+   * - c0 to c4
+     - VDDL
+     - the rail's code
+   * - locked
+     - VDDL
+     - low: rail p's tree A on b9 and tree B on b16, rail n's trees both on b0, whatever the code
+   * - test_first
+     - VDDL
+     - high: every stage of both trees on its first input
+   * - test_last
+     - VDDL
+     - high: every stage on its last input; tree A carries b15 and tree B b16
+
+The test settings override the lock mode. Under either setting every mux of the first stage is enabled, so every stage switches and its delay can be taken at its output (a1_0 to a1_3 and b1_0 to b1_4 after the first stages, b2_0 and the read pin after tree B's second stage). Only the first and the last input of a 4:1 stage are carried by a setting, so the composition in the bench takes an inner input's delay on the line between them.
+
+Detector loads
+--------------
+
+The phase detector reads the last-but-one stage outputs, a1_j of tree A and b2_0 and b2_1 of tree B. In the lock mode it reads rail p's tree A at b9 (a1_2) and tree B at b16 (b2_1), and rail n's trees at b0 (a1_0 and b2_0). These outputs are brought out as pins (det_a and det_b) and the detector cell holds its input inverter. Every other last-but-one output carries a live copy of that inverter, sized by the kit entry phase_detector (input_wn, input_wp, input_l), with its output left open. The bench loads both pins with the same inverter.
+
+Layout
+------
+
+The cell is drawn by lib/tap_mux.tcl in rows of gates from lib/gate_rows.tcl. A gate is a list of columns of one nmos and one pmos in the kit's column frame, wired by tracks between the device rows. A stack is joined in the contact layer from one column to the next, and only right-hand terminals and gates reach the tracks. Tracks are assigned per row, the lowest free track first, with the nmos's net of a column below its pmos's net wherever the two reach different nets on the same layer. Nets that more than one row takes, and the pins, run on the drop layer. Each row has a frame of its own height, and rows are mirrored in turn onto their neighbour's rail.
+
+Tree A's first-stage inputs form the top row, tree B's the row below. Input k stands at x = tap_x + k pitch, so that the tap's line drops straight onto both of its inputs. Each mux's hold, inverter, detector dummy and second-stage input stand between its inputs. The b16 mux, the second-stage mux that carries it and the 2:1 stage form a third row under b14 to b16, and the decoding fills the rows below at the same width. The taps, out_a, out_b, det_a and det_b come out at the top edge, the code, locked and both test pins at the bottom. The p+ ring encloses the whole cell, and the structure check finds it as tap_mux's own ring.
+
+The procedure refuses a tree whose tapped inputs lie at different depths, or whose inputs are not exactly b0 to b15 (tree A) or b0 to b16 (tree B), and a pitch narrower than a leaf and one more column.
+
+Device sizes
+------------
+
+.. list-table:: Kit defaults (um; W, and L where it is not the kit's minimum)
+   :header-rows: 1
+
+   * - Device
+     - SKY130
+     - SG13G2
+   * - first-stage input devices (the tree_input sizes)
+     - 0.42 / 0.42, L 0.15
+     - 0.3 / 0.3, L 0.13
+   * - first-stage enables, nmos / pmos
+     - 0.84 / 1.26
+     - 0.6 / 0.9
+   * - later-stage input devices
+     - 0.84 / 1.26
+     - 0.6 / 0.9
+   * - stage inverter
+     - 0.42 / 0.84
+     - 0.3 / 0.6
+   * - last stages (out_a, out_b)
+     - 0.42 / 0.42
+     - 0.3 / 0.6
+   * - node hold (pmos)
+     - 0.42
+     - 0.15
+   * - decoding gates
+     - 0.42 / 0.42
+     - 0.15 / 0.15
+   * - detector dummy
+     - 0.84 / 0.84
+     - 0.6 / 0.6
+
+Testbench
+---------
+
+benches/tap_mux.sp holds one extracted tap_mux (rail p) and 17 extracted tap buffers, one on each input, whose other outputs carry the n rail's load (tree_load). The buffers' inputs are driven by ramps of the buffers' own edge times (buffer_rise, buffer_fall) spaced T/32, the first one spacing into the period, so the tree inputs see real tap buffer edges. Each tree output drives the interpolator node through rinterp, and the node carries csharp. det_a and det_b each carry the detector's input inverter (detector_input in benches/kit). The trees and their decoding have their own VDDL source, and the tap buffers another, both at vlock.
+
+The deck runs once a corner for 37 periods. The first period settles at code 31 and the second gives the power and the output ramps there. Codes 0 to 31 follow one a period, then a period under test_first, one under test_last and one in the lock mode. Times are taken at mid-VDDL on rising edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row and limit
+   * - tree_skew_lsb
+     - the largest deviation of a code's mean path time (tree A's and tree B's, each from its tap buffer's output to its tree's output) from the mean over the 32 codes
+     - tree_skew, at most 0.1 LSB
+   * - select_error_lsb
+     - the largest change of a tap buffer's output edge between code 2k (both of its inputs selected) and code 2k - 8 (neither), and for b16 between codes 31 and 0
+     - select_error, at most 0.02 LSB
+   * - tree_power_mw
+     - VDD times the mean current of the trees' VDDL source over the second period (code 31)
+     - tree_power, at most 0.02 mW (SKY130) and 0.025 mW (SG13G2)
+   * - ab_difference_spacings
+     - the mean over the codes of tree B's path less tree A's, in tap spacings
+     - printed; the two trees must match within 0.1 spacing at tt
+   * - ramp_spacings
+     - the shorter 10 to 90 % rise of out_a and out_b at code 31, in tap spacings
+     - printed; at least about 2.5
+   * - test_compose_lsb
+     - the largest difference between a code's mean path time composed from the stage delays of the two test periods and the stepped one
+     - printed at tt; must agree within 0.05 LSB
+   * - lock_read_shift_lsb, lock_path_shift_lsb
+     - the lock mode's path from b16 to det_b and to out_b, against code 31's
+     - printed
