@@ -160,3 +160,15 @@ The deck runs once a corner for 37 periods. The first period settles at code 31 
    * - lock_read_shift_lsb, lock_path_shift_lsb
      - the lock mode's path from b16 to det_b and to out_b, against code 31's
      - printed
+
+Where the cell follows the architecture over its issue
+------------------------------------------------------
+
+The issue that asked for the trees was written before the lock through the trees. The cell follows the architecture where the two differ:
+
+- One cell holds one rail's two trees with their decoding, and the parameter rail sets its lock mode.
+- The input locked puts rail p's trees on b9 and b16 and rail n's on b0 while it is low. The test settings override it.
+- Every last-but-one stage output carries the detector's input inverter, as a pin where the detector reads it in the lock mode and as a live dummy elsewhere. The bench loads the pins with the same inverter.
+- The bench prints the difference of tree A's and tree B's paths. A stage of tree A is to be sized to match them (out_la, the length of tree A's last stage), which has not been done yet (see Open points).
+- Every input of the bench is driven by an extracted tap buffer rather than by an ideal edge, so that select_error is the change at the buffer's output.
+- tree_power counts the decoding and the detector dummies, which run from the trees' VDDL source. The power table books the dummies on the detector's line.

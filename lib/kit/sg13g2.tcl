@@ -90,7 +90,7 @@ namespace eval dorlay {
     dict set kit interpolator {pitch 7.775 input_p 1.6 input_n 4.3 length 7.35 rwidth 0.5 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
     dict set kit sharpener {wn 0.15 wp 0.3 l 0.13 width 0}
     dict set kit phase_detector {input_wn 0.6 input_wp 0.6 input_l 0.13}
-    dict set kit tap_mux {rail p pitch 7.775 tap_x 1.6 in_wn 0.3 in_wp 0.3 in_l 0.13 en_wn 0.6 en_wp 0.9 en_l 0.13 wn 0.15 wp 0.15 l 0.13 hold_w 0.15 later_wn 0.6 later_wp 0.9 inv_wn 0.3 inv_wp 0.6 out_wn 0.3 out_wp 0.6 out_l 0.13 out_la 0.13 guard_width 0.41 guard_space 1.0}
+    dict set kit tap_mux {rail p pitch 7.775 tap_x 1.6 in_wn 0.3 in_wp 0.3 in_l 0.13 en_wn 0.6 en_wp 0.9 en_l 0.13 wn 0.3 wp 0.6 l 0.13 hold_w 0.15 later_wn 0.6 later_wp 0.9 inv_wn 0.3 inv_wp 0.6 out_wn 0.3 out_wp 0.6 out_l 0.13 out_la 0.13 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     # every detector buffer live: their input devices alone brought the three read taps up
     # to 0.24 LSB early in the extracted row

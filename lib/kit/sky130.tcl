@@ -88,7 +88,7 @@ namespace eval dorlay {
     dict set kit interpolator {pitch 6.65 input_p 1.205 input_n 3.605 length 3.43 rwidth 0.35 guard_width 0.41 guard_space 1.0 even_stub 0.6 order centroid}
     dict set kit sharpener {wn 0.42 wp 0.84 l 0.15 width 0}
     dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.15}
-    dict set kit tap_mux {rail p pitch 6.65 tap_x 1.2 in_wn 0.42 in_wp 0.42 in_l 0.15 en_wn 0.84 en_wp 1.26 en_l 0.15 wn 0.42 wp 0.42 l 0.15 hold_w 0.42 later_wn 0.84 later_wp 1.26 inv_wn 0.42 inv_wp 0.84 out_wn 0.42 out_wp 0.42 out_l 0.15 out_la 0.15 guard_width 0.41 guard_space 1.0}
+    dict set kit tap_mux {rail p pitch 6.65 tap_x 1.2 in_wn 0.42 in_wp 0.42 in_l 0.15 en_wn 0.84 en_wp 1.26 en_l 0.15 wn 0.84 wp 1.26 l 0.15 hold_w 0.42 later_wn 0.84 later_wp 1.26 inv_wn 0.42 inv_wp 0.84 out_wn 0.42 out_wp 0.42 out_l 0.15 out_la 0.15 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0 unread inputs}
 }

@@ -226,31 +226,31 @@ xout_b out_b nb3 vddl vss tm_out_b
 .ends
 
 .subckt tm_inv y a vddl vss
-xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmp y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
 .subckt tm_nand2 y a b vddl vss
-xmna m a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmnb y b m vss sg13_lv_nmos w=0.15u l=0.13u
-xmpa y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmpb y b vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmna m a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnb y b m vss sg13_lv_nmos w=0.3u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
 .subckt tm_nand3 y a b c vddl vss
-xmna m1 a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmnb m2 b m1 vss sg13_lv_nmos w=0.15u l=0.13u
-xmnc y c m2 vss sg13_lv_nmos w=0.15u l=0.13u
-xmpa y a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmpb y b vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmpc y c vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmna m1 a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnb m2 b m1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmnc y c m2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmpc y c vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
 .subckt tm_nor2 y a b vddl vss
-xmna y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmpa m a vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmpb y b m vddl sg13_lv_pmos w=0.15u l=0.13u
+xmna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpa m a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmpb y b m vddl sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
 * first-stage input: the input devices at the rails, then the mux's and the input's enables on

@@ -226,31 +226,31 @@ xout_b out_b nb3 vddl vss tm_out_b
 .ends
 
 .subckt tm_inv y a vddl vss
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmp y a vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 .subckt tm_nand2 y a b vddl vss
-xmna m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnb y b m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpa y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpb y b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmna m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnb y b m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmpa y a vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xmpb y b vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 .subckt tm_nand3 y a b c vddl vss
-xmna m1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnb m2 b m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnc y c m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpa y a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpb y b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpc y c vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmna m1 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnb m2 b m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnc y c m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmpa y a vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xmpb y b vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xmpc y c vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 .subckt tm_nor2 y a b vddl vss
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmpa m a vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmpb y b m vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmpa m a vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+xmpb y b m vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
 * first-stage input: the input devices at the rails, then the mux's and the input's enables on
