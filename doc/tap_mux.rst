@@ -172,3 +172,42 @@ The issue that asked for the trees was written before the lock through the trees
 - The bench prints the difference of tree A's and tree B's paths. A stage of tree A is to be sized to match them (out_la, the length of tree A's last stage), which has not been done yet (see Open points).
 - Every input of the bench is driven by an extracted tap buffer rather than by an ideal edge, so that select_error is the change at the buffer's output.
 - tree_power counts the decoding and the detector dummies, which run from the trees' VDDL source. The power table books the dummies on the detector's line.
+
+Results
+-------
+
+The layout of both kits is clean in DRC, LVS and extraction (``signoff run signoff/dorlay_KIT.toml --only drc,lvs,pex``). The extracted cell holds 687 devices on both kits, with 6603 (SKY130) and 6576 (SG13G2) wiring capacitors, and covers 9750 um² (SKY130) and 12481 um² (SG13G2).
+
+The drawn wiring that a tap buffer output sees into its two inputs, the extracted capacitance of its net in the cell, is 3.9 to 6.5 fF (mean 5.3 fF) on SKY130 and 3.7 to 6.6 fF (mean 5.0 fF) on SG13G2, against the 1.5 fF of tree_wire that the row is sized for. The tap lines cross every select line of the first two rows on their way down.
+
+The trees do not work at speed. Every node of the trees carries far more wiring than the stages were sized for:
+
+.. list-table:: Extracted wiring of the nodes on the paths of code 31 (fF)
+   :header-rows: 1
+
+   * - Node
+     - SKY130
+     - SG13G2
+   * - na1_3 (tree A, first-stage mux of b12 to b15)
+     - 14.0
+     - 16.5
+   * - a1_3 (its output)
+     - 7.5
+     - 7.2
+   * - na2 (tree A, second stage)
+     - 29.4
+     - 40.0
+   * - nb1_4, b1_4 (tree B, mux of b16)
+     - 12.9, 10.6
+     - 14.3, 12.9
+   * - nb2_1, det_b (tree B, second stage)
+     - 11.3, 8.4
+     - 11.9, 5.3
+   * - nb2_0 (tree B, second stage of b0 to b15)
+     - 35.5
+     - 49.4
+   * - nb3, out_b (tree B, last stage)
+     - 4.8, 6.8
+     - 5.0, 6.1
+
+A first-stage node is pulled down through the 0.42 um input nmos and pulled back up through the 0.42 um input pmos, whose threshold leaves little overdrive at 1.35 V. On SKY130 at tt (a probe of the extracted cell under test_first with every input driven as in the bench) the node na1_0 falls in about 0.5 ns after b0 rises but takes about 2 ns to come back up, so a1_0 is low for about a quarter of the period and the second stage, with its 30 fF node, cannot follow. On SG13G2 at tt (code 30 held) na1_3 swings only between 0.32 and 0.83 V of its 0.91 V, and a1_3 never leaves the low rail. The bench therefore finds no edge of out_a in most periods, and the figures that rest on the trees' outputs carry no meaning:
