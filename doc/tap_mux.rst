@@ -211,3 +211,66 @@ The trees do not work at speed. Every node of the trees carries far more wiring 
      - 5.0, 6.1
 
 A first-stage node is pulled down through the 0.42 um input nmos and pulled back up through the 0.42 um input pmos, whose threshold leaves little overdrive at 1.35 V. On SKY130 at tt (a probe of the extracted cell under test_first with every input driven as in the bench) the node na1_0 falls in about 0.5 ns after b0 rises but takes about 2 ns to come back up, so a1_0 is low for about a quarter of the period and the second stage, with its 30 fF node, cannot follow. On SG13G2 at tt (code 30 held) na1_3 swings only between 0.32 and 0.83 V of its 0.91 V, and a1_3 never leaves the low rail. The bench therefore finds no edge of out_a in most periods, and the figures that rest on the trees' outputs carry no meaning:
+
+.. list-table:: SKY130, printed by the deck at commit 4d88bf6 (``signoff sim signoff/dorlay_sky130.toml tap_mux -j 2``); signoff takes none of them as measured, because measures of the test and lock periods found no edge
+   :header-rows: 1
+
+   * - Corner
+     - tree_skew (LSB)
+     - select_error (LSB)
+     - tree_power (mW)
+     - A to B (spacings)
+     - ramp (spacings)
+     - composed against stepped (LSB)
+   * - tt
+     - 289
+     - 0.096
+     - 0.108
+     - 42
+     - -44
+     - 292
+   * - ss_hot
+     - 244
+     - 0.244
+     - 0.103
+     - 67
+     - -45
+     - 281
+   * - ff_cold
+     - 261
+     - 0.189
+     - 0.115
+     - 38
+     - 2.46
+     - 259
+   * - sf
+     - 240
+     - 0.235
+     - 0.068
+     - 64
+     - -35
+     - 283
+   * - fs
+     - 146
+     - 0.108
+     - 0.115
+     - 39
+     - 2.61
+     - 148
+
+Only select_error is taken where the trees need not follow: it compares the tap buffers' own output edges, and every input keeps its devices at the rails whether it is selected or not. At 0.1 to 0.24 LSB it is five to twelve times its row, which is more than the Miller charge of one gated input would explain, so part of it is the slow nodes of the selected paths coupling back into the tap lines. tree_power counts the full swing of the selected paths' nodes with their wiring (0.068 to 0.115 mW against 0.02 mW), and would not come below its row even with every node moving cleanly. The other figures rest on output edges that the bench did not find within their periods.
+
+Cost
+----
+
+Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.6 core-minutes in all) and 373 to 404 s on SG13G2 at tt, against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
+
+Open points
+-----------
+
+- The trees must be drawn again with short nodes. Each first-stage mux spans four tap pitches under its taps and every select line of its tree runs beside it, and the second stages span the whole row. A first stage of 2:1 muxes under two adjacent taps, or the four inputs of a mux drawn together with the taps carried to them, would keep a first-stage node near 5 fF. The second-stage nodes need the same.
+- The tap lines cross the select lines. The drawn wiring of 3.7 to 6.6 fF a tap must come down to the row's 1.5 fF, or the row bench's tree_wire must follow the drawing.
+- Tree A's last stage has not been sized against tree B (out_la equals out_l).
+- The test settings carry only the first and the last input of a 4:1 stage, so the inner inputs' delays cannot be measured and the composed figure takes them on a line. The composition of the mismatch bench, which takes every stage's delay as measured, needs every input measured, for example by a third and a fourth setting or by 2:1 stages.
+- The bench gives each code one period, which holds only while a path is well under half a period, and its cost must come down, for example with tap buffers on the selected taps and ideal edges elsewhere.
+- The n rail's cell (rail n) is drawn by the same procedure but is not in any configuration yet.
