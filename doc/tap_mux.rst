@@ -29,7 +29,7 @@ Every stage is a set of tristate inputs on one shared node and an inverter behin
 
 The other three inputs of the b16 mux and of its second-stage mux are tied low, so that their nodes carry the same four tristate drains as every other mux. b16 sits on tree B's last leaf, so that the last-input test setting reaches it. Every tap buffer drives exactly two tree inputs. b16's place in tree A is a dummy input (the input devices with their drains on their own rails), which loads b16 as a deselected input loads every other tap.
 
-A first-stage input has its two input devices at the rails, as the tree_input load of the row bench has them. On the nmos side two enables follow in series, the mux's select g and the input's select l, so that an input conducts only when its mux and its position are both selected. On the pmos side the input's select alone follows, because with a third pmos in series at VDDL the node could not be brought back up within half a period on SKY130 (a probe of the extracted first drawing at tt took about 2 ns). A mux whose g is low can therefore be pulled up by one of its inputs but never pulled down, and a pmos on the node, gated by g, holds it high. Only the selected path switches. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads.
+A first-stage input has its two input devices at the rails, as the tree_input load of the row bench has them. On the nmos side two enables follow in series, the mux's select g and the input's select l, so that an input conducts only when its mux and its position are both selected. On the pmos side the input's select alone follows, because with a third pmos in series at VDDL the node could not be brought back up within half a period on SKY130 (a probe of the extracted drawing of commit 21c08bc at tt took about 2 ns). A mux whose g is low can therefore be pulled up by one of its inputs but never pulled down, and a pmos on the node, gated by g, holds it high. Only the selected path switches. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads.
 
 Decoding
 --------
@@ -210,7 +210,7 @@ The trees do not work at speed. Every node of the trees carries far more wiring 
      - 4.8, 6.8
      - 5.0, 6.1
 
-A first-stage node is pulled down through the 0.42 um input nmos and pulled back up through the 0.42 um input pmos, whose threshold leaves little overdrive at 1.35 V. On SKY130 at tt (a probe of the extracted cell under test_first with every input driven as in the bench) the node na1_0 falls in about 0.5 ns after b0 rises but takes about 2 ns to come back up, so a1_0 is low for about a quarter of the period and the second stage, with its 30 fF node, cannot follow. On SG13G2 at tt (code 30 held) na1_3 swings only between 0.32 and 0.83 V of its 0.91 V, and a1_3 never leaves the low rail. The bench therefore finds no edge of out_a in most periods, and the figures that rest on the trees' outputs carry no meaning:
+A first-stage node is pulled down through the 0.42 um input nmos and pulled back up through the 0.42 um input pmos, whose threshold leaves little overdrive at 1.35 V. On SKY130 at tt (a probe of the extracted cell of commit a435761 under test_first, driven as in the bench) the node na1_0 falls in about 0.5 ns after b0 rises but takes about 2 ns to come back up, so a1_0 is low for about a quarter of the period and the second stage, with its 30 fF node, cannot follow. On SG13G2 at tt (the same probe at code 30, commit a435761) na1_3 swings only between 0.32 and 0.83 V of its 0.91 V, and a1_3 never leaves the low rail. The bench therefore finds no edge of out_a in most periods, and the figures that rest on the trees' outputs carry no meaning:
 
 .. list-table:: SKY130, printed by the deck at commit 4d88bf6 (``signoff sim signoff/dorlay_sky130.toml tap_mux -j 2``); signoff takes none of them as measured, because measures of the test and lock periods found no edge
    :header-rows: 1
@@ -258,12 +258,48 @@ A first-stage node is pulled down through the 0.42 um input nmos and pulled back
      - 2.61
      - 148
 
+.. list-table:: SG13G2, printed by the deck at commit 4d88bf6 (``signoff sim signoff/dorlay_sg13g2.toml tap_mux -j 2``); signoff takes none of them as measured
+   :header-rows: 1
+
+   * - Corner
+     - tree_skew (LSB)
+     - select_error (LSB)
+     - tree_power (mW)
+     - measures that found no edge
+   * - tt
+     - 848
+     - 0.65
+     - 0.020
+     - 53
+   * - ss_hot
+     - none found
+     - 0.41
+     - 0.009
+     - 100
+   * - ff_cold
+     - 423
+     - 0.21
+     - 0.096
+     - 16
+   * - sf
+     - 152
+     - 0.18
+     - 0.019
+     - 63
+   * - fs
+     - 847
+     - 0.52
+     - 0.020
+     - 57
+
+On SG13G2 tree_power is low wherever the nodes barely move (0.009 to 0.020 mW) and 0.096 mW at ff_cold, where they swing.
+
 Only select_error is taken where the trees need not follow: it compares the tap buffers' own output edges, and every input keeps its devices at the rails whether it is selected or not. At 0.1 to 0.24 LSB it is five to twelve times its row, which is more than the Miller charge of one gated input would explain, so part of it is the slow nodes of the selected paths coupling back into the tap lines. tree_power counts the full swing of the selected paths' nodes with their wiring (0.068 to 0.115 mW against 0.02 mW), and would not come below its row even with every node moving cleanly. The other figures rest on output edges that the bench did not find within their periods.
 
 Cost
 ----
 
-Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.6 core-minutes in all) and 373 to 404 s on SG13G2 at tt, against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
+Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.6 core-minutes in all) and 345 to 409 s on SG13G2 (31.6 core-minutes for its five runs), against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
 
 Open points
 -----------
