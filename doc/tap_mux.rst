@@ -299,7 +299,7 @@ Only select_error is taken where the trees need not follow: it compares the tap 
 Cost
 ----
 
-Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.6 core-minutes in all) and 345 to 409 s on SG13G2 (31.6 core-minutes for its five runs), against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
+Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.1 core-minutes in all) and 345 to 409 s on SG13G2 (31.6 core-minutes for its five runs), against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
 
 Open points
 -----------
