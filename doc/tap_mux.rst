@@ -88,7 +88,7 @@ Layout
 
 The cell is drawn by lib/tap_mux.tcl in rows of gates from lib/gate_rows.tcl. A gate is a list of columns of one nmos and one pmos in the kit's column frame, wired by tracks between the device rows. A stack is joined in the contact layer from one column to the next, and only right-hand terminals and gates reach the tracks. Tracks are assigned per row, the lowest free track first, with the nmos's net of a column below its pmos's net wherever the two reach different nets on the same layer. Nets that more than one row takes, and the pins, run on the drop layer. Each row has a frame of its own height, and rows are mirrored in turn onto their neighbour's rail.
 
-Tree A's first-stage inputs form the top row, tree B's the row below. Input k stands at x = tap_x + k pitch, so that the tap's line drops straight onto both of its inputs. Each mux's hold, inverter, detector dummy and second-stage input stand between its inputs. The b16 mux, the second-stage mux that carries it and the 2:1 stage form a third row under b14 to b16, and the decoding fills the rows below at the same width. The taps, out_a, out_b, det_a and det_b come out at the top edge, the code, locked and both test pins at the bottom. The p+ ring encloses the whole cell, and the structure check finds it as tap_mux's own ring.
+Tree A's first-stage inputs form the top row, tree B's the row below. Input k stands at x = tap_x + k pitch, so that the tap's line drops straight onto both of its inputs. Each mux's hold, inverter, detector dummy and second-stage input stand between its inputs. The b16 mux stands at the end of tree B's row, tree A's last stage at the end of the top row, and the second-stage mux that carries b16 with the 2:1 stage forms a third row under b14 to b16. The decoding fills the rows below at the same width. The taps, out_a, out_b, det_a and det_b come out at the top edge, the code, locked and both test pins at the bottom. The p+ ring encloses the whole cell, and the structure check finds it as tap_mux's own ring.
 
 The procedure refuses a tree whose tapped inputs lie at different depths, or whose inputs are not exactly b0 to b15 (tree A) or b0 to b16 (tree B), and a pitch narrower than a leaf and one more column.
 
