@@ -529,3 +529,27 @@ proc dorlay::drain_rise {n t} {
     drain_tap $xd $t
     return $xd
 }
+
+# the rails at the given heights drawn across the whole width and joined at x < 1.3
+# by a strap a net; returns each strap's x and top
+proc dorlay::supply_straps {rails rail width} {
+    set m1 [layer m1]
+    set w [expr {[route strap_w] / 2.0}]
+    set h [expr {$rail / 2.0}]
+    set xs [dict create vss 0.3 vddl 1.0]
+    set ends {}
+    foreach {net y} $rails {
+        rect $m1 0 [expr {$y - $h}] $width [expr {$y + $h}]
+        contacts [route strap_via] [dict get $xs $net] $y
+        dict lappend ends $net $y
+    }
+    set straps {}
+    dict for {net ys} $ends {
+        set x [dict get $xs $net]
+        set top [tcl::mathfunc::max {*}$ys]
+        rect [route strap] [expr {$x - $w}] [tcl::mathfunc::min {*}$ys] [expr {$x + $w}] $top
+        pin $net [route strap] [expr {$x - $w}] [expr {$top - 0.3}] [expr {$x + $w}] $top
+        dict set straps $net [dict create x $x top $top]
+    }
+    return $straps
+}

@@ -2,6 +2,9 @@
 .param vlock=0.91
 * the trees' last-stage output ramp and the swap stage input, as for sky130
 .param tree_ramp=150p interp_load=3f
+* full ramp times of a row node's rising and falling edges on the extracted row with the
+* detector buffers at tt, which drive the tap buffers of the tap_mux bench
+.param buffer_rise=255p buffer_fall=143.75p
 * step limit of the row bench, T/400, kept because row_power sits within 1 % of its line
 * at ff_cold
 .param row_stepdiv=400
@@ -15,3 +18,9 @@ xmh x vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
 * detector input edges as for sky130
 .param detector_rise=511p detector_fall=183p
+* the phase detector's input inverter on a tree output that it reads (kit entry
+* phase_detector, input_wn, input_wp and input_l)
+.subckt detector_input in vddl vss
+xmn out in vss vss sg13_lv_nmos w=0.6u l=0.26u
+xmp out in vddl vddl sg13_lv_pmos w=0.3u l=0.26u
+.ends

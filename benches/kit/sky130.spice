@@ -4,6 +4,9 @@
 * stage input on the interpolator's output; both stand for the drawn trees and swap
 * stage until their extracted outputs are measured
 .param tree_ramp=300p interp_load=3f
+* full ramp times of a row node's rising and falling edges on the extracted row with the
+* detector buffers at tt, which drive the tap buffers of the tap_mux bench
+.param buffer_rise=332.5p buffer_fall=128.75p
 * step limit of the row bench, T/200
 .param row_stepdiv=200
 * the trees' first stage as a tap buffer output sees each of its two inputs: a gated
@@ -20,3 +23,9 @@ xmh x vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * one enabled tree_input stage driven by another and loading the next stage's input, the
 * wiring and the detector's input inverter; until the trees are drawn
 .param detector_rise=675p detector_fall=148p
+* the phase detector's input inverter on a tree output that it reads (kit entry
+* phase_detector, input_wn, input_wp and input_l)
+.subckt detector_input in vddl vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+xmp out in vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+.ends
