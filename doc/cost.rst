@@ -33,11 +33,19 @@ Each deck sets its step limit as T over the parameter stepdiv and runs settle pe
      - T/200, 20 ps / 10 ps
      - 1 of 1.06
      - none, since ideal ramps drive the inputs from the low state and the first edges are measured
+   * - phase_detector
+     - 2 ps for the offset search, T/200 for the decisions (20 ps / 10 ps)
+     - 14 of half a period (the bisection), then 2 of 3
+     - none for the search, which starts from the operating point; the decisions' first edges set the opposite state
+   * - tap_mux
+     - T/100, 40 ps / 20 ps
+     - 1 of 37
+     - one period of settling at code 31, then one a code, the test settings and the lock mode; no run at a tenth of the step was made, because the trees' runs are void
 
 Measured cost
 -------------
 
-Core-minutes of every bench in the CI run of commit d1e44b8 (``.ci/run`` on a fresh clone on eight cores, ``tclsh analysis/bench_cost.tcl`` on its build/signoff folders), against the lines of the architecture's budget table (Budgets, Simulation and CI). The budget's lines for the lock, standby, tap_mux, detector, DAC and regulator benches have no bench yet.
+Core-minutes of every bench in the CI run of commit bb8e5aa (``.ci/run`` on a fresh clone on eight cores next to a copy of the locked files, ``tclsh analysis/bench_cost.tcl`` on its build/signoff folders), against the lines of the architecture's budget table (Budgets, Simulation and CI). The budget's lines for the lock, standby, mismatch, DAC and regulator benches have no bench yet, and the tap_mux rail chain difference is not built.
 
 .. list-table::
    :header-rows: 1
@@ -49,55 +57,53 @@ Core-minutes of every bench in the CI run of commit d1e44b8 (``.ci/run`` on a fr
      - Budget line, SKY130 + SG13G2
    * - delay_cell
      - 5 corners
-     - 0.99
-     - 0.72
+     - 0.35
+     - 0.45
      - primitives, 15 + 30
    * - delay_row
      - 5 corners
-     - 2.80
-     - 7.50
+     - 1.81
+     - 5.16
      - primitives
    * - interpolator
      - 5 corners
-     - 4.10
-     - 5.31
+     - 0.03
+     - 0.03
      - primitives
-   * - core_power
-     - tt
-     - 1.83
-     - 1.49
+   * - phase_detector
+     - 5 corners and 40 samples
+     - 7.93
+     - 10.53
+     - primitives
+   * - tap_mux
+     - 5 corners
+     - 50.54
+     - 39.36
      - primitives
    * - row_mismatch
      - 40 samples
-     - 2.34
-     - 4.24
+     - 2.54
+     - 3.04
      - row rail skew, 5 + 10
-   * - mismatch
-     - 40 samples
-     - 28.32
-     - 17.71
-     - mismatch, 25 + 50
    * - delay_row, fault delay_cell_missized
      - 5 corners
-     - 1.55
-     - 5.75
+     - 1.26
+     - 4.49
      - faults, 15 + 30
    * - interpolator, fault interpolator_resistor_open
      - 5 corners
-     - 3.86
-     - 4.78
+     - 0.03
+     - 0.03
      - faults
    * - total
      -
-     - 45.80
-     - 47.49
+     - 64.48
+     - 63.08
      - about 130 + 250
 
-The primitives come to 9.7 core-minutes on SKY130 and 15.0 on SG13G2, and the faults' benches to 5.4 and 10.5.
+The primitives come to 60.7 core-minutes on SKY130 and 55.5 on SG13G2, over their lines of 15 and 30, because the tap_mux bench alone takes 50.5 and 39.4. Its 37 periods of one rail's extracted trees (687 devices and about 6600 wiring capacitors) with 17 tap buffers take about 10 minutes of processor time a corner, and its runs are void while the trees do not work at speed. The phase detector bench takes 7.9 and 10.5, most of it in the 40 samples' offset searches. Both overruns are listed in the pending list. The faults' benches take 1.3 and 4.5, and the row rail skew bench 2.5 and 3.0, within their lines.
 
-The row benches then took the trees' load, two gated inputs on every tap buffer output in place of the interpolator's resistors, which roughly doubles their devices. In the CI run of commit dbdaa62 they cost: delay_row 6.04 (SKY130) and 14.48 (SG13G2), row_mismatch 7.51 and 7.94, the mis-sized cell fault's delay_row runs 3.51 and 13.86, so the primitives came to 14.8 and 23.8, the faults' benches to 7.8 and 19.1, and the whole to 60.2 and 72.5 core-minutes. The SKY130 row_mismatch bench is then over its line of 5 core-minutes. The SKY130 mismatch bench is over its line by 3.3 core-minutes in this run, while alone its 40 samples take about 20. The ring bench is a Python script on the drawn ring (about 0.5 s a corner) and signoff's drc, lvs and pex checks took 43 s (SKY130) and 64 s (SG13G2) of wall time in this run, so neither is in the table.
-
-The mismatch and core_power benches left the configurations with the first phase core, and the interpolator bench now holds one-node interpolators alone. At commit 1321866 it took 0.3 s of processor time a corner on SKY130 and 0.4 s on SG13G2 (``signoff sim signoff/dorlay_KIT.toml interpolator -j 2``, the cpu_time lines of its five runs), about 0.03 core-minutes a kit against the 4.10 and 5.31 of the 33-node bench above. In ``signoff run -j 2`` of each configuration (SKY130 started on commit 6250df8, SG13G2 on commit edd9285, summed by ``tclsh analysis/bench_cost.tcl``) the interpolator bench and the resistor-open fault's runs took 0.03 core-minutes each on both kits, and all benches together 5.67 (SKY130) and 12.86 (SG13G2).
+Earlier runs, for comparison: the CI run of commit d1e44b8, with the first phase core, took 45.8 (SKY130) and 47.5 (SG13G2) core-minutes, of which the 33-node mismatch bench took 28.3 and 17.7 and the 33-node interpolator bench 4.1 and 5.3. On commit dbdaa62, with the trees' load on the row's detector buffers too, the whole came to 60.2 and 72.5. On commit 51ca24f (the row without detector buffers, the one-node interpolator and the phase detector, before the trees) it came to 13.5 and 22.7. The ring bench is a Python script on the drawn ring (about 0.5 s a corner), and signoff's drc, lvs and pex checks take under a minute of wall time a configuration, so neither is in the table.
 
 CI time
 -------
@@ -118,6 +124,6 @@ CI time
      - 3274 s
      - 497 s / 682 s
 
-On commit dbdaa62, with the row benches' heavier load, .ci/run took 1881 s on eight cores (make check 1859 s, the faults checks 267 s and 843 s). Its two-core time was not measured.
+On commit dbdaa62, with the row benches' heavier load, .ci/run took 1881 s on eight cores (make check 1859 s, the faults checks 267 s and 843 s). On commit 51ca24f, without the first phase core and before the trees, it took 638 s (make check 630 s), and on commit bb8e5aa, with the trees, 1546 s (make check 1534 s), both on eight cores while two more simulations ran beside them. The two-core time of these commits was not measured.
 
 Both runs ended with SIGNOFF OPEN on both configurations. The two-core run was made while other simulations ran on the remaining six cores, which its pinning kept off its own two. Its spec checks took 2656 s (SKY130) and 2441 s (SG13G2), against 659 s and 602 s on eight cores.
