@@ -105,7 +105,7 @@ Each run does three things.
 Results
 -------
 
-Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit 259a276, on the extracted netlists with wiring capacitance (the detector's wiring resistance is left out, as for the row, because with it a run took ten times as long). Offsets are in LSB (T/64), as the lead of b_p (a_p) over b_n (a_n) at which early (the guard's sample) changes. The 40 mismatch samples run at tt.
+Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit 259a276, on the extracted netlists with wiring capacitance (the detector's wiring resistance is left out, as for the row, because with it a run took ten times as long). Offsets are in LSB (T/64), as the lead of b_p (a_p) over b_n (a_n) at which early (the guard's sample) changes. The 40 mismatch samples run at tt. The SKY130 figures below were taken at a vlock of 1.35 V. The row without detector buffers locks at 1.30 V, to which vlock then moved, and in the CI run of commit bb8e5aa the SKY130 offset came to -0.84 to 0.76 LSB at three sigma and the decision time to 914 to 1492 ps over the corners. The SG13G2 figures are unchanged there.
 
 .. list-table:: SKY130
    :header-rows: 1
