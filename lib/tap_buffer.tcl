@@ -32,8 +32,7 @@ proc dorlay::dummy_column {x wn ln wp lp {fingers 1}} {
 }
 
 # buffer inverters on one track; columns is a list of input pin, column and output pin,
-# an output pin "-" marking a column of input devices alone, and every input pin joins
-# its columns on the track
+# and every input pin joins its columns on the track
 proc dorlay::buffer_columns {p width columns} {
     dict with p {}
     set pad [expr {[route track_end] / 2.0}]
@@ -43,10 +42,6 @@ proc dorlay::buffer_columns {p width columns} {
     set taps {}
     foreach {input x output} $columns {
         dict lappend taps $input [gate_tap $x 1]
-        if {$output eq "-"} {
-            dummy_column $x $wn $ln $wp $lp $nf
-            continue
-        }
         set drain [inverter $x $wn $ln $wp $lp $nf]
         pin $output [route drain] [expr {$drain - $half}] [expr {$y - $h}] [expr {$drain + $half}] [expr {$y + $h}]
     }
