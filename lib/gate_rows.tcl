@@ -56,19 +56,26 @@ proc dorlay::gate_columns {gate sizes} {
             return $columns
         }
         leaf {
-            # first-stage input: the input devices at the rails, then the mux's and the
-            # input's enables in series to the node on the nmos side, and the input's
-            # enable alone on the pmos side, because a third pmos in series at VDDL could
-            # not bring the node back up within half a period
-            lassign $nets node input g l lb
+            # first-stage input: a nand of the tap, the mux's select and the input's
+            # select onto a node of its own under the tap, held high while deselected
+            lassign $nets node input g l
             dict with leaf {}
             set n1 [inner_net]
             set n2 [inner_net]
+            return [list \
+                [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $node $in_wp $in_l]] \
+                [dict create n [device $g $n1 $n2 $en_wn $en_l] p [device $g vddl $node $hold_w $en_l]] \
+                [dict create n [device $l $n2 $node $en_wn $en_l] p [device $l vddl $node $hold_w $en_l]]]
+        }
+        drive {
+            # the leaf's driver onto its mux's output, enabled by the input's select
+            lassign $nets node input l lb
+            dict with leaf {}
+            set n1 [inner_net]
             set p1 [inner_net]
             return [list \
-                [dict create n [device $input vss $n1 $in_wn $in_l] p [device $input vddl $p1 $in_wp $in_l]] \
-                [dict create n [device $g $n1 $n2 $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]] \
-                [dict create n [device $l $n2 $node $en_wn $en_l]]]
+                [dict create n [device $input vss $n1 $en_wn $en_l] p [device $input vddl $p1 $en_wp $en_l]] \
+                [dict create n [device $l $n1 $node $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]]]
         }
         leaf1 {
             # later stages' input, of its own size: one enable on each side

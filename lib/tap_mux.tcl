@@ -1,9 +1,9 @@
 # One rail's two multiplexer trees with their decoding. Tree A selects b(c/2) from b0 to
 # b15 through two 4:1 stages, tree B selects b((c+1)/2) from b0 to b16 through 4:1, 4:1
-# and 2:1 stages, with b16 on its last leaf. Every stage is a set of tristate inputs on
-# a shared node, held high when none of them is enabled, and an inverter. The first
-# stages' inputs are gated by their mux's select (g) and their input's select (l); the leaves
-# of tree A stand under their taps in the top row, those of tree B in the row below.
+# and 2:1 stages, with b16 on its last leaf. A first-stage input is a nand of its tap and
+# its two selects under the tap, followed by a driver onto its mux's output, enabled by
+# the input's select. The later stages are tristate inputs on a shared node and an
+# inverter, drawn together under the middle of the row.
 
 # the trees as nested lists of their inputs; "-" is an input tied low
 proc dorlay::tap_trees {} {
@@ -183,53 +183,49 @@ proc dorlay::tap_mux {name {given {}}} {
     for {set j 0} {$j < 4} {incr j} {
         for {set i 0} {$i < 4} {incr i} {
             set k [expr {4 * $j + $i}]
-            lappend row_a [list [list leaf na1_$j b$k ga$j la$i la${i}b] [lindex $x_tap $k]]
-            lappend row_b [list [list leaf nb1_$j b$k gb$j lb$i lb${i}b] [lindex $x_tap $k]]
-            switch -- $i {
-                0 {
-                    lappend row_a [list [list hold na1_$j ga$j] {}]
-                    lappend row_b [list [list hold nb1_$j gb$j] {}]
-                }
-                1 {
-                    lappend row_a [list [list sized a1_$j na1_$j $inv_wn $inv_wp $l] {}]
-                    lappend row_b [list [list sized b1_$j nb1_$j $inv_wn $inv_wp $l] {}]
-                }
-                2 {
-                    if {$j != $read_a} {
-                        lappend row_a [list [list sized da1_$j a1_$j $det_wn $det_wp $det_l] {}]
-                    }
-                }
-                3 {
-                    # the second stages' input from this mux, beside it
-                    lappend row_a [list [list leaf1 na2 a1_$j ha$j ha${j}b] {}]
-                    lappend row_b [list [list leaf1 nb2_0 b1_$j hb$j hb${j}b] {}]
-                }
-            }
+            lappend row_a [list [list leaf xa$k b$k ga$j la$i] [lindex $x_tap $k]] \
+                [list [list drive a1_$j xa$k la$i la${i}b] {}]
+            lappend row_b [list [list leaf xb$k b$k gb$j lb$i] [lindex $x_tap $k]] \
+                [list [list drive b1_$j xb$k lb$i lb${i}b] {}]
         }
     }
-    lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]] \
-        [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
-    lappend row_b [list {leaf nb1_4 b16 g4 s sn} [lindex $x_tap 16]] {{hold nb1_4 g4} {}} \
-        [list [list sized b1_4 nb1_4 $inv_wn $inv_wp $l] {}] {{tie vss vss} {}} {{tie vddl vddl} {}} \
-        {{leaf nb1_4 vss g4 test_first tfb} {}} {{leaf nb1_4 vss g4 vss vddl} {}} \
-        {{leaf nb1_4 vss g4 vss vddl} {}} {{hold nb2_0 gm0} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
-    if {$read_b != 0} {
-        lappend row_b [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
-    }
+    lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]]
 
-    # tree b's mux of b16 and its 2:1 stage, under b16
+    # the mux of b16: its other places hold b1_4 low while s is low, or stay off
+    lappend row_b [list {leaf xb16 b16 g4 s} [lindex $x_tap 16]] {{drive b1_4 xb16 s sn} {}} \
+        {{tie vss vss} {}} {{tie vddl vddl} {}} {{drive b1_4 vddl s0 s0b} {}} \
+        {{drive b1_4 vddl vss vddl} {}} {{drive b1_4 vddl vss vddl} {}}
+
+    # the later stages together under the middle of the row, tree a's first
     set row_c {}
-    lappend row_c [list {leaf1 nb2_1 b1_4 s sn} [lindex $x_tap 14]] {{hold nb2_1 g4} {}} \
-        [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
+    lappend row_c [list [list leaf1 na2 a1_0 ha0 ha0b] [lindex $x_tap 5]]
+    for {set j 1} {$j < 4} {incr j} {
+        lappend row_c [list [list leaf1 na2 a1_$j ha$j ha${j}b] {}]
+    }
+    lappend row_c [list [list sized out_a na2 $out_wn $out_wp $out_la] {}]
+    for {set j 0} {$j < 4} {incr j} {
+        if {$j != $read_a} {
+            lappend row_c [list [list sized da1_$j a1_$j $det_wn $det_wp $det_l] {}]
+        }
+    }
+    for {set j 0} {$j < 4} {incr j} {
+        lappend row_c [list [list leaf1 nb2_0 b1_$j hb$j hb${j}b] {}]
+    }
+    lappend row_c {{hold nb2_0 gm0} {}} [list [list sized b2_0 nb2_0 $inv_wn $inv_wp $l] {}]
+    if {$read_b != 0} {
+        lappend row_c [list [list sized db2_0 b2_0 $det_wn $det_wp $det_l] {}]
+    }
+    lappend row_c {{tie vss vss} {}} {{tie vddl vddl} {}} {{leaf1 nb2_1 vss test_first tfb} {}} \
+        {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 b1_4 s sn} {}} \
+        {{hold nb2_1 g4} {}} [list [list sized b2_1 nb2_1 $inv_wn $inv_wp $l] {}]
     if {$read_b != 1} {
         lappend row_c [list [list sized db2_1 b2_1 $det_wn $det_wp $det_l] {}]
     }
+
     # the 2:1 stage's first input takes its enables from copies of s and sn, because its
     # enable nmos would otherwise take the net that the second input's enable pmos takes
     lappend row_c {{leaf1 nb3 b2_1 s sn} {}} {{leaf1 nb3 b2_0 s0 s0b} {}} \
-        [list [list sized out_b nb3 $out_wn $out_wp $out_l] {}] \
-        {{tie vss vss} {}} {{tie vddl vddl} {}} {{leaf1 nb2_1 vss test_first tfb} {}} \
-        {{leaf1 nb2_1 vss vss vddl} {}} {{leaf1 nb2_1 vss vss vddl} {}}
+        [list [list sized out_b nb3 $out_wn $out_wp $out_l] {}]
 
     # pins: taps, outputs and the detector's inputs at the top, the controls at the bottom
     set pins_top [concat $pins_b [list out_a out_b a1_$read_a b2_$read_b]]
@@ -241,9 +237,9 @@ proc dorlay::tap_mux {name {given {}}} {
     set frame_n [expr {max($in_wn, $en_wn, $wn, $inv_wn, $out_wn, $det_wn, $later_wn)}]
     set frame_p [expr {max($hold_w, $in_wp, $en_wp, $wp, $inv_wp, $out_wp, $det_wp, $later_wp)}]
     fit_frame $frame_n $frame_p 1
-    set least [expr {4 * [frame column_narrow]}]
+    set least [expr {5 * [frame column_narrow]}]
     if {$pitch < $least - 1e-6} {
-        error "tap_mux: parameter 'pitch' = $pitch leaves no room for a tap's leaf and one more column ($least um)"
+        error "tap_mux: parameter 'pitch' = $pitch leaves no room for a tap's leaf and its driver ($least um)"
     }
     set rows {}
     set width 0.0

@@ -138,66 +138,81 @@ xs0 s0 s vddl vss tm_inv
 xs0b s0b s0 vddl vss tm_inv
 
 * tree a, first stage
-xla0 na1_0 b0 ga0 la0 la0b vddl vss tm_leaf
-xla1 na1_0 b1 ga0 la1 la1b vddl vss tm_leaf
-xla2 na1_0 b2 ga0 la2 la2b vddl vss tm_leaf
-xla3 na1_0 b3 ga0 la3 la3b vddl vss tm_leaf
-xhold_a0 na1_0 ga0 vddl tm_hold
-xinv_a0 a1_0 na1_0 vddl vss tm_stage
+xla0 xa0 b0 ga0 la0 vddl vss tm_leaf
+xda0 a1_0 xa0 la0 la0b vddl vss tm_drive
+xla1 xa1 b1 ga0 la1 vddl vss tm_leaf
+xda1 a1_0 xa1 la1 la1b vddl vss tm_drive
+xla2 xa2 b2 ga0 la2 vddl vss tm_leaf
+xda2 a1_0 xa2 la2 la2b vddl vss tm_drive
+xla3 xa3 b3 ga0 la3 vddl vss tm_leaf
+xda3 a1_0 xa3 la3 la3b vddl vss tm_drive
 xdet_a0 da1_0 a1_0 vddl vss tm_detector
-xla4 na1_1 b4 ga1 la0 la0b vddl vss tm_leaf
-xla5 na1_1 b5 ga1 la1 la1b vddl vss tm_leaf
-xla6 na1_1 b6 ga1 la2 la2b vddl vss tm_leaf
-xla7 na1_1 b7 ga1 la3 la3b vddl vss tm_leaf
-xhold_a1 na1_1 ga1 vddl tm_hold
-xinv_a1 a1_1 na1_1 vddl vss tm_stage
+xla4 xa4 b4 ga1 la0 vddl vss tm_leaf
+xda4 a1_1 xa4 la0 la0b vddl vss tm_drive
+xla5 xa5 b5 ga1 la1 vddl vss tm_leaf
+xda5 a1_1 xa5 la1 la1b vddl vss tm_drive
+xla6 xa6 b6 ga1 la2 vddl vss tm_leaf
+xda6 a1_1 xa6 la2 la2b vddl vss tm_drive
+xla7 xa7 b7 ga1 la3 vddl vss tm_leaf
+xda7 a1_1 xa7 la3 la3b vddl vss tm_drive
 xdet_a1 da1_1 a1_1 vddl vss tm_detector
-xla8 na1_2 b8 ga2 la0 la0b vddl vss tm_leaf
-xla9 na1_2 b9 ga2 la1 la1b vddl vss tm_leaf
-xla10 na1_2 b10 ga2 la2 la2b vddl vss tm_leaf
-xla11 na1_2 b11 ga2 la3 la3b vddl vss tm_leaf
-xhold_a2 na1_2 ga2 vddl tm_hold
-xinv_a2 det_a na1_2 vddl vss tm_stage
-xla12 na1_3 b12 ga3 la0 la0b vddl vss tm_leaf
-xla13 na1_3 b13 ga3 la1 la1b vddl vss tm_leaf
-xla14 na1_3 b14 ga3 la2 la2b vddl vss tm_leaf
-xla15 na1_3 b15 ga3 la3 la3b vddl vss tm_leaf
-xhold_a3 na1_3 ga3 vddl tm_hold
-xinv_a3 a1_3 na1_3 vddl vss tm_stage
+xla8 xa8 b8 ga2 la0 vddl vss tm_leaf
+xda8 det_a xa8 la0 la0b vddl vss tm_drive
+xla9 xa9 b9 ga2 la1 vddl vss tm_leaf
+xda9 det_a xa9 la1 la1b vddl vss tm_drive
+xla10 xa10 b10 ga2 la2 vddl vss tm_leaf
+xda10 det_a xa10 la2 la2b vddl vss tm_drive
+xla11 xa11 b11 ga2 la3 vddl vss tm_leaf
+xda11 det_a xa11 la3 la3b vddl vss tm_drive
+xla12 xa12 b12 ga3 la0 vddl vss tm_leaf
+xda12 a1_3 xa12 la0 la0b vddl vss tm_drive
+xla13 xa13 b13 ga3 la1 vddl vss tm_leaf
+xda13 a1_3 xa13 la1 la1b vddl vss tm_drive
+xla14 xa14 b14 ga3 la2 vddl vss tm_leaf
+xda14 a1_3 xa14 la2 la2b vddl vss tm_drive
+xla15 xa15 b15 ga3 la3 vddl vss tm_leaf
+xda15 a1_3 xa15 la3 la3b vddl vss tm_drive
 xdet_a3 da1_3 a1_3 vddl vss tm_detector
 xla16 b16 vddl vss tm_input
 
-* tree b, first stage
-xlb0 nb1_0 b0 gb0 lb0 lb0b vddl vss tm_leaf
-xlb1 nb1_0 b1 gb0 lb1 lb1b vddl vss tm_leaf
-xlb2 nb1_0 b2 gb0 lb2 lb2b vddl vss tm_leaf
-xlb3 nb1_0 b3 gb0 lb3 lb3b vddl vss tm_leaf
-xhold_b0 nb1_0 gb0 vddl tm_hold
-xinv_b0 b1_0 nb1_0 vddl vss tm_stage
-xlb4 nb1_1 b4 gb1 lb0 lb0b vddl vss tm_leaf
-xlb5 nb1_1 b5 gb1 lb1 lb1b vddl vss tm_leaf
-xlb6 nb1_1 b6 gb1 lb2 lb2b vddl vss tm_leaf
-xlb7 nb1_1 b7 gb1 lb3 lb3b vddl vss tm_leaf
-xhold_b1 nb1_1 gb1 vddl tm_hold
-xinv_b1 b1_1 nb1_1 vddl vss tm_stage
-xlb8 nb1_2 b8 gb2 lb0 lb0b vddl vss tm_leaf
-xlb9 nb1_2 b9 gb2 lb1 lb1b vddl vss tm_leaf
-xlb10 nb1_2 b10 gb2 lb2 lb2b vddl vss tm_leaf
-xlb11 nb1_2 b11 gb2 lb3 lb3b vddl vss tm_leaf
-xhold_b2 nb1_2 gb2 vddl tm_hold
-xinv_b2 b1_2 nb1_2 vddl vss tm_stage
-xlb12 nb1_3 b12 gb3 lb0 lb0b vddl vss tm_leaf
-xlb13 nb1_3 b13 gb3 lb1 lb1b vddl vss tm_leaf
-xlb14 nb1_3 b14 gb3 lb2 lb2b vddl vss tm_leaf
-xlb15 nb1_3 b15 gb3 lb3 lb3b vddl vss tm_leaf
-xhold_b3 nb1_3 gb3 vddl tm_hold
-xinv_b3 b1_3 nb1_3 vddl vss tm_stage
-xlb16 nb1_4 b16 g4 s sn vddl vss tm_leaf
-xlb17 nb1_4 vss g4 test_first tfb vddl vss tm_leaf
-xlb18 nb1_4 vss g4 vss vddl vddl vss tm_leaf
-xlb19 nb1_4 vss g4 vss vddl vddl vss tm_leaf
-xhold_b4 nb1_4 g4 vddl tm_hold
-xinv_b4 b1_4 nb1_4 vddl vss tm_stage
+* tree b, first stage; the other places of the mux of b16 hold b1_4 low while s is low, or stay off
+xlb0 xb0 b0 gb0 lb0 vddl vss tm_leaf
+xdb0 b1_0 xb0 lb0 lb0b vddl vss tm_drive
+xlb1 xb1 b1 gb0 lb1 vddl vss tm_leaf
+xdb1 b1_0 xb1 lb1 lb1b vddl vss tm_drive
+xlb2 xb2 b2 gb0 lb2 vddl vss tm_leaf
+xdb2 b1_0 xb2 lb2 lb2b vddl vss tm_drive
+xlb3 xb3 b3 gb0 lb3 vddl vss tm_leaf
+xdb3 b1_0 xb3 lb3 lb3b vddl vss tm_drive
+xlb4 xb4 b4 gb1 lb0 vddl vss tm_leaf
+xdb4 b1_1 xb4 lb0 lb0b vddl vss tm_drive
+xlb5 xb5 b5 gb1 lb1 vddl vss tm_leaf
+xdb5 b1_1 xb5 lb1 lb1b vddl vss tm_drive
+xlb6 xb6 b6 gb1 lb2 vddl vss tm_leaf
+xdb6 b1_1 xb6 lb2 lb2b vddl vss tm_drive
+xlb7 xb7 b7 gb1 lb3 vddl vss tm_leaf
+xdb7 b1_1 xb7 lb3 lb3b vddl vss tm_drive
+xlb8 xb8 b8 gb2 lb0 vddl vss tm_leaf
+xdb8 b1_2 xb8 lb0 lb0b vddl vss tm_drive
+xlb9 xb9 b9 gb2 lb1 vddl vss tm_leaf
+xdb9 b1_2 xb9 lb1 lb1b vddl vss tm_drive
+xlb10 xb10 b10 gb2 lb2 vddl vss tm_leaf
+xdb10 b1_2 xb10 lb2 lb2b vddl vss tm_drive
+xlb11 xb11 b11 gb2 lb3 vddl vss tm_leaf
+xdb11 b1_2 xb11 lb3 lb3b vddl vss tm_drive
+xlb12 xb12 b12 gb3 lb0 vddl vss tm_leaf
+xdb12 b1_3 xb12 lb0 lb0b vddl vss tm_drive
+xlb13 xb13 b13 gb3 lb1 vddl vss tm_leaf
+xdb13 b1_3 xb13 lb1 lb1b vddl vss tm_drive
+xlb14 xb14 b14 gb3 lb2 vddl vss tm_leaf
+xdb14 b1_3 xb14 lb2 lb2b vddl vss tm_drive
+xlb15 xb15 b15 gb3 lb3 vddl vss tm_leaf
+xdb15 b1_3 xb15 lb3 lb3b vddl vss tm_drive
+xlb16 xb16 b16 g4 s vddl vss tm_leaf
+xdb16 b1_4 xb16 s sn vddl vss tm_drive
+xdb17 b1_4 vddl s0 s0b vddl vss tm_drive
+xdb18 b1_4 vddl vss vddl vddl vss tm_drive
+xdb19 b1_4 vddl vss vddl vddl vss tm_drive
 
 * tree a, last stage
 xma0 na2 a1_0 ha0 ha0b vddl vss tm_leaf1
@@ -253,13 +268,21 @@ xmpa m a vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xmpb y b m vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
-* first-stage input: the input devices at the rails, then the mux's and the input's enables on
-* the nmos side and the input's enable alone on the pmos side
-.subckt tm_leaf node in g l lb vddl vss
+* first-stage input: a nand of the tap and both selects, the tap's devices at the rails
+.subckt tm_leaf x in g l vddl vss
 xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmng n2 g n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmnl node l n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmnl x l n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmpi x in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmpg x g vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmpl x l vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends
+
+* the leaf's driver onto its mux's output, enabled by the input's select
+.subckt tm_drive node in l lb vddl vss
+xmni n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnl node l n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmpi p1 in vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 xmpl node lb p1 vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends
 
@@ -277,7 +300,7 @@ xmn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmp vddl in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
-* a mux's node held high while none of its inputs is enabled
+* a later stage's node held high while none of its inputs is enabled
 .subckt tm_hold node g vddl
 xmp node g vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -275,11 +275,11 @@ foreach kit {sky130 sg13g2} {
         dorlay::tap_mux test_cell {rail q}
     } -returnCodes error -result "tap_mux: parameter 'rail' = 'q' is none of p, n"
 
-    set least [format %.4g [expr {4 * $column_narrow}]]
+    set least [format %.4g [expr {5 * $column_narrow}]]
     set short [format %.4g [expr {$least - 0.01}]]
-    test $kit-tap_mux-pitch "taps closer than a leaf and one more column stop" -body {
+    test $kit-tap_mux-pitch "taps closer than a leaf and its driver stop" -body {
         dorlay::tap_mux test_cell [list pitch $short]
-    } -returnCodes error -result "tap_mux: parameter 'pitch' = $short leaves no room for a tap's leaf and one more column ($least um)"
+    } -returnCodes error -result "tap_mux: parameter 'pitch' = $short leaves no room for a tap's leaf and its driver ($least um)"
 
     # row buffer cross-checks
     test $kit-row_buffer-pitch "buffer columns closer than the kit's narrow column stop" -body {
