@@ -239,7 +239,7 @@ proc dorlay::tap_mux {name {given {}}} {
     fit_frame $frame_n $frame_p 1
     set least [expr {5 * [frame column_narrow]}]
     if {$pitch < $least - 1e-6} {
-        error "tap_mux: parameter 'pitch' = $pitch leaves no room for a tap's leaf and its driver ($least um)"
+        error "tap_mux: parameter 'pitch' = $pitch leaves no room for a tap's leaf and its driver ([format %.4g $least] um)"
     }
     set rows {}
     set width 0.0
