@@ -68,14 +68,14 @@ proc dorlay::gate_columns {gate sizes} {
                 [dict create n [device $l $n2 $node $en_wn $en_l] p [device $l vddl $node $hold_w $en_l]]]
         }
         drive {
-            # the leaf's driver onto its mux's output, enabled by the input's select
-            lassign $nets node input l lb
+            # the leaf's driver onto its mux's output: a deselected leaf holds its node
+            # high, so only the nmos side is enabled and the pull-up is two pmos side by side
+            lassign $nets node input l
             dict with leaf {}
             set n1 [inner_net]
-            set p1 [inner_net]
             return [list \
-                [dict create n [device $input vss $n1 $en_wn $en_l] p [device $input vddl $p1 $en_wp $en_l]] \
-                [dict create n [device $l $n1 $node $en_wn $en_l] p [device $lb $p1 $node $en_wp $en_l]]]
+                [dict create n [device $input vss $n1 $en_wn $en_l] p [device $input vddl $node $en_wp $en_l]] \
+                [dict create n [device $l $n1 $node $en_wn $en_l] p [device $input vddl $node $en_wp $en_l]]]
         }
         leaf1 {
             # later stages' input, of its own size: one enable on each side

@@ -68,11 +68,15 @@ proc dorlay::forced_bit {out in value} {
         [list inv ${out}b $out]]
 }
 
-# one-hot lines of two address bits: line i is high when hi lo equals i
+# one-hot lines of two address bits: line i is high when hi lo equals i, and its
+# complement comes with it; an inverter drives each line, because a nor's pmos stack
+# could not pull a line across the row up within the period at the lock vddl
 proc dorlay::one_hot {out hi lo} {
-    return [list \
-        [list nor2 ${out}0 $hi $lo] [list nor2 ${out}1 $hi ${lo}b] \
-        [list nor2 ${out}2 ${hi}b $lo] [list nor2 ${out}3 ${hi}b ${lo}b]]
+    set gates {}
+    foreach i {0 1 2 3} a [list ${hi}b ${hi}b $hi $hi] b [list ${lo}b $lo ${lo}b $lo] {
+        lappend gates [list nand2 ${out}${i}b $a $b] [list inv ${out}$i ${out}${i}b]
+    }
+    return $gates
 }
 
 # the decoding gates of one rail, in the order they are drawn
@@ -104,7 +108,6 @@ proc dorlay::tap_decode {lock_a lock_b} {
     # tree a selects
     lappend gates {*}[one_hot la a1 a0] {*}[one_hot ha a3 a2]
     for {set i 0} {$i < 4} {incr i} {
-        lappend gates [list inv la${i}b la$i] [list inv ha${i}b ha$i]
         lappend gates [list nor2 ga${i}b ha$i test] [list inv ga$i ga${i}b]
     }
 
@@ -115,7 +118,7 @@ proc dorlay::tap_decode {lock_a lock_b} {
     for {set i 0} {$i < 4} {incr i} {
         set before [expr {($i + 3) % 4}]
         lappend gates [list nand2 lu$i lq$i bk0b] [list nand2 lw$i lq$before bk0] \
-            [list nand2 lb$i lu$i lw$i] [list inv lb${i}b lb$i]
+            [list nand2 lb$i lu$i lw$i]
     }
     lappend gates {nand2 hb0b hq0 cyb} {inv hb0 hb0b}
     for {set i 1} {$i < 4} {incr i} {
@@ -184,17 +187,17 @@ proc dorlay::tap_mux {name {given {}}} {
         for {set i 0} {$i < 4} {incr i} {
             set k [expr {4 * $j + $i}]
             lappend row_a [list [list leaf xa$k b$k ga$j la$i] [lindex $x_tap $k]] \
-                [list [list drive a1_$j xa$k la$i la${i}b] {}]
+                [list [list drive a1_$j xa$k la$i] {}]
             lappend row_b [list [list leaf xb$k b$k gb$j lb$i] [lindex $x_tap $k]] \
-                [list [list drive b1_$j xb$k lb$i lb${i}b] {}]
+                [list [list drive b1_$j xb$k lb$i] {}]
         }
     }
     lappend row_a [list [list input_dummy b16] [lindex $x_tap 16]]
 
     # the mux of b16: its other places hold b1_4 low while s is low, or stay off
-    lappend row_b [list {leaf xb16 b16 g4 s} [lindex $x_tap 16]] {{drive b1_4 xb16 s sn} {}} \
-        {{tie vss vss} {}} {{tie vddl vddl} {}} {{drive b1_4 vddl s0 s0b} {}} \
-        {{drive b1_4 vddl vss vddl} {}} {{drive b1_4 vddl vss vddl} {}}
+    lappend row_b [list {leaf xb16 b16 g4 s} [lindex $x_tap 16]] {{drive b1_4 xb16 s} {}} \
+        {{tie vss vss} {}} {{tie vddl vddl} {}} {{drive b1_4 vddl sn} {}} \
+        {{drive b1_4 vddl vss} {}} {{drive b1_4 vddl vss} {}}
 
     # the later stages together under the middle of the row, tree a's first
     set row_c {}

@@ -54,23 +54,23 @@ xb4w bk4_w tfb bk4_v vddl vss tm_nand2
 xb4 bk4 tlb bk4_w vddl vss tm_nand2
 xb4b bk4b bk4 vddl vss tm_inv
 
-* tree a selects
-xla0 la0 a1 a0 vddl vss tm_nor2
-xla1 la1 a1 a0b vddl vss tm_nor2
-xla2 la2 a1b a0 vddl vss tm_nor2
-xla3 la3 a1b a0b vddl vss tm_nor2
-xha0 ha0 a3 a2 vddl vss tm_nor2
-xha1 ha1 a3 a2b vddl vss tm_nor2
-xha2 ha2 a3b a2 vddl vss tm_nor2
-xha3 ha3 a3b a2b vddl vss tm_nor2
-xla0b la0b la0 vddl vss tm_inv
-xla1b la1b la1 vddl vss tm_inv
-xla2b la2b la2 vddl vss tm_inv
-xla3b la3b la3 vddl vss tm_inv
-xha0b ha0b ha0 vddl vss tm_inv
-xha1b ha1b ha1 vddl vss tm_inv
-xha2b ha2b ha2 vddl vss tm_inv
-xha3b ha3b ha3 vddl vss tm_inv
+* tree a selects, each line driven by an inverter
+xsel_la0b la0b a1b a0b vddl vss tm_nand2
+xsel_la0 la0 la0b vddl vss tm_inv
+xsel_la1b la1b a1b a0 vddl vss tm_nand2
+xsel_la1 la1 la1b vddl vss tm_inv
+xsel_la2b la2b a1 a0b vddl vss tm_nand2
+xsel_la2 la2 la2b vddl vss tm_inv
+xsel_la3b la3b a1 a0 vddl vss tm_nand2
+xsel_la3 la3 la3b vddl vss tm_inv
+xsel_ha0b ha0b a3b a2b vddl vss tm_nand2
+xsel_ha0 ha0 ha0b vddl vss tm_inv
+xsel_ha1b ha1b a3b a2 vddl vss tm_nand2
+xsel_ha1 ha1 ha1b vddl vss tm_inv
+xsel_ha2b ha2b a3 a2b vddl vss tm_nand2
+xsel_ha2 ha2 ha2b vddl vss tm_inv
+xsel_ha3b ha3b a3 a2 vddl vss tm_nand2
+xsel_ha3 ha3 ha3b vddl vss tm_inv
 xga0b ga0b ha0 test vddl vss tm_nor2
 xga1b ga1b ha1 test vddl vss tm_nor2
 xga2b ga2b ha2 test vddl vss tm_nor2
@@ -81,32 +81,36 @@ xga2 ga2 ga2b vddl vss tm_inv
 xga3 ga3 ga3b vddl vss tm_inv
 
 * tree b selects: the low lines move on by one when bk0 is set, the high lines when bk0 to bk2 carry
-xlq0 lq0 bk2 bk1 vddl vss tm_nor2
-xlq1 lq1 bk2 bk1b vddl vss tm_nor2
-xlq2 lq2 bk2b bk1 vddl vss tm_nor2
-xlq3 lq3 bk2b bk1b vddl vss tm_nor2
-xhq0 hq0 bk4 bk3 vddl vss tm_nor2
-xhq1 hq1 bk4 bk3b vddl vss tm_nor2
-xhq2 hq2 bk4b bk3 vddl vss tm_nor2
-xhq3 hq3 bk4b bk3b vddl vss tm_nor2
+xsel_lq0b lq0b bk2b bk1b vddl vss tm_nand2
+xsel_lq0 lq0 lq0b vddl vss tm_inv
+xsel_lq1b lq1b bk2b bk1 vddl vss tm_nand2
+xsel_lq1 lq1 lq1b vddl vss tm_inv
+xsel_lq2b lq2b bk2 bk1b vddl vss tm_nand2
+xsel_lq2 lq2 lq2b vddl vss tm_inv
+xsel_lq3b lq3b bk2 bk1 vddl vss tm_nand2
+xsel_lq3 lq3 lq3b vddl vss tm_inv
+xsel_hq0b hq0b bk4b bk3b vddl vss tm_nand2
+xsel_hq0 hq0 hq0b vddl vss tm_inv
+xsel_hq1b hq1b bk4b bk3 vddl vss tm_nand2
+xsel_hq1 hq1 hq1b vddl vss tm_inv
+xsel_hq2b hq2b bk4 bk3b vddl vss tm_nand2
+xsel_hq2 hq2 hq2b vddl vss tm_inv
+xsel_hq3b hq3b bk4 bk3 vddl vss tm_nand2
+xsel_hq3 hq3 hq3b vddl vss tm_inv
 xcyb cyb bk0 bk1 bk2 vddl vss tm_nand3
 xcy cy cyb vddl vss tm_inv
 xlu0 lu0 lq0 bk0b vddl vss tm_nand2
 xlw0 lw0 lq3 bk0 vddl vss tm_nand2
 xlb0 lb0 lu0 lw0 vddl vss tm_nand2
-xlb0b lb0b lb0 vddl vss tm_inv
 xlu1 lu1 lq1 bk0b vddl vss tm_nand2
 xlw1 lw1 lq0 bk0 vddl vss tm_nand2
 xlb1 lb1 lu1 lw1 vddl vss tm_nand2
-xlb1b lb1b lb1 vddl vss tm_inv
 xlu2 lu2 lq2 bk0b vddl vss tm_nand2
 xlw2 lw2 lq1 bk0 vddl vss tm_nand2
 xlb2 lb2 lu2 lw2 vddl vss tm_nand2
-xlb2b lb2b lb2 vddl vss tm_inv
 xlu3 lu3 lq3 bk0b vddl vss tm_nand2
 xlw3 lw3 lq2 bk0 vddl vss tm_nand2
 xlb3 lb3 lu3 lw3 vddl vss tm_nand2
-xlb3b lb3b lb3 vddl vss tm_inv
 xhb0b hb0b hq0 cyb vddl vss tm_nand2
 xhb0 hb0 hb0b vddl vss tm_inv
 xhu1 hu1 hq1 cyb vddl vss tm_nand2
@@ -139,80 +143,80 @@ xs0b s0b s0 vddl vss tm_inv
 
 * tree a, first stage
 xla0 xa0 b0 ga0 la0 vddl vss tm_leaf
-xda0 a1_0 xa0 la0 la0b vddl vss tm_drive
+xda0 a1_0 xa0 la0 vddl vss tm_drive
 xla1 xa1 b1 ga0 la1 vddl vss tm_leaf
-xda1 a1_0 xa1 la1 la1b vddl vss tm_drive
+xda1 a1_0 xa1 la1 vddl vss tm_drive
 xla2 xa2 b2 ga0 la2 vddl vss tm_leaf
-xda2 a1_0 xa2 la2 la2b vddl vss tm_drive
+xda2 a1_0 xa2 la2 vddl vss tm_drive
 xla3 xa3 b3 ga0 la3 vddl vss tm_leaf
-xda3 a1_0 xa3 la3 la3b vddl vss tm_drive
+xda3 a1_0 xa3 la3 vddl vss tm_drive
 xdet_a0 da1_0 a1_0 vddl vss tm_detector
 xla4 xa4 b4 ga1 la0 vddl vss tm_leaf
-xda4 a1_1 xa4 la0 la0b vddl vss tm_drive
+xda4 a1_1 xa4 la0 vddl vss tm_drive
 xla5 xa5 b5 ga1 la1 vddl vss tm_leaf
-xda5 a1_1 xa5 la1 la1b vddl vss tm_drive
+xda5 a1_1 xa5 la1 vddl vss tm_drive
 xla6 xa6 b6 ga1 la2 vddl vss tm_leaf
-xda6 a1_1 xa6 la2 la2b vddl vss tm_drive
+xda6 a1_1 xa6 la2 vddl vss tm_drive
 xla7 xa7 b7 ga1 la3 vddl vss tm_leaf
-xda7 a1_1 xa7 la3 la3b vddl vss tm_drive
+xda7 a1_1 xa7 la3 vddl vss tm_drive
 xdet_a1 da1_1 a1_1 vddl vss tm_detector
 xla8 xa8 b8 ga2 la0 vddl vss tm_leaf
-xda8 det_a xa8 la0 la0b vddl vss tm_drive
+xda8 det_a xa8 la0 vddl vss tm_drive
 xla9 xa9 b9 ga2 la1 vddl vss tm_leaf
-xda9 det_a xa9 la1 la1b vddl vss tm_drive
+xda9 det_a xa9 la1 vddl vss tm_drive
 xla10 xa10 b10 ga2 la2 vddl vss tm_leaf
-xda10 det_a xa10 la2 la2b vddl vss tm_drive
+xda10 det_a xa10 la2 vddl vss tm_drive
 xla11 xa11 b11 ga2 la3 vddl vss tm_leaf
-xda11 det_a xa11 la3 la3b vddl vss tm_drive
+xda11 det_a xa11 la3 vddl vss tm_drive
 xla12 xa12 b12 ga3 la0 vddl vss tm_leaf
-xda12 a1_3 xa12 la0 la0b vddl vss tm_drive
+xda12 a1_3 xa12 la0 vddl vss tm_drive
 xla13 xa13 b13 ga3 la1 vddl vss tm_leaf
-xda13 a1_3 xa13 la1 la1b vddl vss tm_drive
+xda13 a1_3 xa13 la1 vddl vss tm_drive
 xla14 xa14 b14 ga3 la2 vddl vss tm_leaf
-xda14 a1_3 xa14 la2 la2b vddl vss tm_drive
+xda14 a1_3 xa14 la2 vddl vss tm_drive
 xla15 xa15 b15 ga3 la3 vddl vss tm_leaf
-xda15 a1_3 xa15 la3 la3b vddl vss tm_drive
+xda15 a1_3 xa15 la3 vddl vss tm_drive
 xdet_a3 da1_3 a1_3 vddl vss tm_detector
 xla16 b16 vddl vss tm_input
 
 * tree b, first stage; the other places of the mux of b16 hold b1_4 low while s is low, or stay off
 xlb0 xb0 b0 gb0 lb0 vddl vss tm_leaf
-xdb0 b1_0 xb0 lb0 lb0b vddl vss tm_drive
+xdb0 b1_0 xb0 lb0 vddl vss tm_drive
 xlb1 xb1 b1 gb0 lb1 vddl vss tm_leaf
-xdb1 b1_0 xb1 lb1 lb1b vddl vss tm_drive
+xdb1 b1_0 xb1 lb1 vddl vss tm_drive
 xlb2 xb2 b2 gb0 lb2 vddl vss tm_leaf
-xdb2 b1_0 xb2 lb2 lb2b vddl vss tm_drive
+xdb2 b1_0 xb2 lb2 vddl vss tm_drive
 xlb3 xb3 b3 gb0 lb3 vddl vss tm_leaf
-xdb3 b1_0 xb3 lb3 lb3b vddl vss tm_drive
+xdb3 b1_0 xb3 lb3 vddl vss tm_drive
 xlb4 xb4 b4 gb1 lb0 vddl vss tm_leaf
-xdb4 b1_1 xb4 lb0 lb0b vddl vss tm_drive
+xdb4 b1_1 xb4 lb0 vddl vss tm_drive
 xlb5 xb5 b5 gb1 lb1 vddl vss tm_leaf
-xdb5 b1_1 xb5 lb1 lb1b vddl vss tm_drive
+xdb5 b1_1 xb5 lb1 vddl vss tm_drive
 xlb6 xb6 b6 gb1 lb2 vddl vss tm_leaf
-xdb6 b1_1 xb6 lb2 lb2b vddl vss tm_drive
+xdb6 b1_1 xb6 lb2 vddl vss tm_drive
 xlb7 xb7 b7 gb1 lb3 vddl vss tm_leaf
-xdb7 b1_1 xb7 lb3 lb3b vddl vss tm_drive
+xdb7 b1_1 xb7 lb3 vddl vss tm_drive
 xlb8 xb8 b8 gb2 lb0 vddl vss tm_leaf
-xdb8 b1_2 xb8 lb0 lb0b vddl vss tm_drive
+xdb8 b1_2 xb8 lb0 vddl vss tm_drive
 xlb9 xb9 b9 gb2 lb1 vddl vss tm_leaf
-xdb9 b1_2 xb9 lb1 lb1b vddl vss tm_drive
+xdb9 b1_2 xb9 lb1 vddl vss tm_drive
 xlb10 xb10 b10 gb2 lb2 vddl vss tm_leaf
-xdb10 b1_2 xb10 lb2 lb2b vddl vss tm_drive
+xdb10 b1_2 xb10 lb2 vddl vss tm_drive
 xlb11 xb11 b11 gb2 lb3 vddl vss tm_leaf
-xdb11 b1_2 xb11 lb3 lb3b vddl vss tm_drive
+xdb11 b1_2 xb11 lb3 vddl vss tm_drive
 xlb12 xb12 b12 gb3 lb0 vddl vss tm_leaf
-xdb12 b1_3 xb12 lb0 lb0b vddl vss tm_drive
+xdb12 b1_3 xb12 lb0 vddl vss tm_drive
 xlb13 xb13 b13 gb3 lb1 vddl vss tm_leaf
-xdb13 b1_3 xb13 lb1 lb1b vddl vss tm_drive
+xdb13 b1_3 xb13 lb1 vddl vss tm_drive
 xlb14 xb14 b14 gb3 lb2 vddl vss tm_leaf
-xdb14 b1_3 xb14 lb2 lb2b vddl vss tm_drive
+xdb14 b1_3 xb14 lb2 vddl vss tm_drive
 xlb15 xb15 b15 gb3 lb3 vddl vss tm_leaf
-xdb15 b1_3 xb15 lb3 lb3b vddl vss tm_drive
+xdb15 b1_3 xb15 lb3 vddl vss tm_drive
 xlb16 xb16 b16 g4 s vddl vss tm_leaf
-xdb16 b1_4 xb16 s sn vddl vss tm_drive
-xdb17 b1_4 vddl s0 s0b vddl vss tm_drive
-xdb18 b1_4 vddl vss vddl vddl vss tm_drive
-xdb19 b1_4 vddl vss vddl vddl vss tm_drive
+xdb16 b1_4 xb16 s vddl vss tm_drive
+xdb17 b1_4 vddl sn vddl vss tm_drive
+xdb18 b1_4 vddl vss vddl vss tm_drive
+xdb19 b1_4 vddl vss vddl vss tm_drive
 
 * tree a, last stage
 xma0 na2 a1_0 ha0 ha0b vddl vss tm_leaf1
@@ -278,12 +282,13 @@ xmpg x g vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 xmpl x l vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
-* the leaf's driver onto its mux's output, enabled by the input's select
-.subckt tm_drive node in l lb vddl vss
+* the leaf's driver onto its mux's output; a deselected leaf holds its input high, so only the
+* nmos side is enabled and two pmos pull up side by side
+.subckt tm_drive node in l vddl vss
 xmni n1 in vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmnl node l n1 vss sg13_lv_nmos w=0.6u l=0.13u
-xmpi p1 in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
-xmpl node lb p1 vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpa node in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpb node in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
 
 * later stages' input, wider than the first stage's: one enable on each side
