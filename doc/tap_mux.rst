@@ -6,7 +6,9 @@ One tap_mux cell holds one rail's two gated multiplexer trees and their decoding
 Trees
 -----
 
-Every stage is a set of tristate inputs on one shared node and an inverter behind the node, so a stage does not invert and both trees deliver the tap's rising edge as a rising edge.
+A first-stage input is a NAND of its tap and its two selects, the mux's select g and the input's select l, drawn under the tap. Its output x is a node of a few fF of its own, which is held high whenever the input is deselected. A driver behind it pulls the mux output down through two nmos in series, the first gated by x and the second by l, and pulls it up through two pmos side by side gated by x. The driver's pmos side needs no enable, because a deselected input holds x high. Exactly one l of a tree is high, so every mux output is driven at all times: it follows the tap of its selected input when its g is high and stays low otherwise. A first stage therefore does not invert, and only the selected leaf and its mux output switch.
+
+The later stages are sets of tristate inputs on a shared node and an inverter behind the node, so a later stage does not invert either, and both trees deliver the tap's rising edge as a rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +29,9 @@ Every stage is a set of tristate inputs on one shared node and an inverter behin
      - one 2:1
      - 3
 
-The other three inputs of the b16 mux and of its second-stage mux are tied low, so that their nodes carry the same four tristate drains as every other mux. b16 sits on tree B's last leaf, so that the last-input test setting reaches it. Every tap buffer drives exactly two tree inputs. b16's place in tree A is a dummy input (the input devices with their drains on their own rails), which loads b16 as a deselected input loads every other tap.
+The b16 mux has b16's leaf and driver on its last place. Its other three places are drivers with their input tied high, one of them enabled by sn so that b1_4 is held low while s is low, and two never enabled, so that b1_4 carries four drivers as every other mux output does. The other three inputs of the b16 mux's second-stage mux are tied low. b16 sits on tree B's last leaf, so that the last-input test setting reaches it. Every tap buffer drives exactly two tree inputs. b16's place in tree A is a dummy input (the input devices with their drains on their own rails), which loads b16 as a deselected input loads every other tap.
 
-A first-stage input has its two input devices at the rails, as the tree_input load of the row bench has them. On the nmos side two enables follow in series, the mux's select g and the input's select l, so that an input conducts only when its mux and its position are both selected. On the pmos side the input's select alone follows, because with a third pmos in series at VDDL the node could not be brought back up within half a period on SKY130 (a probe of the extracted drawing of commit 21c08bc at tt took about 2 ns). A mux whose g is low can therefore be pulled up by one of its inputs but never pulled down, and a pmos on the node, gated by g, holds it high. Only the selected path switches. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads.
+A leaf keeps the tap's two devices at the rails, as the tree_input load of the row bench has them, with the enables of g and l in series on the nmos side and their pmos in parallel on x. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads. The nodes of the second stages and of the 2:1 stage carry a pmos hold gated by their own enable line where no input may be enabled (nb2_0, nb2_1).
 
 Decoding
 --------
@@ -46,7 +48,7 @@ The decoding is static logic of inverters, NAND and NOR gates in the same cell, 
    * - bk4 to bk0
      - tree B's code, c4 to c0, forced to code 31 (rail p) or 0 (rail n) while locked is low, to 0 by test_first and to 30 by test_last
    * - la, ha, ga
-     - tree A's one-hot lines of a1 a0 and a3 a2; ga_j is ha_j or either test setting, so that every first-stage mux is enabled under a test setting
+     - tree A's one-hot lines of a1 a0 and a3 a2, each a NAND and an inverter, so that an inverter drives every line across the row; ga_j is ha_j or either test setting, so that every first-stage mux is enabled under a test setting
    * - lb, hb
      - tree B's one-hot lines of floor((c+1)/2), formed from the one-hot lines of bk2 bk1 and bk4 bk3 turned on by one where bk0 or bk0 to bk2 carry
    * - s
@@ -88,9 +90,9 @@ Layout
 
 The cell is drawn by lib/tap_mux.tcl in rows of gates from lib/gate_rows.tcl. A gate is a list of columns of one nmos and one pmos in the kit's column frame, wired by tracks between the device rows. A stack is joined in the contact layer from one column to the next, and only right-hand terminals and gates reach the tracks. Tracks are assigned per row, the lowest free track first, with the nmos's net of a column below its pmos's net wherever the two reach different nets on the same layer. Nets that more than one row takes, and the pins, run on the drop layer. Each row has a frame of its own height, and rows are mirrored in turn onto their neighbour's rail.
 
-Tree A's first-stage inputs form the top row, tree B's the row below. Input k stands at x = tap_x + k pitch, so that the tap's line drops straight onto both of its inputs. Each mux's hold, inverter, detector dummy and second-stage input stand between its inputs. The b16 mux stands at the end of tree B's row, tree A's last stage at the end of the top row, and the second-stage mux that carries b16 with the 2:1 stage forms a third row under b14 to b16. The decoding fills the rows below at the same width. The taps, out_a, out_b, det_a and det_b come out at the top edge, the code, locked and both test pins at the bottom. The p+ ring encloses the whole cell, and the structure check finds it as tap_mux's own ring.
+Tree A's first-stage inputs form the top row, tree B's the row below. Leaf k stands at x = tap_x + k pitch, so that the tap's line drops straight onto both of its inputs, and its driver takes the two columns after it, so a pitch holds exactly a leaf and its driver. The b16 mux stands at the end of tree B's row. Every later stage, with tree A's last stage, the detector dummies and tree B's second and 2:1 stages, stands together in a third row from under b5, so that the second-stage nodes stay short and the mux outputs carry the distance from their muxes instead. The decoding fills the rows below at the same width. The taps, out_a, out_b, det_a and det_b come out at the top edge, the code, locked and both test pins at the bottom. The p+ ring encloses the whole cell, and the structure check finds it as tap_mux's own ring.
 
-The procedure refuses a tree whose tapped inputs lie at different depths, or whose inputs are not exactly b0 to b15 (tree A) or b0 to b16 (tree B), and a pitch narrower than a leaf and one more column.
+The procedure refuses a tree whose tapped inputs lie at different depths, or whose inputs are not exactly b0 to b15 (tree A) or b0 to b16 (tree B), and a pitch narrower than a leaf and its driver (five of the kit's narrow columns).
 
 Device sizes
 ------------
@@ -101,10 +103,13 @@ Device sizes
    * - Device
      - SKY130
      - SG13G2
-   * - first-stage input devices (the tree_input sizes)
+   * - leaf tap devices (the tree_input sizes)
      - 0.42 / 0.42, L 0.15
      - 0.3 / 0.3, L 0.13
-   * - first-stage enables, nmos / pmos
+   * - leaf enables, nmos / pmos (hold_w)
+     - 0.84 / 0.42
+     - 0.6 / 0.15
+   * - leaf driver, nmos in series / each of two pmos side by side
      - 0.84 / 1.26
      - 0.6 / 0.9
    * - later-stage input devices
@@ -116,12 +121,12 @@ Device sizes
    * - last stages (out_a, out_b)
      - 0.42 / 0.42
      - 0.3 / 0.6
-   * - node hold (pmos)
+   * - later-stage node hold (pmos)
      - 0.42
      - 0.15
    * - decoding gates
-     - 0.42 / 0.42
-     - 0.15 / 0.15
+     - 0.84 / 1.26
+     - 0.3 / 0.6
    * - detector dummy
      - 0.84 / 0.84
      - 0.6 / 0.6
