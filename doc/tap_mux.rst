@@ -128,8 +128,8 @@ Device sizes
      - 0.84 / 1.26
      - 0.3 / 0.6
    * - detector dummy
-     - 0.84 / 0.84
-     - 0.6 / 0.6
+     - 0.84 / 0.84, L 0.3
+     - 0.6 / 0.3, L 0.26
 
 Testbench
 ---------
