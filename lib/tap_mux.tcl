@@ -84,7 +84,7 @@ proc dorlay::tap_decode {lock_a lock_b} {
     set gates {}
 
     # test and lock controls
-    lappend gates {inv tfb test_first} {inv tlb test_last} {nor2 testb test_first test_last} {inv test testb}
+    lappend gates {inv tfb test_first} {inv tlb test_last} {nor2 testb test_first test_last}
     lappend gates {nand2 eb locked tfb} {inv e eb}
     for {set i 0} {$i <= 4} {incr i} {
         lappend gates [list inv c${i}b c$i]
@@ -108,7 +108,7 @@ proc dorlay::tap_decode {lock_a lock_b} {
     # tree a selects
     lappend gates {*}[one_hot la a1 a0] {*}[one_hot ha a3 a2]
     for {set i 0} {$i < 4} {incr i} {
-        lappend gates [list nor2 ga${i}b ha$i test] [list inv ga$i ga${i}b]
+        lappend gates [list nand2 ga$i ha${i}b testb]
     }
 
     # tree b selects: the low lines turned by one when bit 0 carries, the high lines by
@@ -127,7 +127,7 @@ proc dorlay::tap_decode {lock_a lock_b} {
     }
     lappend gates {nand2 sb hq3 cy} {nand2 s sb tlb} {inv sn s}
     for {set i 0} {$i < 4} {incr i} {
-        lappend gates [list nor2 gb${i}b hb$i test] [list inv gb$i gb${i}b]
+        lappend gates [list nand2 gb$i hb${i}b testb]
     }
     lappend gates {nand2 g4 sn tfb} {nand2 gm0 s testb}
     return $gates

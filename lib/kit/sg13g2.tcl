@@ -90,7 +90,7 @@ namespace eval dorlay {
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
     dict set kit interpolator {length 1.5 rwidth 0.5 resistor_pitch 1.94 input_wn 2.0 input_wp 0.3 output_wn 0.15 output_wp 0.3 l 0.13 guard_width 0.41 guard_space 1.0}
     dict set kit phase_detector {input_wn 0.6 input_wp 0.3 input_l 0.26 second_wn 0.3 second_wp 0.6 mutex_wn 2.0 mutex_wp 0.6 grant_wn 0.3 grant_wp 0.6 stack_wn 2.0 latch_wn 0.15 latch_wp 0.3 out_wn 0.6 out_wp 1.2 guard_width 0.41 guard_space 1.0}
-    dict set kit tap_mux {rail p pitch 7.775 tap_x 1.6 in_wn 0.3 in_wp 0.3 in_l 0.13 en_wn 0.6 en_wp 0.9 en_l 0.13 wn 0.3 wp 0.6 l 0.13 hold_w 0.15 later_wn 0.6 later_wp 0.9 inv_wn 0.3 inv_wp 0.6 out_wn 0.3 out_wp 0.6 out_l 0.13 out_la 0.13 guard_width 0.41 guard_space 1.0}
+    dict set kit tap_mux {rail p pitch 7.775 tap_x 1.6 in_wn 0.3 in_wp 0.3 in_l 0.13 en_wn 0.9 en_wp 0.9 en_l 0.13 wn 0.6 wp 0.9 l 0.13 hold_w 0.15 later_wn 0.6 later_wp 0.9 inv_wn 0.3 inv_wp 0.6 out_wn 0.3 out_wp 0.6 out_l 0.13 out_la 0.13 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.4 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}
 }

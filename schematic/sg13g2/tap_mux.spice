@@ -8,7 +8,6 @@
 xtfb tfb test_first vddl vss tm_inv
 xtlb tlb test_last vddl vss tm_inv
 xtestb testb test_first test_last vddl vss tm_nor2
-xtest test testb vddl vss tm_inv
 xeb eb locked tfb vddl vss tm_nand2
 xe e eb vddl vss tm_inv
 xc0b c0b c0 vddl vss tm_inv
@@ -71,14 +70,10 @@ xsel_ha2b ha2b a3 a2b vddl vss tm_nand2
 xsel_ha2 ha2 ha2b vddl vss tm_inv
 xsel_ha3b ha3b a3 a2 vddl vss tm_nand2
 xsel_ha3 ha3 ha3b vddl vss tm_inv
-xga0b ga0b ha0 test vddl vss tm_nor2
-xga1b ga1b ha1 test vddl vss tm_nor2
-xga2b ga2b ha2 test vddl vss tm_nor2
-xga3b ga3b ha3 test vddl vss tm_nor2
-xga0 ga0 ga0b vddl vss tm_inv
-xga1 ga1 ga1b vddl vss tm_inv
-xga2 ga2 ga2b vddl vss tm_inv
-xga3 ga3 ga3b vddl vss tm_inv
+xga0 ga0 ha0b testb vddl vss tm_nand2
+xga1 ga1 ha1b testb vddl vss tm_nand2
+xga2 ga2 ha2b testb vddl vss tm_nand2
+xga3 ga3 ha3b testb vddl vss tm_nand2
 
 * tree b selects: the low lines move on by one when bk0 is set, the high lines when bk0 to bk2 carry
 xsel_lq0b lq0b bk2b bk1b vddl vss tm_nand2
@@ -128,14 +123,10 @@ xhb3b hb3b hb3 vddl vss tm_inv
 xsb sb hq3 cy vddl vss tm_nand2
 xs s sb tlb vddl vss tm_nand2
 xsn sn s vddl vss tm_inv
-xgb0b gb0b hb0 test vddl vss tm_nor2
-xgb0 gb0 gb0b vddl vss tm_inv
-xgb1b gb1b hb1 test vddl vss tm_nor2
-xgb1 gb1 gb1b vddl vss tm_inv
-xgb2b gb2b hb2 test vddl vss tm_nor2
-xgb2 gb2 gb2b vddl vss tm_inv
-xgb3b gb3b hb3 test vddl vss tm_nor2
-xgb3 gb3 gb3b vddl vss tm_inv
+xgb0 gb0 hb0b testb vddl vss tm_nand2
+xgb1 gb1 hb1b testb vddl vss tm_nand2
+xgb2 gb2 hb2b testb vddl vss tm_nand2
+xgb3 gb3 hb3b testb vddl vss tm_nand2
 xg4 g4 sn tfb vddl vss tm_nand2
 xgm0 gm0 s testb vddl vss tm_nand2
 xs0 s0 s vddl vss tm_inv
@@ -245,38 +236,38 @@ xout_b out_b nb3 vddl vss tm_out_b
 .ends
 
 .subckt tm_inv y a vddl vss
-xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmp y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp y a vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
 
 .subckt tm_nand2 y a b vddl vss
-xmna m a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnb y b m vss sg13_lv_nmos w=0.3u l=0.13u
-xmpa y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmpb y b vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmna m a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmnb y b m vss sg13_lv_nmos w=0.6u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
 
 .subckt tm_nand3 y a b c vddl vss
-xmna m1 a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnb m2 b m1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnc y c m2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmpa y a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmpb y b vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmpc y c vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+xmna m1 a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmnb m2 b m1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmnc y c m2 vss sg13_lv_nmos w=0.6u l=0.13u
+xmpa y a vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpb y b vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpc y c vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
 
 .subckt tm_nor2 y a b vddl vss
-xmna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmpa m a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
-xmpb y b m vddl sg13_lv_pmos w=0.6u l=0.13u
+xmna y a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpa m a vddl vddl sg13_lv_pmos w=0.9u l=0.13u
+xmpb y b m vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
 
 * first-stage input: a nand of the tap and both selects, the tap's devices at the rails
 .subckt tm_leaf x in g l vddl vss
 xmni n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmng n2 g n1 vss sg13_lv_nmos w=0.6u l=0.13u
-xmnl x l n2 vss sg13_lv_nmos w=0.6u l=0.13u
+xmng n2 g n1 vss sg13_lv_nmos w=0.9u l=0.13u
+xmnl x l n2 vss sg13_lv_nmos w=0.9u l=0.13u
 xmpi x in vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xmpg x g vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 xmpl x l vddl vddl sg13_lv_pmos w=0.15u l=0.13u
@@ -285,8 +276,8 @@ xmpl x l vddl vddl sg13_lv_pmos w=0.15u l=0.13u
 * the leaf's driver onto its mux's output; a deselected leaf holds its input high, so only the
 * nmos side is enabled and two pmos pull up side by side
 .subckt tm_drive node in l vddl vss
-xmni n1 in vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmnl node l n1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmni n1 in vss vss sg13_lv_nmos w=0.9u l=0.13u
+xmnl node l n1 vss sg13_lv_nmos w=0.9u l=0.13u
 xmpa node in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 xmpb node in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
@@ -294,7 +285,7 @@ xmpb node in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 * later stages' input, wider than the first stage's: one enable on each side
 .subckt tm_leaf1 node in l lb vddl vss
 xmni n1 in vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmnl node l n1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmnl node l n1 vss sg13_lv_nmos w=0.9u l=0.13u
 xmpi p1 in vddl vddl sg13_lv_pmos w=0.9u l=0.13u
 xmpl node lb p1 vddl sg13_lv_pmos w=0.9u l=0.13u
 .ends
