@@ -181,137 +181,125 @@ The issue that asked for the trees was written before the lock through the trees
 Results
 -------
 
-The layout of both kits is clean in DRC, LVS and extraction (``signoff run signoff/dorlay_KIT.toml --only drc,lvs,pex``). The extracted cell holds 687 devices on both kits, with 6603 (SKY130) and 6576 (SG13G2) wiring capacitors, and covers 9750 um² (SKY130) and 12481 um² (SG13G2).
+The layout of both kits is clean in DRC, LVS and extraction at commit d5d8720 (``signoff run signoff/dorlay_KIT.toml --only drc,lvs,pex -j 1``), and the structure check passes (``make structure``).
 
-The drawn wiring that a tap buffer output sees into its two inputs, the extracted capacitance of its net in the cell, is 3.9 to 6.5 fF (mean 5.3 fF) on SKY130 and 3.7 to 6.6 fF (mean 5.0 fF) on SG13G2, against the 1.5 fF of tree_wire that the row is sized for. The tap lines cross every select line of the first two rows on their way down.
+Every stage of the drawn trees now switches within the period on SKY130 at tt. A probe of the extracted netlists of commit ea275f6 over three periods at code 31, driven as in the bench, gave these delays at mid-VDDL from the tap buffer's output:
 
-The trees do not work at speed. Every node of the trees carries far more wiring than the stages were sized for:
-
-.. list-table:: Extracted wiring of the nodes on the paths of code 31 (fF)
+.. list-table:: SKY130 at tt, code 31, commit ea275f6 (ps)
    :header-rows: 1
 
-   * - Node
-     - SKY130
-     - SG13G2
-   * - na1_3 (tree A, first-stage mux of b12 to b15)
-     - 14.0
-     - 16.5
-   * - a1_3 (its output)
-     - 7.5
-     - 7.2
-   * - na2 (tree A, second stage)
-     - 29.4
-     - 40.0
-   * - nb1_4, b1_4 (tree B, mux of b16)
-     - 12.9, 10.6
-     - 14.3, 12.9
-   * - nb2_1, det_b (tree B, second stage)
-     - 11.3, 8.4
-     - 11.9, 5.3
-   * - nb2_0 (tree B, second stage of b0 to b15)
-     - 35.5
-     - 49.4
-   * - nb3, out_b (tree B, last stage)
-     - 4.8, 6.8
-     - 5.0, 6.1
+   * - Tree A
+     - Delay
+     - Tree B
+     - Delay
+   * - b15 to xa15 (leaf)
+     - 354
+     - b16 to xb16 (leaf)
+     - 344
+   * - xa15 to a1_3 (driver)
+     - 352
+     - xb16 to b1_4 (driver)
+     - 281
+   * - a1_3 to na2
+     - 367
+     - b1_4 to nb2_1, then det_b
+     - 344, 348
+   * - na2 to out_a
+     - 831
+     - det_b to nb3, then out_b
+     - 308, 250
+   * - path
+     - 1904
+     - path
+     - 1875
 
-A first-stage node is pulled down through the 0.42 um input nmos and pulled back up through the 0.42 um input pmos, whose threshold leaves little overdrive at 1.35 V. On SKY130 at tt (a probe of the extracted cell of commit a435761 under test_first, driven as in the bench) the node na1_0 falls in about 0.5 ns after b0 rises but takes about 2 ns to come back up, so a1_0 is low for about a quarter of the period and the second stage, with its 30 fF node, cannot follow. On SG13G2 at tt (the same probe at code 30, commit a435761) na1_3 swings only between 0.32 and 0.83 V of its 0.91 V, and a1_3 never leaves the low rail. The bench therefore finds no edge of out_a in most periods, and the figures that rest on the trees' outputs carry no meaning:
+The bench's figures still carry no meaning, because the decoding settles too late. After a code change the select lines take 1.3 to 3.5 ns on SKY130 to settle (la3 falling to gb0 rising, in the same probe of commit d5d8720) and 3.0 to 4.4 ns on SG13G2 (la3 and ga3 at ea275f6), while the bench changes the code at the start of a period and the lowest tap rises one spacing later. The select lines carry 20 to 66 fF of extracted wiring each (la0 46 fF, ga3 20 fF, s 33 fF, testb 66 fF on SKY130 at d5d8720), and the rising ones are slowest, because a 1.26 um pmos pulls each of them up at 1.30 V behind up to nine gates of decoding. At d5d8720 the paths at code 31 take 1.78 ns (tree A) and 1.85 ns (tree B).
 
-.. list-table:: SKY130, printed by the deck at commit 4d88bf6 (``signoff sim signoff/dorlay_sky130.toml tap_mux -j 2``); signoff takes none of them as measured, because measures of the test and lock periods found no edge
+.. list-table:: Printed by the deck at tt (``signoff sim signoff/dorlay_KIT.toml tap_mux --corner tt -j 1``); signoff takes none of them as measured, because some measures found no edge
    :header-rows: 1
 
-   * - Corner
+   * - Kit and commit
      - tree_skew (LSB)
      - select_error (LSB)
      - tree_power (mW)
-     - A to B (spacings)
+     - B less A (spacings)
      - ramp (spacings)
      - composed against stepped (LSB)
-   * - tt
-     - 289
-     - 0.096
+     - measures without an edge
+   * - SKY130, ea275f6
+     - 57.3
+     - 0.093
+     - 0.136
+     - 7.7
+     - 4.5
+     - 129
+     - 2
+   * - SKY130, d5d8720
+     - 57.1
+     - 0.161
+     - 0.135
+     - 7.1
+     - 4.6
+     - 85
+     - 3
+   * - SG13G2, ea275f6
+     - 400
+     - 0.088
+     - 0.088
+     - 41
+     - 93
+     - 427
+     - 37
+   * - SG13G2, d5d8720
+     - 388
+     - 0.067
      - 0.108
-     - 42
-     - -44
-     - 292
-   * - ss_hot
-     - 244
-     - 0.244
-     - 0.103
-     - 67
-     - -45
-     - 281
-   * - ff_cold
-     - 261
-     - 0.189
-     - 0.115
-     - 38
-     - 2.46
-     - 259
-   * - sf
-     - 240
-     - 0.235
-     - 0.068
-     - 64
-     - -35
-     - 283
-   * - fs
-     - 146
-     - 0.108
-     - 0.115
+     - 25
      - 39
-     - 2.61
-     - 148
+     - 405
+     - 19
 
-.. list-table:: SG13G2, printed by the deck at commit 4d88bf6 (``signoff sim signoff/dorlay_sg13g2.toml tap_mux -j 2``); signoff takes none of them as measured
+On SG13G2 the first stage switches (270 ps to x and 313 ps to a1_3 at ea275f6), but a mux output falls through its driver's nmos pair about 700 ps after x rises into up to 38 fF of wiring, so it stays low for only about 460 ps a period and the tristate input of the second stage cannot pull na2 back up through its pmos pair at 0.91 V. Commit d5d8720 widened the SG13G2 decoding gates to 0.6/0.9 um and the leaf and driver nmos to 0.9 um, which halved the measures without an edge.
+
+.. list-table:: Extracted wiring (fF)
    :header-rows: 1
 
-   * - Corner
-     - tree_skew (LSB)
-     - select_error (LSB)
-     - tree_power (mW)
-     - measures that found no edge
-   * - tt
-     - 848
-     - 0.65
-     - 0.020
-     - 53
-   * - ss_hot
-     - none found
-     - 0.41
-     - 0.009
-     - 100
-   * - ff_cold
-     - 423
-     - 0.21
-     - 0.096
-     - 16
-   * - sf
-     - 152
-     - 0.18
-     - 0.019
-     - 63
-   * - fs
-     - 847
-     - 0.52
-     - 0.020
-     - 57
+   * - Nets
+     - SKY130, ea275f6
+     - SG13G2, ea275f6
+   * - tap lines b0 to b16 (tree_wire is 1.5)
+     - 3.9 to 5.9, mean 4.3
+     - 3.0 to 5.3, mean 3.8
+   * - leaf nodes xa, xb
+     - 3.8 to 4.8
+     - 3.6 to 5.5
+   * - mux outputs a1_j, b1_j
+     - 18.6 to 30.8
+     - 20.5 to 38.0
+   * - na2, nb2_0, nb2_1
+     - 12.7, 16.2, 15.6
+     - 12.0, 14.9, 14.7
+   * - nb3, out_a, out_b
+     - 7.1, 8.4, 6.0
+     - 6.5, 7.5, 7.0
 
-On SG13G2 tree_power is low wherever the nodes barely move (0.009 to 0.020 mW) and 0.096 mW at ff_cold, where they swing.
+On SKY130 the tap lines carry 3.0 to 4.6 fF at d5d8720. The first drawing and its figures are recorded as attempt 1 in doc/attempts/sky130_tree_skew_1.txt and doc/attempts/sg13g2_tree_skew_1.txt, and the redrawing as attempts 2 and 3.
 
-Only select_error is taken where the trees need not follow: it compares the tap buffers' own output edges, and every input keeps its devices at the rails whether it is selected or not. At 0.1 to 0.24 LSB it is five to twelve times its row, which is more than the Miller charge of one gated input would explain, so part of it is the slow nodes of the selected paths coupling back into the tap lines. tree_power counts the full swing of the selected paths' nodes with their wiring (0.068 to 0.115 mW against 0.02 mW), and would not come below its row even with every node moving cleanly. The other figures rest on output edges that the bench did not find within their periods.
+tree_power stays at 0.09 to 0.14 mW. At the lock VDDL, 0.02 mW from VDD on SKY130 pays for about 34 fF switched once up and once down a period, while the two selected paths run through about 120 fF of extracted wiring before any device capacitance. The row cannot be met by sizing while the paths span the row.
 
 Cost
 ----
 
-Each run of the deck takes 485 to 508 s of processor time on SKY130 (cpu_time of the five runs above, 41.1 core-minutes in all) and 345 to 409 s on SG13G2 (31.6 core-minutes for its five runs), against the few core-minutes a kit that the primitives' budget leaves. About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period, and each point costs about 13 ms on the 687 devices and 6600 wiring capacitors of the extracted cell. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
+A run of the deck at tt takes 683 to 727 s of processor time (cpu_time of the runs above, on a machine shared with a CI run). About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
 
 Open points
 -----------
 
-- The trees must be drawn again with short nodes. Each first-stage mux spans four tap pitches under its taps and every select line of its tree runs beside it, and the second stages span the whole row. A first stage of 2:1 muxes under two adjacent taps, or the four inputs of a mux drawn together with the taps carried to them, would keep a first-stage node near 5 fF. The second-stage nodes need the same.
-- The tap lines cross the select lines. The drawn wiring of 3.7 to 6.6 fF a tap must come down to the row's 1.5 fF, or the row bench's tree_wire must follow the drawing.
-- Tree A's last stage has not been sized against tree B (out_la equals out_l).
-- The test settings carry only the first and the last input of a 4:1 stage, so the inner inputs' delays cannot be measured and the composed figure takes them on a line. The composition of the mismatch bench, which takes every stage's delay as measured, needs every input measured, for example by a third and a fourth setting or by 2:1 stages.
-- The bench gives each code one period, which holds only while a path is well under half a period, and its cost must come down, for example with tap buffers on the selected taps and ideal edges elsewhere.
+- The decoding must settle within a spacing of a code change, or the code must be retimed so that it changes while no selected edge is in flight, before any figure of the bench can stand. The select lines run across the row with 20 to 66 fF each, so their drivers need to be larger, or the decoding nearer its leaves.
+- On SG13G2 the mux outputs must come down from 20 to 38 fF, or their drivers must be stronger on the nmos side, and the second stage's inputs need a pull-up without a pmos pair at 0.91 V.
+- tree_power is five to seven times its row with every path node switching cleanly, so the floorplan, not the sizes, sets it.
+- The tap lines carry 3.0 to 5.9 fF of drawn wiring against the row's 1.5 fF. Each line drops from the top edge through tree A's row, whose select lines and leaf nodes it crosses, to tree B's row.
+- Tree A's last stage has not been sized against tree B (out_la equals out_l), and tree B's path runs 7.1 spacings behind tree A's in the stepped codes at d5d8720, a figure that rests on the late selects.
+- The test settings carry only the first and the last input of a 4:1 stage, so the inner inputs' delays cannot be measured and the composed figure takes them on a line.
+- The bench gives each code one period, which holds only while a path is well under half a period, and its cost must come down.
 - The n rail's cell (rail n) is drawn by the same procedure but is not in any configuration yet.
