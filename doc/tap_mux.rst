@@ -31,7 +31,7 @@ The later stages are sets of tristate inputs on a shared node and an inverter be
 
 The b16 mux has b16's leaf and driver on its last place. Its other three places are drivers with their input tied high, one of them enabled by sn so that b1_4 is held low while s is low, and two never enabled, so that b1_4 carries four drivers as every other mux output does. The other three inputs of the b16 mux's second-stage mux are tied low. b16 sits on tree B's last leaf, so that the last-input test setting reaches it. Every tap buffer drives exactly two tree inputs. b16's place in tree A is a dummy input (the input devices with their drains on their own rails), which loads b16 as a deselected input loads every other tap.
 
-A leaf keeps the tap's two devices at the rails, as the tree_input load of the row bench has them, with the enables of g and l in series on the nmos side and their pmos in parallel on x. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads. The nodes of the second stages and of the 2:1 stage carry a pmos hold gated by their own enable line where no input may be enabled (nb2_0, nb2_1).
+A leaf keeps the tap's two devices at the rails, as the tree_input load of the row bench has them, with the enables of g and l in series on the nmos side and their pmos in parallel on x. The later stages have one enable on each side and wider input devices, because their inputs are not tap buffer loads. The second-stage nodes nb2_0 and nb2_1 carry a pmos hold, gated by gm0 and g4, for the codes under which none of their inputs is enabled.
 
 Decoding
 --------
