@@ -45,7 +45,7 @@ Each deck sets its step limit as T over the parameter stepdiv and runs settle pe
 Measured cost
 -------------
 
-Core-minutes of every bench in the CI run of commit bb8e5aa (``.ci/run`` on a fresh clone on eight cores next to a copy of the locked files, ``tclsh analysis/bench_cost.tcl`` on its build/signoff folders), against the lines of the architecture's budget table (Budgets, Simulation and CI). The budget's lines for the lock, standby, mismatch, DAC and regulator benches have no bench yet, and the tap_mux rail chain difference is not built.
+Core-minutes of every bench in the CI run of commit 13f3558 (``.ci/run`` on a fresh clone on eight cores next to a copy of the locked files, ``tclsh analysis/bench_cost.tcl`` on its build/signoff folders), against the lines of the architecture's budget table (Budgets, Simulation and CI). The budget's lines for the lock, standby, mismatch, DAC and regulator benches have no bench yet, and the tap_mux rail chain difference is not built.
 
 .. list-table::
    :header-rows: 1
@@ -58,12 +58,12 @@ Core-minutes of every bench in the CI run of commit bb8e5aa (``.ci/run`` on a fr
    * - delay_cell
      - 5 corners
      - 0.35
-     - 0.45
+     - 0.47
      - primitives, 15 + 30
    * - delay_row
      - 5 corners
-     - 1.81
-     - 5.16
+     - 2.08
+     - 5.71
      - primitives
    * - interpolator
      - 5 corners
@@ -72,23 +72,23 @@ Core-minutes of every bench in the CI run of commit bb8e5aa (``.ci/run`` on a fr
      - primitives
    * - phase_detector
      - 5 corners and 40 samples
-     - 7.93
-     - 10.53
+     - 8.53
+     - 10.98
      - primitives
    * - tap_mux
      - 5 corners
-     - 50.54
-     - 39.36
+     - 60.94
+     - 56.70
      - primitives
    * - row_mismatch
      - 40 samples
-     - 2.54
-     - 3.04
+     - 2.96
+     - 3.35
      - row rail skew, 5 + 10
    * - delay_row, fault delay_cell_missized
      - 5 corners
-     - 1.26
-     - 4.49
+     - 1.30
+     - 4.78
      - faults, 15 + 30
    * - interpolator, fault interpolator_resistor_open
      - 5 corners
@@ -97,11 +97,11 @@ Core-minutes of every bench in the CI run of commit bb8e5aa (``.ci/run`` on a fr
      - faults
    * - total
      -
-     - 64.48
-     - 63.08
+     - 76.20
+     - 82.05
      - about 130 + 250
 
-The primitives come to 60.7 core-minutes on SKY130 and 55.5 on SG13G2, over their lines of 15 and 30, because the tap_mux bench alone takes 50.5 and 39.4. Its 37 periods of one rail's extracted trees (687 devices and about 6600 wiring capacitors) with 17 tap buffers take about 10 minutes of processor time a corner, and its runs are void while the trees do not work at speed. The phase detector bench takes 7.9 and 10.5, most of it in the 40 samples' offset searches. Both overruns are listed in the pending list. The faults' benches take 1.3 and 4.5, and the row rail skew bench 2.5 and 3.0, within their lines.
+The primitives come to 71.9 core-minutes on SKY130 and 73.9 on SG13G2, over their lines of 15 and 30, because the tap_mux bench alone takes 60.9 and 56.7. Its 37 periods of one rail's extracted trees with 17 tap buffers take 11 to 12 minutes of processor time a corner, and its runs are void while the trees do not work at speed. The phase detector bench takes 8.5 and 11.0, most of it in the 40 samples' offset searches. Both overruns are listed in the pending list. The faults' benches take 1.3 and 4.8, and the row rail skew bench 3.0 and 3.4, within their lines. The same benches took a little less in the CI run of commit bb8e5aa, with the first drawing of the trees (tap_mux 50.5 and 39.4, all benches 64.5 and 63.1).
 
 Earlier runs, for comparison: the CI run of commit d1e44b8, with the first phase core, took 45.8 (SKY130) and 47.5 (SG13G2) core-minutes, of which the 33-node mismatch bench took 28.3 and 17.7 and the 33-node interpolator bench 4.1 and 5.3. On commit dbdaa62, with the trees' load on the row's detector buffers too, the whole came to 60.2 and 72.5. On commit 51ca24f (the row without detector buffers, the one-node interpolator and the phase detector, before the trees) it came to 13.5 and 22.7. The ring bench is a Python script on the drawn ring (about 0.5 s a corner), and signoff's drc, lvs and pex checks take under a minute of wall time a configuration, so neither is in the table.
 
@@ -124,6 +124,6 @@ CI time
      - 3274 s
      - 497 s / 682 s
 
-On commit dbdaa62, with the row benches' heavier load, .ci/run took 1881 s on eight cores (make check 1859 s, the faults checks 267 s and 843 s). On commit 51ca24f, without the first phase core and before the trees, it took 638 s (make check 630 s), and on commit bb8e5aa, with the trees, 1546 s (make check 1534 s), both on eight cores while two more simulations ran beside them. The two-core time of these commits was not measured.
+On commit dbdaa62, with the row benches' heavier load, .ci/run took 1881 s on eight cores (make check 1859 s, the faults checks 267 s and 843 s). On commit 51ca24f, without the first phase core and before the trees, it took 638 s (make check 630 s), on commit bb8e5aa, with the first drawing of the trees, 1546 s (make check 1534 s), both while two more simulations ran beside them, and on commit 13f3558, with the second drawing of the trees, 1621 s (make check 1612 s), all on eight cores. The two-core time of these commits was not measured.
 
 Both runs ended with SIGNOFF OPEN on both configurations. The two-core run was made while other simulations ran on the remaining six cores, which its pinning kept off its own two. Its spec checks took 2656 s (SKY130) and 2441 s (SG13G2), against 659 s and 602 s on eight cores.

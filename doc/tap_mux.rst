@@ -290,7 +290,7 @@ tree_power stays at 0.09 to 0.14 mW. At the lock VDDL, 0.02 mW from VDD on SKY13
 Cost
 ----
 
-A run of the deck at tt takes 683 to 727 s of processor time (cpu_time of the runs above, on a machine shared with a CI run). About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. The cost table in doc/cost.rst does not list this bench yet.
+A run of the deck at tt takes 683 to 727 s of processor time (cpu_time of the runs above, on a machine shared with a CI run). About 500 time points a period are taken at the T/100 step limit, because the 34 tap buffer inputs put 68 breakpoints in every period. The deck's step was not compared with a run at a tenth of it, because its figures are not yet valid. Its cost in the CI run is in the cost table (Simulation cost, Measured cost).
 
 Open points
 -----------
