@@ -553,3 +553,17 @@ proc dorlay::supply_straps {rails rail width} {
     }
     return $straps
 }
+
+# the middle of a stack, from the lower device's drain column to the upper's source
+# column, across the middle of their fingers on the contact layer
+proc dorlay::stack_middle {drain source} {
+    set contact [route contact]
+    set grow [route column_over]
+    lassign $drain ax1 ay1 ax2 ay2
+    lassign $source bx1 by1 bx2 by2
+    set ym [expr {0.5 * ($ay1 + $ay2)}]
+    set h [expr {[rule tap_contact] / 2.0}]
+    rect $contact [expr {$ax1 - $grow}] [expr {$ym - $h}] [expr {$bx2 + $grow}] [expr {$ym + $h}]
+    rect $contact [expr {$ax1 - $grow}] $ay1 [expr {$ax2 + $grow}] $ay2
+    rect $contact [expr {$bx1 - $grow}] $by1 [expr {$bx2 + $grow}] $by2
+}

@@ -360,13 +360,7 @@ proc dorlay::draw_columns {columns tracks width} {
             if {![dict exists $previous $side] || [dict get $previous $side right] ne $left} {
                 error "draw_columns: the $side device at $x um has its left terminal on '$left', which the column before does not reach"
             }
-            lassign [dict get $previous $side drain] ax1 ay1 ax2 ay2
-            lassign $source bx1 by1 bx2 by2
-            set ym [expr {0.5 * ($ay1 + $ay2)}]
-            set h [expr {[rule tap_contact] / 2.0}]
-            rect $contact [expr {$ax1 - $grow}] [expr {$ym - $h}] [expr {$bx2 + $grow}] [expr {$ym + $h}]
-            rect $contact [expr {$ax1 - $grow}] $ay1 [expr {$ax2 + $grow}] $ay2
-            rect $contact [expr {$bx1 - $grow}] $by1 [expr {$bx2 + $grow}] $by2
+            stack_middle [dict get $previous $side drain] $source
         }
 
         # right terminals: a rail, the next column's stack link, or a track
