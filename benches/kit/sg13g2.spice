@@ -24,3 +24,6 @@ xmh x vddl vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmn out in vss vss sg13_lv_nmos w=0.6u l=0.26u
 xmp out in vddl vddl sg13_lv_pmos w=0.3u l=0.26u
 .ends
+* the row's trimmed vddl at ff, vdd 1.32 V and 125 C with the drawn trees' tap wiring
+* (2.9 to 5.3 fF a tap line), where the detector's latches are hardest to turn
+.param vddl_hot=0.783

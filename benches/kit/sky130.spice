@@ -29,3 +29,6 @@ xmh x vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
 xmp out in vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 .ends
+* the row's trimmed vddl at ff, vdd 1.98 V and 125 C with the drawn trees' tap wiring
+* (3.0 to 4.6 fF a tap line), where the detector's latches are hardest to turn
+.param vddl_hot=1.146
