@@ -85,7 +85,7 @@ namespace eval dorlay {
     dict set kit level_converter {wn 1.2 wp 2.4 latch 0.5 frame_n 0 frame_p 0}
     dict set kit lead_cell {latch 0.5 frame_n 0 frame_p 0}
     dict set kit interpolator {length 2.0 rwidth 0.35 resistor_pitch 1.66 input_wn 2.0 input_wp 0.84 output_wn 0.42 output_wp 0.84 l 0.15 guard_width 0.41 guard_space 1.0}
-    dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.3 second_wn 0.42 second_wp 0.84 mutex_wn 0.84 mutex_wp 0.42 grant_wn 0.42 grant_wp 0.84 stack_wn 0.84 latch_wn 0.42 latch_wp 0.42 out_wn 0.42 out_wp 0.84 guard_width 0.41 guard_space 1.0}
+    dict set kit phase_detector {input_wn 0.84 input_wp 0.84 input_l 0.3 second_wn 0.42 second_wp 0.84 mutex_wn 0.84 mutex_wp 0.42 grant_wn 0.42 grant_wp 0.84 stack_wn 2.1 latch_wn 0.42 latch_wp 0.42 out_wn 0.42 out_wp 0.84 guard_width 0.41 guard_space 1.0}
     dict set kit tap_mux {rail p pitch 6.65 tap_x 1.2 in_wn 0.42 in_wp 0.42 in_l 0.15 en_wn 0.84 en_wp 1.26 en_l 0.15 wn 0.84 wp 1.26 l 0.15 hold_w 0.42 later_wn 0.84 later_wp 1.26 inv_wn 0.42 inv_wp 0.84 out_wn 0.42 out_wp 0.42 out_l 0.15 out_la 0.15 guard_width 0.41 guard_space 1.0}
     dict set kit guard_ring {width 10.0 height 10.0 ring 0.41 pitch 0.58 tap p net vss}
     dict set kit delay_row {leads 1 guard_width 0.41 guard_space 1.0}

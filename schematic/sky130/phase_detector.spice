@@ -29,10 +29,10 @@ xmpey2 e_y2 e_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmnex2 e_x2 b_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
 xmpex2 e_x2 b_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 * e: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
-xmnesa e_sm e_g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmnesb e_ob e_z2 e_sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmnera e_rm e_g2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmnerb e_o e_z1 e_rm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmnesa e_sm e_g1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmnesb e_ob e_z2 e_sm vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmnera e_rm e_g2 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmnerb e_o e_z1 e_rm vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 xmnek1 e_ob e_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpek1 e_ob e_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmnek2 e_o e_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -67,10 +67,10 @@ xmpgy2 g_y2 g_x2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmngx2 g_x2 a_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
 xmpgx2 g_x2 a_n vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 * g: mutex, grants, stacks, latch, output and a dummy of the output's input, on vdd
-xmngsa g_sm g_g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmngsb g_ob g_z2 g_sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmngra g_rm g_g2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xmngrb g_o g_z1 g_rm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xmngsa g_sm g_g1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmngsb g_ob g_z2 g_sm vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmngra g_rm g_g2 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
+xmngrb g_o g_z1 g_rm vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 xmngk1 g_ob g_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpgk1 g_ob g_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xmngk2 g_o g_ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
