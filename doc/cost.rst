@@ -37,6 +37,10 @@ Each deck sets its step limit as T over the parameter stepdiv and runs settle pe
      - 2 ps for the offset search, T/200 for the decisions (20 ps / 10 ps)
      - 14 of half a period (the bisection), then 2 of 3
      - none for the search, which starts from the operating point; the decisions' first edges set the opposite state
+   * - phase_detector_hot
+     - T/200, 20 ps / 10 ps
+     - 2 of 3
+     - none, since the latches start from a forced state and the first edges must turn them
    * - tap_mux
      - T/100, 40 ps / 20 ps
      - 1 of 37

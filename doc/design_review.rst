@@ -420,3 +420,21 @@ trees in a lock mode.
      - active_power on the block's lock bench (open). The row without
        detector buffers now draws 0.620 mW at ff_cold on SKY130.
 
+Findings from the built parts
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Coverage
+   * - B1
+     - SKY130 detector latches could not turn at ff, 1.98 V, 125 C, where
+       the row locks at 1.146 V.
+     - high
+     - Set and reset stacks widened from 0.84 to 2.1 um.
+     - hot_early_correct and hot_slow_correct on both kits.

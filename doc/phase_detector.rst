@@ -8,9 +8,9 @@ Circuit
 
 Each input drives one inverter of the input size (x), the only load that the detector puts on a tree. Two inverters behind it (y and z) split the edge between the mutex and the latch, so that the latch's state never loads the mutex's inputs. In a pre-layout version with the stacks on y, the latch's previous state changed the load on y and moved the threshold towards the last decision.
 
-The mutex is a pair of cross-coupled nands (h1 of y1 and h2, h2 of y2 and h1) on vdd. Both h rest high while the inputs are low, and the first y to rise pulls its own h low, which holds the other h high. The grant inverters (g1, g2) turn the low h into a high grant. With the nands on vddl, pre-layout runs of the SG13G2 arbiter resolved inputs 0.1 LSB apart markedly slower, because the mutex's metastable point at half of 0.91 V sits barely above the devices' threshold. On vdd it sits at half of 1.2 V. The y high level (VDDL) leaves the nand's pmos at a gate-source voltage of VDDL - VDD, which is off on SKY130 (-0.45 V) and weak on SG13G2 (-0.29 V).
+The mutex is a pair of cross-coupled nands (h1 of y1 and h2, h2 of y2 and h1) on vdd. Both h rest high while the inputs are low, and the first y to rise pulls its own h low, which holds the other h high. The grant inverters (g1, g2) turn the low h into a high grant. With the nands on vddl, pre-layout runs of the SG13G2 arbiter resolved inputs 0.1 LSB apart markedly slower, because the mutex's metastable point at half of 0.91 V sits barely above the devices' threshold. On vdd it sits at half of 1.2 V. The y high level (VDDL) leaves the nand's pmos at a gate-source voltage of VDDL - VDD, so it conducts while its nmos pair holds h low. At tt and vlock that is -0.50 V (SKY130) and -0.29 V (SG13G2), and the pmos passes about 0.05 uA. At ff with VDD 10 % high and 125 C, where the row locks at 1.146 V (SKY130) and 0.783 V (SG13G2), it is -0.83 V and -0.54 V, the pmos passes 15.8 uA and 16.3 uA, and h stays at 52 mV and 18 mV. These currents are the vdd current of the schematic's operating point with y1 at VDDL and h1 low, less that with y1 low, with both latches set by .nodeset (commit 1b09825).
 
-The latch is a pair of cross-coupled inverters on vdd (ob and o), set by an nmos stack from ob to vss (gates g1 and z2) and reset by one from o (gates g2 and z1). A stack conducts only while its side holds the grant and the other input is high as well. When the winner falls first, the grant passes to the other input, whose stack then finds the winner's z low, so the decision stays. The latch therefore keeps each decision from shortly after the later rising edge until the next pair of rising edges, for the whole period and across the rising reference edge on which the state machine samples, and it shifts the decision to vdd without a separate shifter. The output inverter drives early from ob in the first arbiter and slow from o in the second, and a dummy of its input loads the latch's other node.
+The latch is a pair of cross-coupled inverters on vdd (ob and o), set by an nmos stack from ob to vss (gates g1 and z2) and reset by one from o (gates g2 and z1). A stack conducts only while its side holds the grant and the other input is high as well. When the winner falls first, the grant passes to the other input, whose stack then finds the winner's z low, so the decision stays. The latch therefore keeps each decision from shortly after the later rising edge until the next pair of rising edges, for the whole period and across the rising reference edge on which the state machine samples, and it shifts the decision to vdd without a separate shifter. The output inverter drives early from ob in the first arbiter and slow from o in the second, and a dummy of its input loads the latch's other node. The stacks are sized against the latch's pmos at the highest VDD and the lowest VDDL that a lock search visits, where the upper device's gate has the least drive. On SKY130 the 2.1 um stacks turn the extracted latches at ff, 1.98 V and 125 C down to 0.95 V of VDDL, the lowest code's level in the range rule (dorlay architecture, Budgets, Delay range and resolution), and not at 0.90 V (the phase_detector_hot deck with vddl_hot set to each, commit 1b09825).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -67,7 +67,7 @@ Every input presents the same load: one input inverter and its gate tap, wired a
      - 0.3, 0.6
    * - stack_wn
      - each nmos of the set and reset stacks
-     - 0.84
+     - 2.1
      - 2.0
    * - latch_wn, latch_wp
      - the latch inverters
@@ -102,10 +102,12 @@ Each run does three things.
 2. The decisions 0.1 LSB either side of the threshold, in two transients of three periods each. The first edges set the opposite decision (a lead of T/16), the second ones change it and the third repeat it. early_correct and slow_correct are 1 when both outputs hold the right level from half a period after the second edges to the end, falling edges and the third decision included. decision_time_ps is the largest time from the later input's mid-swing to the output's in the second period. An output that never turns counts as turning at the end of the run.
 3. The input capacitance and the power, in the same transients. input_cap_ff is the charge that each input source delivers over its second rising edge (T/8 either side) over VDDL, the largest of the four, and input_cap_spread_ff the spread between them. detector_power_uw is VDD times the sum of the mean vdd and vddl currents over the last two periods.
 
+benches/phase_detector_hot.sp runs where the latches are hardest to turn. It runs at ff_cold with the temperature raised to 125 C, where VDD is 10 % high and the row locks at its lowest VDDL. VDDL is vddl_hot in benches/kit, the extracted row's trimmed VDDL at that condition with every tap line carrying the drawn tap_mux wiring of that line: 1.146 V on SKY130 and 0.783 V on SG13G2 (the delay_row deck at ff_cold and 125 C with each tap's extracted tap_mux capacitance added, commit bb65b95). The inputs are linear ramps of 300 ps (10 to 90 %) to VDDL, a period apart, and both latches start opposite to the decision that the inputs ask for (.ic on ob and o). One transient of three periods has b_p 4 LSB ahead of b_n and a_n 14 LSB ahead of a_p, and the other has both leads reversed, a_p's 14 LSB being its lead at lock in the lock mode. hot_early_correct and hot_slow_correct are 1 when each output holds the asked level from half a period after the first edges to the end of both runs.
+
 Results
 -------
 
-Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit 259a276, on the extracted netlists with wiring capacitance (the detector's wiring resistance is left out, as for the row, because with it a run took ten times as long). Offsets are in LSB (T/64), as the lead of b_p (a_p) over b_n (a_n) at which early (the guard's sample) changes. The 40 mismatch samples run at tt. The SKY130 figures below were taken at a vlock of 1.35 V. The row without detector buffers locks at 1.30 V, to which vlock then moved, and in the CI run of commit bb8e5aa the SKY130 offset came to -0.84 to 0.76 LSB at three sigma and the decision time to 914 to 1492 ps over the corners. The SG13G2 figures are unchanged there.
+Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 6`` at commit 1b09825, on the extracted netlists with wiring capacitance (the detector's wiring resistance is left out, as for the row, because with it a run took ten times as long). Offsets are in LSB (T/64), as the lead of b_p (a_p) over b_n (a_n) at which early (the guard's sample) changes. The 40 mismatch samples run at tt. VDDL is vlock, 1.30 V on SKY130 and 0.91 V on SG13G2.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -118,43 +120,43 @@ Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit
      - input_cap_ff
      - detector_power_uw
    * - tt
-     - 0.026
+     - 0.036
+     - -0.032
+     - 1, 1
+     - 1075
+     - 4.22
+     - 99.4
+   * - ss_hot
+     - 0.032
      - -0.034
      - 1, 1
-     - 1074
-     - 4.28
-     - 93.7
-   * - ss_hot
-     - 0.026
-     - -0.031
-     - 1, 1
-     - 1409
-     - 4.39
-     - 82.5
+     - 1392
+     - 4.34
+     - 87.5
    * - ff_cold
-     - 0.033
-     - -0.023
+     - 0.050
+     - -0.018
      - 1, 1
-     - 842
-     - 4.23
-     - 108.0
+     - 854
+     - 4.17
+     - 114.9
    * - sf
-     - 0.053
-     - -0.017
+     - 0.058
+     - -0.024
      - 1, 1
-     - 1046
-     - 4.25
-     - 90.1
+     - 1096
+     - 4.21
+     - 96.6
    * - fs
-     - 0.006
-     - -0.048
+     - 0.019
+     - -0.040
      - 1, 1
-     - 1207
-     - 4.31
-     - 99.3
+     - 1098
+     - 4.25
+     - 103.1
    * - tt, 40 samples
-     - mean -0.033, sigma 0.242
-     - mean -0.011, sigma 0.278
+     - mean 0.104, sigma 0.301
+     - mean 0.031, sigma 0.243
      -
      -
      -
@@ -213,11 +215,11 @@ Figures of ``signoff sim signoff/dorlay_KIT.toml phase_detector -j 2`` at commit
      -
      -
 
-The project row detector_offset_3sigma (at most 0.1 LSB at three sigma about the mean) is missed on both kits, at -0.76 to 0.69 LSB on SKY130 and -0.97 to 0.95 LSB on SG13G2. The mismatch of the input inverter and of the y inverter behind it, seen through the slow rising input (about 1.6 mV/ps at mid-swing on SKY130), sets most of it. A larger input inverter loads the gated stage and slows its edge, which takes back part of what its area buys. The records in doc/attempts (KIT_detector_offset_1 to 3) took the same bench with the edges of a fresh pre-layout run for each size. Doubling the input length cut the sigma from 0.39 to 0.24 LSB (SKY130) and from 0.50 to 0.32 LSB (SG13G2), and smaller devices raised it by half or more, so the longer devices are kept. The row needs edges several times faster at the detector's inputs, which the trees' last-but-one stages must give.
+The project row detector_offset_3sigma (at most 0.1 LSB at three sigma about the mean) is missed on both kits, at -0.80 to 1.01 LSB on SKY130 and -0.97 to 0.95 LSB on SG13G2. The extracted netlist lists the devices in the layout's order, which decides the mismatch value that each device draws, so a redrawn cell gets a fresh draw of its 40 samples. The schematic keeps its order, and its 40 SKY130 samples give -0.67 to 0.67 LSB (``signoff sim signoff/dorlay_sky130.toml phase_detector --corner tt --schematic`` at commit 1b09825). The mismatch of the input inverter and of the y inverter behind it, seen through the slow rising input (about 1.6 mV/ps at mid-swing on SKY130), sets most of it. A larger input inverter loads the gated stage and slows its edge, which takes back part of what its area buys. The records in doc/attempts (KIT_detector_offset_1 to 3) took the same bench with the edges of a fresh pre-layout run for each size. Doubling the input length cut the sigma from 0.39 to 0.24 LSB (SKY130) and from 0.50 to 0.32 LSB (SG13G2), and smaller devices raised it by half or more, so the longer devices are kept. The row needs edges several times faster at the detector's inputs, which the trees' last-but-one stages must give.
 
 Each output turns once and holds its level 0.1 LSB either side of zero lead at every SKY130 corner. On SG13G2 the guard's threshold lies 0.10 to 0.17 LSB (3 to 5 ps) from zero lead, so slow fails at every corner and early at ss_hot. The extracted wiring of the cross-coupled nets is not alike on the two sides, as the table below shows, and it moves the threshold by a few picoseconds, which on SG13G2 is more than 0.1 LSB. The schematic alone puts both thresholds within 0.005 LSB of zero on both kits.
 
-.. list-table:: Extracted wiring capacitance of the first arbiter's node pairs (fF, signoff run signoff/dorlay_KIT.toml --only drc,lvs,pex at commit aa495d3)
+.. list-table:: Extracted wiring capacitance of the first arbiter's node pairs (fF, ``signoff extract signoff/dorlay_KIT.toml phase_detector`` at commit 1b09825, each net's capacitors summed)
    :header-rows: 1
 
    * - Nodes
@@ -227,31 +229,35 @@ Each output turns once and holds its level 0.1 LSB either side of zero lead at e
      - 2.76, 2.78
      - 2.91, 2.96
    * - y1, y2
-     - 2.38, 2.65
+     - 2.49, 2.80
      - 2.41, 2.81
    * - h1, h2
-     - 4.17, 4.82
+     - 4.15, 4.80
      - 5.21, 6.16
    * - ob, o
-     - 2.91, 4.70
+     - 3.08, 4.88
      - 3.33, 5.44
 
-The decision time misses a quarter period at every corner but ff_cold on SKY130 (842 ps against 1000 ps) and at every corner on SG13G2 (627 to 1129 ps against 500 ps). Much of it is the input inverter's own delay on the slow input and the mutex's time to resolve inputs 0.1 LSB apart. The schematic alone took 562 ps (SKY130) and 661 ps (SG13G2) at tt (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --schematic --samples 0``), so the wiring capacitance adds 91 % (SKY130) and 27 % (SG13G2) there. A decision time t_d still reaches the next rising reference edge if the lock mode's path from the reference to the detector's inputs takes less than T/2 - t_d.
+The decision time misses a quarter period at every corner but ff_cold on SKY130 (854 ps against 1000 ps) and at every corner on SG13G2 (627 to 1129 ps against 500 ps). Much of it is the input inverter's own delay on the slow input and the mutex's time to resolve inputs 0.1 LSB apart. The schematic alone took 592 ps (SKY130) and 661 ps (SG13G2) at tt (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --schematic --samples 0`` at commit 1b09825), so the wiring capacitance adds 82 % (SKY130) and 27 % (SG13G2) there. A decision time t_d still reaches the next rising reference edge if the lock mode's path from the reference to the detector's inputs takes less than T/2 - t_d.
 
-The input capacitance is the same on all four inputs within 0.01 fF on SKY130 and 0.07 fF on SG13G2. The schematic alone, in the second run above, gave 3.21 fF (SKY130) and 2.27 fF (SG13G2), and the extracted wiring of each input net is 0.84 fF and 0.94 fF. Their sums, 4.05 fF and 3.21 fF, differ by 6 % and 13 % from the 4.28 fF and 2.83 fF measured on the extracted cell, so the charge method and the extraction agree to that extent only.
+The input capacitance is the same on all four inputs within 0.02 fF on SKY130 and 0.07 fF on SG13G2. The schematic alone, in the second run above, gave 3.15 fF (SKY130) and 2.27 fF (SG13G2) at tt, and the extracted wiring of each input net is 0.84 fF and 0.94 fF. Their sums, 3.99 fF and 3.21 fF, differ by 5 % and 13 % from the 4.22 fF and 2.83 fF measured on the extracted cell, so the charge method and the extraction agree to that extent only.
 
-The power from vdd is 83 to 108 uW on SKY130 and 98 to 144 uW on SG13G2, both arbiters switching every period, with ff_cold the highest. The schematic alone drew 40 uW and 76 uW at tt. The power table allows 0.07 mW (SKY130) and 0.05 mW (SG13G2) for the detector, its inputs and dummies on the trees, the DAC and the regulator together, so the detector alone is over that share on both kits. The slow input edges draw crossbar current in the four input inverters, and the wiring adds to every switched node.
+The power from vdd is 88 to 115 uW on SKY130 and 98 to 144 uW on SG13G2, both arbiters switching every period, with ff_cold the highest. The schematic alone drew 46 uW and 76 uW at tt. The power table allows 0.07 mW (SKY130) and 0.05 mW (SG13G2) for the detector, its inputs and dummies on the trees, the DAC and the regulator together, so the detector alone is over that share on both kits. The slow input edges draw crossbar current in the four input inverters, and the wiring adds to every switched node.
+
+On the phase_detector_hot bench both latches turn from the wrong state and hold on both kits, so hot_early_correct and hot_slow_correct are 1 (``signoff sim signoff/dorlay_KIT.toml phase_detector_hot`` at commit 1b09825). On SKY130 the extracted latches turn down to 0.95 V of VDDL there, against the lock at 1.146 V, and the SG13G2 schematic's down to 0.65 V, against 0.783 V (the deck with vddl_hot changed).
 
 Cost
 ----
 
-A run takes 14 transients of half a period at a 2 ps step limit and 2 of three periods at T/200. The same deck at a tenth of both steps gave the same figures at tt within 0.0003 LSB, 0.3 ps, 0.005 fF and 0.2 % of the power on both kits (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --samples 0`` with the two step lines changed, at commit 89b0b0f), and took 76 s (SKY130) and 86 s (SG13G2) against about 10 s. The whole bench (five corners and 40 samples) took 7.7 core-minutes on SKY130 and 10.1 on SG13G2 at commit 259a276 (the sum of the runs' cpu_time lines), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
+A run takes 14 transients of half a period at a 2 ps step limit and 2 of three periods at T/200. The same deck at a tenth of both steps gave the same figures at tt within 0.0003 LSB, 0.3 ps, 0.005 fF and 0.2 % of the power on both kits (``signoff sim signoff/dorlay_KIT.toml phase_detector --corner tt --samples 0`` with the two step lines changed, at commit 89b0b0f), and took 76 s (SKY130) and 86 s (SG13G2) against about 10 s. The whole bench (five corners and 40 samples) took 7.9 core-minutes on SKY130 and 11.4 on SG13G2 at commit 1b09825 (the sum of the runs' cpu_time lines, six runs at a time), against 15 and 30 core-minutes for all primitives' benches together. The offset search is the mismatch samples' only use, and the corners' runs repeat it because signoff runs one deck for both.
+
+The phase_detector_hot deck takes 2 transients of three periods at T/200, 1.3 s (SKY130) and 2.1 s (SG13G2) of processor time. At a tenth of the step both rows gave the same results, 1 on the extracted cells of commit 1b09825 on both kits and 0 on the SKY130 schematic with 0.84 um stacks.
 
 Open points
 -----------
 
 - detector_offset_3sigma is missed on both kits after three recorded attempts. early_correct, slow_correct and decision_time_ps are printed rows (stretch rows in the configurations, because the specification holds no such rows), and their misses (the decision time on both kits, early at ss_hot and slow at every corner on SG13G2) are listed as miss:detector rows of the pending list.
 - The input edges are those of an unsized tree_input stage and must be replaced by the drawn trees' edges.
-- VDDL is held at vlock at every corner. The row's lock moves VDDL with the corner, and the nand's pmos on SG13G2 with y at VDDL conducts more as VDD - VDDL grows.
+- The phase_detector bench holds VDDL at vlock at every corner, while the row's lock moves VDDL with the corner and the temperature. Only the latches' turn is run at the row's lowest lock VDDL (phase_detector_hot). The offsets and decision time there, with the nand's pmos conducting about 16 uA, are not measured.
 - The wiring of h1 and h2 and of ob and o is not alike on the two sides.
 - The 5 fF output load stands for a state machine input, which is not drawn yet.
