@@ -226,7 +226,7 @@ Figures of the row without detector buffers, with every tap buffer carrying the 
      - 0.753
      - 0.920
 
-The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row, with 0.7 ps of margin on cell_delay_full at ss_hot and 12 uW on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power at sf (0.609 mW) and ff_cold (0.620 mW).
+The limits are 106.25 ps on SKY130 and 53.125 ps on SG13G2 for cell_delay_full (0.85 T/32), 0.1 LSB for both uniformity rows, and 0.58 mW (SKY130) and 0.78 mW (SG13G2) for row_power. SG13G2 meets every row, with 0.7 ps of margin on cell_delay_full at ss_hot and 12 uW on row_power at ff_cold. SKY130 meets the delay and uniformity rows and misses row_power at sf (0.609 mW) and ff_cold (0.620 mW). These figures hold with the 1.5 fF tree_wire estimate on every tap. With the drawn tap_mux's wiring on each tap line (3.0 to 4.6 fF, unequal from line to line) row_tap_error fails at every corner, at 0.44 (tt), 0.42 (ss_hot), 0.43 (ff_cold), 0.64 (sf) and 0.32 LSB (fs), and row_power rises to 0.59 to 0.67 mW (the delay_row deck with each tap's extracted tap_mux capacitance added, commit 92808b5).
 
 The row_mismatch bench runs at the kit's typical lock VDDL (vlock in benches/kit: 1.30 V on SKY130, the row's trimmed VDDL at tt without detector buffers, and 0.91 V on SG13G2). Over 40 samples at tt:
 
@@ -239,7 +239,7 @@ The row_mismatch bench runs at the kit's typical lock VDDL (vlock in benches/kit
    * - rail_skew, mean less and plus three sigma (limit -1.0 to 1.0)
      - -1.32 to 1.32 (sigma 0.44)
      - -0.90 to 0.85 (sigma 0.29)
-   * - tap_buffer_sigma, sigma of b8_p's buffer delay (limit 0.26)
+   * - tap_buffer_sigma, sigma of b8_p's buffer delay (limit 0.26), with the 1.5 fF tree_wire estimate on every tap
      - 0.137
      - 0.081
    * - sigma of b8_n's buffer delay

@@ -438,3 +438,9 @@ Findings from the built parts
      - high
      - Set and reset stacks widened from 0.84 to 2.1 um.
      - hot_early_correct and hot_slow_correct on both kits.
+   * - B2
+     - Built parts already fail: drawn tap wiring breaks row_tap_error, held
+       codes show odd codes late, and the lock path delays decisions a period.
+     - high
+     - Stated as failing in the notes and pending rows.
+     - Open, with the block's lock bench.

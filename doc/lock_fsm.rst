@@ -56,7 +56,7 @@ After reset the code starts at the middle of its range, and the search moves it 
      - 48 32 21 14 9 6 4 3 2 1 1
      - 2, then 1
 
-The waits were chosen for a regulator time constant of 1.5 cycles and a detector whose decision reaches the state machine half a period after it was made. The wait of a trial counts from the edge that sets its code, so with a wait of one cycle the second vote sees VDDL one and a half cycles after the code changed. The last trial of the search waits CHECK_WAIT (6 cycles) instead of a table entry, so that it is settled and can serve as the first half of the check.
+The waits were chosen for a regulator time constant of 1.5 cycles and a detector whose decision reaches the state machine half a period after it was made. The drawn lock path and the detector deliver the decision one period later than this, and the state machine as written fails to lock with it in a closed loop on transistors. The wait of a trial counts from the edge that sets its code, so with a wait of one cycle the second vote sees VDDL one and a half cycles after the code changed. The last trial of the search waits CHECK_WAIT (6 cycles) instead of a table entry, so that it is settled and can serve as the first half of the check.
 
 Settled check and lock
 ----------------------

@@ -299,7 +299,7 @@ Open points
 - On SG13G2 the mux outputs must come down from 20 to 38 fF, or their drivers must be stronger on the nmos side, and the second stage's inputs need a pull-up without a pmos pair at 0.91 V.
 - tree_power is five to seven times its row with every path node switching cleanly, so the floorplan, not the sizes, sets it.
 - The tap lines carry 3.0 to 5.9 fF of drawn wiring against the row's 1.5 fF. Each line drops from the top edge through tree A's row, whose select lines and leaf nodes it crosses, to tree B's row.
-- Tree A's last stage has not been sized against tree B (out_la equals out_l), and tree B's path runs 7.1 spacings behind tree A's in the stepped codes at d5d8720, a figure that rests on the late selects.
+- Tree A's last stage has not been sized against tree B (out_la equals out_l), and tree B's path runs 7.1 spacings behind tree A's in the stepped codes at d5d8720. With the code held from the start, tree B's output still lags tree A's, so odd codes come out late.
 - The test settings carry only the first and the last input of a 4:1 stage, so the inner inputs' delays cannot be measured and the composed figure takes them on a line.
 - The bench gives each code one period, which holds only while a path is well under half a period, and its cost must come down.
 - The n rail's cell (rail n) is drawn by the same procedure but is not in any configuration yet.
