@@ -1,7 +1,6 @@
 phase_detector_hot: both latches turned from the wrong state at the row's lock vddl with vdd high and hot
 .csparam vdd={vdd}
 .csparam tref={tref}
-.csparam vhot={vddl_hot}
 
 * lead is how much earlier the p input rises than the n input, the same on every edge;
 * at lock a_p (b9_p) rises 14 LSB before a_n (b0_n)
