@@ -62,6 +62,7 @@ let other = 0
 let stop = start + 3 * tref
 let from = start + tref / 2
 let step = tref / 200
+let before = start / 2
 
 * s = 1: b_p first asks for early set and a_n first for slow set, both starting clear;
 * s = -1 asks for the opposite of both
@@ -77,6 +78,16 @@ foreach sign 1 -1
   alterparam o_start = $&other
   reset
   tran 1p $&stop 0 $&step
+
+  * a latch that did not start in the wrong state proves nothing, so it fails the row
+  meas tran e_start find v(early) at=$&before
+  meas tran s_start find v(slow) at=$&before
+  if abs(e_start - supply * (1 - s) / 2) > 0.1 * supply
+    let early_ok = 0
+  end
+  if abs(s_start - supply * (1 - s) / 2) > 0.1 * supply
+    let slow_ok = 0
+  end
 
   meas tran e_low min v(early) from=$&from to=$&stop
   meas tran e_high max v(early) from=$&from to=$&stop
