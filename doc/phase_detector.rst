@@ -102,7 +102,7 @@ Each run does three things.
 2. The decisions 0.1 LSB either side of the threshold, in two transients of three periods each. The first edges set the opposite decision (a lead of T/16), the second ones change it and the third repeat it. early_correct and slow_correct are 1 when both outputs hold the right level from half a period after the second edges to the end, falling edges and the third decision included. decision_time_ps is the largest time from the later input's mid-swing to the output's in the second period. An output that never turns counts as turning at the end of the run.
 3. The input capacitance and the power, in the same transients. input_cap_ff is the charge that each input source delivers over its second rising edge (T/8 either side) over VDDL, the largest of the four, and input_cap_spread_ff the spread between them. detector_power_uw is VDD times the sum of the mean vdd and vddl currents over the last two periods.
 
-benches/phase_detector_hot.sp runs where the latches are hardest to turn. It runs at ff_cold with the temperature raised to 125 C, where VDD is 10 % high and the row locks at its lowest VDDL. VDDL is vddl_hot in benches/kit, the extracted row's trimmed VDDL at that condition with every tap line carrying the drawn tap_mux wiring of that line: 1.146 V on SKY130 and 0.783 V on SG13G2 (the delay_row deck at ff_cold and 125 C with each tap's extracted tap_mux capacitance added, commit bb65b95). The inputs are linear ramps of 300 ps (10 to 90 %) to VDDL, a period apart, and both latches start opposite to the decision that the inputs ask for (.ic on ob and o). One transient of three periods has b_p 4 LSB ahead of b_n and a_n 14 LSB ahead of a_p, and the other has both leads reversed, a_p's 14 LSB being its lead at lock in the lock mode. hot_early_correct and hot_slow_correct are 1 when each output sits at the opposite level a quarter period before the first edges, and holds the asked level from half a period after them to the end of both runs. Without the .ic lines, or with the 0.84 um SKY130 stacks, both are 0.
+benches/phase_detector_hot.sp runs where the latches are hardest to turn. It runs at ff_cold with the temperature raised to 125 C, where VDD is 10 % high and the row locks at its lowest VDDL. VDDL is vddl_hot in benches/kit, the extracted row's trimmed VDDL at that condition with every tap line carrying the drawn tap_mux wiring of that line: 1.146 V on SKY130 and 0.783 V on SG13G2 (the delay_row deck at ff_cold and 125 C with each tap's extracted tap_mux capacitance added, commit bb65b95). The inputs are linear ramps of 300 ps (10 to 90 %) to VDDL, a period apart, and both latches start opposite to the decision that the inputs ask for (.ic on ob and o). One transient of three periods has b_p 4 LSB ahead of b_n and a_n 14 LSB ahead of a_p, and the other has both leads reversed, a_p's 14 LSB being its lead at lock in the lock mode. hot_early_correct and hot_slow_correct are 1 when each output sits at the opposite level an eighth of a period before the first edges, and holds the asked level from half a period after them to the end of both runs. Without the .ic lines, or with the 0.84 um SKY130 stacks, both are 0.
 
 Results
 -------
